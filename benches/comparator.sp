@@ -1,0 +1,165 @@
+* comparator bench: both thresholds of the two StrongARM comparators with the real rppd ladder and
+* tap decoupling, both latches strobing together at {fclk} (clk = inverse of p1e: high from
+* T/2 - 0.55 ns to T + 0.25 ns), input from 50 ohm per side at vcm +- vd/2.
+* Threshold search: binary search (9 transients, 0.5 mV resolution, +-128 mV around each nominal
+* threshold). Each transient runs 3 conversions: vd = dl, dh, dl. The outh threshold is judged in
+* conversion 2 (while outl regenerates with ~200 mV of overdrive) and the outl threshold in
+* conversion 3 (while outh regenerates with ~200 mV), so each sees the other's kickback (R3) and
+* a previous decision of the other sign. Then two transients at 10 mV overdrive on each side of
+* each threshold give t_resolve_ns (clk crossing vdd/2 to the deciding side's inverter output
+* crossing vdd/2: out for a 1 decision, the matched inverter on the other latch node (dmy) for a
+* 0 decision; worst of both latches), and the power of the comparators and ladder over whole
+* cycles.
+* Hand run (from a folder with the kit's .spiceinit): ngspice -b comparator.sp
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../cells/comparators.spice
+.param vdd=1.2 vddd=1.2
+.param fclk=25e6
+.param tper={1/fclk} vcm=0.55 vrefp=0.75 vrefn=0.35
+
+vdda vdda 0 {vdd}
+vrp vrefp 0 {vrefp}
+vrn vrefn 0 {vrefn}
+vtp tpn 0 {tper}          ; carries the clock period into .control
+vvd vddn 0 {vdd}          ; carries vdd into .control
+* strobe: inverse of p1e (p1e high 0.25 ns .. T/2 - 0.55 ns), 100 ps edges, on vddd
+vclk clk 0 pulse(0 {vddd} {tper/2-0.55n} 100p 100p {tper/2+0.7n} {tper})
+* input: conversion 1 and 3 at vd = v(dl), conversion 2 at vd = v(dh); levels change at
+* k*T + 1 ns (clk low), 200 ps edges
+vdh dh 0 0.1
+vdl dl 0 -0.1
+vsel sel 0 pwl(0 0 {tper+1n} 0 {tper+1.2n} 1 {2*tper+1n} 1 {2*tper+1.2n} 0)
+bsrc vd 0 v = v(dl) + v(sel)*(v(dh) - v(dl))
+bp sp 0 v = {vcm} + 0.5*v(vd)
+bn sn 0 v = {vcm} - 0.5*v(vd)
+rsp sp inp 50
+rsn sn inn 50
+XDUT inp inn vrefp vrefn clk outh outl vdda 0 comparators
+* no load on outh/outl: in stage.spice they feed the d_cosim input bridge only (as the latch's
+* dummy inverter outputs, so the latch nodes x, y see equal loads)
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(outh) v(outl) v(clk) v(xdut.xh.dmy) v(xdut.xl.dmy) tpn vddn vdda vrefp vrefn i(vdda) i(vrp) i(vrn)
+op
+let tper = v(tpn)
+let vmid = v(vddn)/2
+let tstop = 3*tper
+let t2 = 2*tper - 0.2e-9
+let t3 = 3*tper - 0.2e-9
+set tstop_s = $&tstop
+set t2_s = $&t2
+set t3_s = $&t3
+set vmid_s = $&vmid
+set tper_s = $&tper
+let ts2 = 1.5*tper - 0.6e-9
+let ts3 = 2.5*tper - 0.6e-9
+set ts2_s = $&ts2
+set ts3_s = $&ts3
+* search bounds (V): outh threshold in [0.1 - 0.128, 0.1 + 0.128], outl in [-0.228, 0.028]
+set loh = -0.028
+set hih = 0.228
+set lol = -0.228
+set hil = 0.028
+set nok = 0
+let it = 0
+set it_s = 0
+repeat 9
+  destroy all
+  let loh = $loh
+  let hih = $hih
+  let lol = $lol
+  let hil = $hil
+  let dh = (loh + hih)/2
+  let dl = (lol + hil)/2
+  alter vdh dc = $&dh
+  alter vdl dc = $&dl
+  tran 10p $tstop_s 0 0.5n
+  meas tran oh find v(outh) at=$t2_s
+  meas tran ol find v(outl) at=$t3_s
+  if oh > $vmid_s
+    let hih = dh
+  else
+    let loh = dh
+  end
+  if ol > $vmid_s
+    let hil = dl
+  else
+    let lol = dl
+  end
+* both outputs must be clean logic levels, else the run is void
+  let okh = abs(oh - $vmid_s) > 0.8*$vmid_s
+  let okl = abs(ol - $vmid_s) > 0.8*$vmid_s
+  if okh
+    if okl
+      let dummy = 0
+    else
+      set nok = 1
+    end
+  else
+    set nok = 1
+  end
+  set loh = $&loh
+  set hih = $&hih
+  set lol = $&lol
+  set hil = $&hil
+end
+destroy all
+let th_hi = ($loh + $hih)/2
+let th_lo = ($lol + $hil)/2
+let th_hi_mv = 1000*th_hi
+let th_lo_mv = 1000*th_lo
+let eh = abs(th_hi_mv - 100)
+let el = abs(th_lo_mv + 100)
+let threshold_error_mv = (eh + el + abs(eh - el))/2
+set th_hi_s = $&th_hi
+set th_lo_s = $&th_lo
+set th_hi_mv_s = $&th_hi_mv
+set th_lo_mv_s = $&th_lo_mv
+set the_s = $&threshold_error_mv
+* ---- resolution time at 10 mV overdrive, both signs, both outputs ----
+let a = $th_hi_s - 0.01
+let b = $th_hi_s + 0.01
+alter vdl dc = $&a
+alter vdh dc = $&b
+tran 10p $tstop_s 0 0.5n
+meas tran trh trig v(clk) val=$vmid_s rise=2 targ v(outh) val=$vmid_s rise=1 td=$ts2_s
+meas tran tfh trig v(clk) val=$vmid_s rise=3 targ v(xdut.xh.dmy) val=$vmid_s rise=1 td=$ts3_s
+* power over conversions 2 and 3 (whole cycles): supply and both references
+let pw = -v(vdda)*i(vdda) - v(vrefp)*i(vrp) - v(vrefn)*i(vrn)
+meas tran pavg avg pw from=$tper_s to=$tstop_s
+meas tran ilad avg i(vrp) from=$tper_s to=$tstop_s
+let ladder_ua = -1e6*ilad
+set ilad_s = $&ladder_ua
+set trh_s = $&trh
+set tfh_s = $&tfh
+set pavg_s = $&pavg
+destroy all
+let a = $th_lo_s - 0.01
+let b = $th_lo_s + 0.01
+alter vdl dc = $&a
+alter vdh dc = $&b
+tran 10p $tstop_s 0 0.5n
+meas tran trl trig v(clk) val=$vmid_s rise=2 targ v(outl) val=$vmid_s rise=1 td=$ts2_s
+meas tran tfl trig v(clk) val=$vmid_s rise=3 targ v(xdut.xl.dmy) val=$vmid_s rise=1 td=$ts3_s
+let trh = $trh_s
+let tfh = $tfh_s
+let m1 = (trh + tfh + abs(trh - tfh))/2
+let m2 = (trl + tfl + abs(trl - tfl))/2
+let t_resolve_ns = 1e9*(m1 + m2 + abs(m1 - m2))/2
+let power_uw = 1e6*$pavg_s
+if $nok
+  echo "search: an output was not at a clean logic level at its read instant"
+else
+  echo "threshold_error_mv = $the_s"
+  echo "th_hi_mv = $th_hi_mv_s"
+  echo "th_lo_mv = $th_lo_mv_s"
+end
+echo "t_resolve_ns = $&t_resolve_ns"
+echo "comp_power_uw = $&power_uw"
+echo "ladder_ua = $ilad_s"
+.endc
+.end

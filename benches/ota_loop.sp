@@ -1,0 +1,236 @@
+* ota_loop: loop gains of the OTA core in the amplify (p2) configuration of the MDAC.
+* Circuit: the stage's flip-around network at the drawn feedback factor, Cs = Cf = 0.6 pF per
+* side (Cs = two 0.3 pF cap_cmim halves, Cf = two 0.3 pF units), the real `switches` block with
+* its clocks static at p2 (Cf to the output through the bootstrapped NMOS, D = 0: half a of Cs
+* on vrefp, half b on vrefn, reset and sampling switches open), the next stage's sampling
+* network as load (0.6 pF of cap_cmim per side), the R6 pairs joined except where a loop is
+* broken for its probe.
+* Method: Middlebrook's double injection (voltage and current, two AC runs per loop) at a
+* break, exact at high-impedance breaks and with the real loading on both sides:
+*   T_v = -v(a)/v(b) (voltage run), T_i = i(a side)/i(b side) (current run),
+*   1/(1+T) = 1/(1+T_v) + 1/(1+T_i).
+* Injection is antisymmetric on the two halves, so the figures are the differential loops.
+*   main loop: break between each summing node (xp, xn) and its OTA input gate;
+*   boost_n loop: break at bno_p/cgn_p and bno_n/cgn_n;  boost_p loop: bpo_p/cgp_p, bpo_n/cgp_n.
+* Prints: pm_deg (main loop phase margin), ugf_mhz (its crossover), boostn_pm_deg,
+*   boostn_ugf_mhz, boostp_pm_deg, boostp_ugf_mhz, out_cm_mv (operating point, R4).
+* Operating point (R4): summing nodes get DC paths to vcmi through 1e15 H (corner ~5 mHz with
+* ~1.5 pF), the CMFB control node (capacitor-only in p2, cmo = cmi joined) a DC-only servo
+* through 1e15 H holding the output CM at vcm. The bootstrapped gate node of each p2 switch is
+* capacitor-only with the clocks static: it gets a DC path through 1e15 H to v(out) + vboost,
+* where vboost is the gate-to-output voltage read from a transient of a side instance of the
+* same switches block (p2 rising after a low phase) at this corner.
+* If a loop gain never reaches 0 dB there is no margin: the deck then prints none for that
+* loop and ends with an error (a check that can't run fails).
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+* vdd and vddd come from signoff (the corner's supply); for a hand run add:
+* .param vdd=1.2 vddd=1.2
+.param fclk=25e6
+.include cells/ota_core.spice
+.include cells/switches.spice
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vss vss 0 0
+vvcm vcm 0 0.55
+vvrp vrefp 0 0.75
+vvrn vrefn 0 0.35
+iib vdda ibias {10u*fclk/25e6}
+vin_p vinp 0 0.55
+vin_n vinn 0 0.55
+* clocks static at p2
+vp1 p1 0 0
+vp1b p1b 0 {vddd}
+vp1e p1e 0 0
+vp1eb p1eb 0 {vddd}
+vp2 p2 0 {vddd}
+vp2b p2b 0 0
+* DAC gates, D = 0: half a to vrefp (PMOS on), half b to vrefn (NMOS on)
+vrph_a rph_a 0 0
+vrph_b rph_b 0 {vddd}
+vrnh_a rnh_a 0 0
+vrnh_b rnh_b 0 {vddd}
+
+* ---- capacitor network (as in the stage: 0.3 pF units, w = l = 14.09 um) ----
+XCsap xp bsap cap_cmim w=14.09u l=14.09u
+XCsbp xp bsbp cap_cmim w=14.09u l=14.09u
+XCf1p xp bfp  cap_cmim w=14.09u l=14.09u
+XCf2p xp bfp  cap_cmim w=14.09u l=14.09u
+XCsan xn bsan cap_cmim w=14.09u l=14.09u
+XCsbn xn bsbn cap_cmim w=14.09u l=14.09u
+XCf1n xn bfn  cap_cmim w=14.09u l=14.09u
+XCf2n xn bfn  cap_cmim w=14.09u l=14.09u
+* next stage: half-size sampling network, 0.6 pF per side
+XCl1p outp vss cap_cmim w=14.09u l=14.09u
+XCl2p outp vss cap_cmim w=14.09u l=14.09u
+XCl1n outn vss cap_cmim w=14.09u l=14.09u
+XCl2n outn vss cap_cmim w=14.09u l=14.09u
+
+Xsw vinp vinn xp xn bsap bsbp bfp bsan bsbn bfn outp outn vcm vcmi vrefp vrefn
++ p1 p1b p1e p1eb p2 p2b rph_a rph_b rph_a rph_b rnh_a rnh_b rnh_a rnh_b vdda vddd vss switches
+
+* ---- OTA core: xp -> inn (gate gp), xn -> inp (gate gn) ----
+xdut gn gp outp outn ibias p1 vcmi cmo cmo bno_p bno_n cgn_p cgn_n
++ bpo_p bpo_n cgp_p cgp_n vdda vss ota_core
+
+* ---- break sources (DC 0: every pair joined at DC) ----
+* main loop: a = summing node, b = OTA gate
+vtmp gp xp dc 0 ac 0
+vtmn gn xn dc 0 ac 0
+itmp 0 xp dc 0 ac 0
+itmn 0 xn dc 0 ac 0
+* boost_n loop: a = booster output, b = NMOS cascode gate
+vtnp cgn_p bno_p dc 0 ac 0
+vtnn cgn_n bno_n dc 0 ac 0
+itnp 0 bno_p dc 0 ac 0
+itnn 0 bno_n dc 0 ac 0
+* boost_p loop: a = booster output, b = PMOS cascode gate
+vtpp cgp_p bpo_p dc 0 ac 0
+vtpn cgp_n bpo_n dc 0 ac 0
+itpp 0 bpo_p dc 0 ac 0
+itpn 0 bpo_n dc 0 ac 0
+
+* ---- operating point (R4) ----
+lxp xp vcmi 1e15
+lxn xn vcmi 1e15
+bsc sc 0 v=0.3 + 0.3*tanh(100*(0.5*(v(outp)+v(outn)) - v(vcm)))
+lsc sc cmo 1e15
+vbst vbst 0 {0.88*vddd}
+bbgp bgp 0 v=v(outp) + v(vbst)
+bbgn bgn 0 v=v(outn) + v(vbst)
+lbgp bgp xsw.xbsp.g 1e15
+lbgn bgn xsw.xbsn.g 1e15
+.nodeset v(cmo)=0.28 v(outp)=0.55 v(outn)=0.55 v(bno_p)=0.52 v(bno_n)=0.52 v(bpo_p)=0.48 v(bpo_n)=0.48
+
+* ---- side instance: reads the bootstrapped gate voltage (p2 low 0..8 ns, then high) ----
+vsp2 sp2 0 pwl(0 0 8n 0 8.1n {vddd})
+vsp2b sp2b 0 pwl(0 {vddd} 8n {vddd} 8.1n 0)
+vsout sout 0 0.55
+Xsws vinp vinn sxp sxn sbap sbbp sbfp sban sbbn sbfn sout sout vcm vcmi vrefp vrefn
++ p1 p1b p1e p1eb sp2 sp2b vddd vddd vddd vddd 0 0 0 0 vdda vddd vss switches
+Csfp sbfp 0 0.6p
+Csfn sbfn 0 0.6p
+Csx1 sxp 0 1p
+Csx2 sxn 0 1p
+Csa sbap 0 0.3p
+Csb sbbp 0 0.3p
+Csc sban 0 0.3p
+Csd sbbn 0 0.3p
+
+.control
+set num_threads=1
+* bootstrapped gate level from the side instance
+* (the 1e15 H DC paths are shorts in this transient's own operating point; small values
+* keep its matrix well conditioned)
+foreach l lxp lxn lsc lbgp lbgn
+  alter $l = 1e-6
+end
+tran 20p 20n
+foreach l lxp lxn lsc lbgp lbgn
+  alter $l = 1e15
+end
+meas tran vboot find v(xsws.xbsp.g) at=19n
+let vb = vboot - 0.55
+alter vbst dc = vb
+echo "bootstrap: gate - output = $&vb V"
+* operating point
+op
+let cm = 1000*(v(outp)+v(outn))/2
+set out_cm_mv = $&cm
+let vodc = v(outp)-v(outn)
+echo "op: vod = $&vodc V, cmo = $&v(cmo) V, vcmi = $&v(vcmi) V"
+if abs(cm - 1000*v(vcm)) > 5
+  echo "error: operating point's output CM $&cm mV is off vcm (R4): no valid operating point"
+  let fail = no_valid_op + 0
+end
+
+* ---------------- main loop ----------------
+alter @vtmp[acmag] = 1
+alter @vtmn[acmag] = -1
+ac dec 40 1 10g
+let tv = -v(xp)/v(gp)
+set pv = $curplot
+alter @vtmp[acmag] = 0
+alter @vtmn[acmag] = 0
+alter @itmp[acmag] = 1
+alter @itmn[acmag] = -1
+ac dec 40 1 10g
+let ib = -i(vtmp)
+let ia = 1 - ib
+let ti = ia/ib
+alter @itmp[acmag] = 0
+alter @itmn[acmag] = 0
+let t = 1/(1/(1+{$pv}.tv) + 1/(1+ti)) - 1
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac t0 find tdb at=10
+meas ac fc when tdb=0 fall=1
+meas ac phc find tph when tdb=0 fall=1
+let pm = 180 + phc
+let fcm = fc/1e6
+set pm_deg = $&pm
+set ugf_mhz = $&fcm
+
+* ---------------- boost_n loop ----------------
+alter @vtnp[acmag] = 1
+alter @vtnn[acmag] = -1
+ac dec 40 1 10g
+let tv = -v(bno_p)/v(cgn_p)
+set pv = $curplot
+alter @vtnp[acmag] = 0
+alter @vtnn[acmag] = 0
+alter @itnp[acmag] = 1
+alter @itnn[acmag] = -1
+ac dec 40 1 10g
+let ib = -i(vtnp)
+let ia = 1 - ib
+let ti = ia/ib
+alter @itnp[acmag] = 0
+alter @itnn[acmag] = 0
+let t = 1/(1/(1+{$pv}.tv) + 1/(1+ti)) - 1
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac tn0 find tdb at=10
+meas ac fcn when tdb=0 fall=last
+meas ac phn find tph when tdb=0 fall=last
+let pmn = 180 + phn
+let fcnm = fcn/1e6
+set boostn_pm_deg = $&pmn
+set boostn_ugf_mhz = $&fcnm
+
+* ---------------- boost_p loop ----------------
+alter @vtpp[acmag] = 1
+alter @vtpn[acmag] = -1
+ac dec 40 1 10g
+let tv = -v(bpo_p)/v(cgp_p)
+set pv = $curplot
+alter @vtpp[acmag] = 0
+alter @vtpn[acmag] = 0
+alter @itpp[acmag] = 1
+alter @itpn[acmag] = -1
+ac dec 40 1 10g
+let ib = -i(vtpp)
+let ia = 1 - ib
+let ti = ia/ib
+let t = 1/(1/(1+{$pv}.tv) + 1/(1+ti)) - 1
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac tp0 find tdb at=10
+meas ac fcp when tdb=0 fall=last
+meas ac php find tph when tdb=0 fall=last
+let pmp = 180 + php
+let fcpm = fcp/1e6
+set boostp_pm_deg = $&pmp
+set boostp_ugf_mhz = $&fcpm
+
+echo "pm_deg = $pm_deg"
+echo "ugf_mhz = $ugf_mhz"
+echo "boostn_pm_deg = $boostn_pm_deg"
+echo "boostn_ugf_mhz = $boostn_ugf_mhz"
+echo "boostp_pm_deg = $boostp_pm_deg"
+echo "boostp_ugf_mhz = $boostp_ugf_mhz"
+echo "out_cm_mv = $out_cm_mv"
+.endc
+.end

@@ -1,0 +1,274 @@
+#!/usr/bin/env python3
+"""Post of the stage bench (benches/stage.sp): reads what the deck wrote in $SIGNOFF_DIR and
+prints the figures as `name = number`.
+
+Inputs (all in $SIGNOFF_DIR, the run folder):
+  run.sp          the deck as it was run: .param values (fclk, vddd, the conversion plan) and
+                  the stage's cap_cmim instances, from which the drawn Cs/Cf is computed with
+                  the kit's cap_cmim area and perimeter coefficients (cornerCAP.lib section of
+                  the run, capacitors_mod.lib)
+  stage_wave.txt  time, v(vs), vid, vod, voc, v(d1), v(d0), v(ptot), v(nsel), v(dov), v(don),
+                  v(p2) at every accepted time point
+Conversion n samples at n*T + T/2 - 0.55 ns (p1e falls) and is read at n*T + T - 0.55 ns
+(0.3 ns before p2 falls). Exits non-zero, printing no figure, when the data are incomplete.
+"""
+import os
+import re
+import sys
+
+import numpy as np
+
+VREF = 0.4          # differential reference, vrefp - vrefn (bench sources 0.75 V, 0.35 V)
+VCM = 0.55          # bench vcm source
+THR = VREF / 4      # ideal comparator thresholds +-Vref/4
+
+
+def fail(msg):
+    print('stage_post: ' + msg, file=sys.stderr)
+    sys.exit(1)
+
+
+SUFFIX = {'t': 1e12, 'g': 1e9, 'meg': 1e6, 'k': 1e3, 'm': 1e-3, 'u': 1e-6, 'n': 1e-9,
+          'p': 1e-12, 'f': 1e-15}
+
+
+def spice_num(s):
+    m = re.fullmatch(r'([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*', s.strip().lower())
+    if not m:
+        raise ValueError(s)
+    return float(m.group(1)) * SUFFIX.get(m.group(2) or '', 1.0)
+
+
+def read_deck(path):
+    lines = []
+    for raw in open(path):
+        line = raw.rstrip('\n')
+        if line.startswith('+') and lines:
+            lines[-1] += ' ' + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def deck_params(lines):
+    """Numeric .param values of the deck; the last definition wins, as in ngspice."""
+    par = {}
+    for ln in lines:
+        if not ln.lower().startswith('.param'):
+            continue
+        for name, val in re.findall(r'(\w+)\s*=\s*([^\s{}]+|\{[^}]*\})', ln[6:]):
+            try:
+                par[name.lower()] = spice_num(val)
+            except ValueError:
+                pass
+    return par
+
+
+def kit_cap_coeffs(lines):
+    """cap_carea of the run's cornerCAP.lib section and CJSW of cmim_core (capacitors_mod.lib)."""
+    section, libdir = 'cap_typ', None
+    for ln in lines:
+        m = re.match(r'\.lib\s+(\S*cornerCAP\.lib)\s+(\S+)', ln, re.I)
+        if m:
+            libdir, section = os.path.dirname(m.group(1)), m.group(2).lower()
+    if libdir is None:
+        libdir = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'),
+                              'ihp-sg13g2/libs.tech/ngspice/models')
+    corner = open(os.path.join(libdir, 'cornerCAP.lib')).read()
+    m = re.search(r'\.LIB\s+%s\s*\n(.*?)\.ENDL' % re.escape(section), corner, re.I | re.S)
+    if not m:
+        fail('no section %s in cornerCAP.lib' % section)
+    # the wcs/bcs sections write 'factor*1.5E-15'
+    txt = re.search(r'cap_carea\s*=\s*(\S+)', m.group(1)).group(1)
+    carea = 1.0
+    for f in txt.split('*'):
+        carea *= float(f)
+    mod = open(os.path.join(libdir, 'capacitors_mod.lib')).read()
+    cjsw = float(re.search(r'model\s+cmim_core\s+C\s*\(.*?CJSW\s*=\s*([0-9.eE+-]+)', mod,
+                           re.I | re.S).group(1))
+    return carea, cjsw, section
+
+
+def drawn_ratio(lines, carea, cjsw):
+    """Cs and Cf per side from the stage's cap_cmim instances as run (w, l in metres)."""
+    start = None
+    for i, ln in enumerate(lines):
+        if re.match(r'\.subckt\s+stage\s', ln, re.I):
+            start = i
+            break
+    if start is None:
+        fail('no .subckt stage in run.sp')
+    caps = {}
+    for ln in lines[start + 1:]:
+        if re.match(r'\.ends', ln, re.I):
+            break
+        tok = ln.split()
+        if not tok or not tok[0].lower().startswith('x') or 'cap_cmim' not in [t.lower() for t in tok]:
+            continue
+        plus, minus = tok[1].lower(), tok[2].lower()
+        kv = dict(re.findall(r'(\w+)\s*=\s*(\S+)', ln.lower()))
+        w, l = spice_num(kv['w']) * 1e6, spice_num(kv['l']) * 1e6   # in um, as the kit's sf
+        c = carea * w * l + cjsw * 2 * (w + l)
+        caps.setdefault(minus, []).append((plus, c))
+    def tot(bottoms, top):
+        s = 0.0
+        for b in bottoms:
+            for p, c in caps.get(b, []):
+                if p == top:
+                    s += c
+        return s
+    csp, cfp = tot(['bsap', 'bsbp'], 'xp'), tot(['bfp'], 'xp')
+    csn, cfn = tot(['bsan', 'bsbn'], 'xn'), tot(['bfn'], 'xn')
+    if min(csp, cfp, csn, cfn) <= 0:
+        fail('could not find Cs and Cf (bsap/bsbp/bfp, bsan/bsbn/bfn) in the stage')
+    return csp, cfp, csn, cfn
+
+
+def main():
+    rdir = os.environ.get('SIGNOFF_DIR', '.')
+    deck = os.path.join(rdir, 'run.sp')
+    wave = os.path.join(rdir, 'stage_wave.txt')
+    if not os.path.exists(deck) or not os.path.exists(wave):
+        fail('run.sp or stage_wave.txt missing in %s' % rdir)
+    lines = read_deck(deck)
+    par = deck_params(lines)
+    try:
+        fclk, vddd = par['fclk'], par['vddd']
+        nw, na, nb, ns = (int(par[k]) for k in ('seq_nw', 'seq_na', 'seq_nb', 'seq_ns'))
+    except KeyError as e:
+        fail('parameter %s missing in run.sp' % e)
+    T = 1.0 / fclk
+    carea, cjsw, capsec = kit_cap_coeffs(lines)
+    csp, cfp, csn, cfn = drawn_ratio(lines, carea, cjsw)
+    ratio = 0.5 * (csp / cfp + csn / cfn)
+
+    with open(wave) as f:
+        head = f.readline().split()
+    d = np.loadtxt(wave, skiprows=1)
+    col = {n: i for i, n in enumerate(head)}
+    need = ['time', 'v(vs)', 'vid', 'vod', 'voc', 'v(d1)', 'v(d0)', 'v(ptot)', 'v(nsel)',
+            'v(dov)', 'v(don)', 'v(p2)']
+    for n in need:
+        if n not in col:
+            fail('column %s missing in stage_wave.txt' % n)
+    t = d[:, col['time']]
+    ntot = nw + na + nb + ns
+    if t[-1] < ntot * T - 1e-12:
+        fail('transient ended at %.4g s, before the %d conversions (%.4g s)' % (t[-1], ntot, ntot * T))
+    keep = np.concatenate(([True], np.diff(t) > 0))
+    d, t = d[keep], t[keep]
+    def at(name, when):
+        return np.interp(when, t, d[:, col[name]])
+
+    tags = ['W'] * nw + ['A'] * na + ['P', 'B'] * (nb // 2) + ['S'] * ns
+    n = np.arange(ntot)
+    ts = n * T + T / 2 - 0.55e-9           # sampling instant (p1e falls)
+    tr = n * T + T - 0.55e-9               # read instant (0.3 ns before p2 falls)
+    vs = at('vid', ts)
+    vod = at('vod', tr)
+    voc = at('voc', tr)
+    d1, d0 = at('v(d1)', tr), at('v(d0)', tr)
+    lo, hi = 0.2 * vddd, 0.8 * vddd
+    if np.any((d1 > lo) & (d1 < hi)) or np.any((d0 > lo) & (d0 < hi)):
+        fail('code outputs d1/d0 not at a logic level at a read instant')
+    b1, b0 = d1 > vddd / 2, d0 > vddd / 2
+    if np.any(b1 & b0):
+        fail('code 11 (invalid) at a read instant')
+    D = np.where(b1, 1, np.where(b0, 0, -1))
+    Dideal = np.where(vs > THR, 1, np.where(vs < -THR, -1, 0))
+    ideal = vs * (1 + ratio) - ratio * D * VREF
+    err = vod - ideal
+    cm = voc - VCM
+
+    # per-conversion table for reading
+    with open(os.path.join(rdir, 'stage_conversions.csv'), 'w') as f:
+        f.write('n,tag,vs_v,d,d_ideal,vout_v,ideal_v,err_mv,cm_mv\n')
+        for i in range(ntot):
+            f.write('%d,%s,%.6f,%d,%d,%.6f,%.6f,%.4f,%.3f\n' % (i, tags[i], vs[i], D[i], Dideal[i],
+                                                             vod[i], ideal[i], err[i] * 1e3, cm[i] * 1e3))
+
+    tg = np.array(tags)
+    scored = (tg == 'A') | (tg == 'B')
+    fig = {}
+    for name, code in (('residue_err_m1_mv', -1), ('residue_err_0_mv', 0), ('residue_err_p1_mv', 1)):
+        sel = scored & (D == code)
+        if not np.any(sel):
+            fail('no scored conversion in code region %d' % code)
+        fig[name] = np.max(np.abs(err[sel])) * 1e3
+    fig['residue_error_mv'] = max(fig['residue_err_m1_mv'], fig['residue_err_0_mv'],
+                                  fig['residue_err_p1_mv'])
+    fig['residue_err_passa_mv'] = np.max(np.abs(err[tg == 'A'])) * 1e3
+    fig['residue_err_passb_mv'] = np.max(np.abs(err[tg == 'B'])) * 1e3
+    fig['cm_error_mv'] = np.max(np.abs(cm[scored])) * 1e3
+    fig['code_errors'] = int(np.sum(D[scored] != Dideal[scored]))
+
+    # warm-up: conversions from zero charge until the output CM is within 5 mV of vcm at the
+    # read instant and stays there through the rest of the warm-up (Vs = 0); when the warm-up
+    # ends unsettled, the count runs on over the following conversions (then all of them must
+    # stay within 5 mV), so a count above seq_nw says the figures were taken unsettled
+    ok = np.abs(cm) <= 5e-3
+    count = None
+    for i in range(nw):
+        if np.all(ok[i:nw]):
+            count = i + 1
+            break
+    if count is None:
+        for i in range(nw, ntot):
+            if np.all(ok[i:]):
+                count = i + 1
+                break
+    if count is not None:
+        fig['warmup_conversions'] = count
+    else:
+        print('stage_post: output CM never settled within 5 mV of vcm; warmup_conversions not printed',
+              file=sys.stderr)
+
+    # power over whole conversion cycles of the ramp part (passes A and B)
+    t0, t1 = nw * T, (nw + na + nb) * T
+    m = (t >= t0) & (t <= t1)
+    tt = np.concatenate(([t0], t[m], [t1]))
+    pp = np.concatenate(([at('v(ptot)', t0)], d[m, col['v(ptot)']], [at('v(ptot)', t1)]))
+    fig['power_mw'] = np.trapezoid(pp, tt) / (t1 - t0) * 1e3
+
+    # DAC select checks over the whole transient: selects high together, DAC switch conflicts
+    dt = np.diff(t)
+    nsel, dov = d[:, col['v(nsel)']], d[:, col['v(dov)']]
+    fig['sel_max_high'] = int(round(np.max(nsel)))
+    fig['sel_overlap_ns'] = np.sum(dt[(nsel[:-1] > 1.5) | (nsel[1:] > 1.5)]) * 1e9
+    fig['dac_conflict_ns'] = np.sum(dt[(dov[:-1] > 0.5) | (dov[1:] > 0.5)]) * 1e9
+
+    # select latency: bench p2 rise (vddd/2) to the last Cs half connected to a reference
+    p2, don = d[:, col['v(p2)']], d[:, col['v(don)']]
+    def crossings(y, level, tlo, thi):
+        i = np.nonzero((y[:-1] < level) & (y[1:] >= level) & (t[:-1] >= tlo) & (t[1:] <= thi))[0]
+        return t[i] + (level - y[i]) / (y[i + 1] - y[i]) * (t[i + 1] - t[i])
+    lat = []
+    for i in range(nw, ntot):
+        c0 = crossings(p2, vddd / 2, i * T + T / 2, i * T + T / 2 + 1e-9)
+        c1 = crossings(don, vddd / 2, i * T + T / 2, i * T + T - 1e-9)
+        if len(c0) != 1 or len(c1) < 1:
+            fail('no p2 rise or DAC turn-on found in conversion %d' % i)
+        lat.append(c1[0] - c0[0])
+    fig['sel_latency_ns'] = max(lat) * 1e9
+
+    # sine (information)
+    sine = tg == 'S'
+    if np.any(sine):
+        fig['sine_residue_err_mv'] = np.max(np.abs(err[sine])) * 1e3
+        fig['sine_code_errors'] = int(np.sum(D[sine] != Dideal[sine]))
+        fig['sine_cm_error_mv'] = np.max(np.abs(cm[sine])) * 1e3
+    fig['cs_cf_drawn'] = ratio
+
+    order = ['residue_error_mv', 'residue_err_m1_mv', 'residue_err_0_mv', 'residue_err_p1_mv',
+             'residue_err_passa_mv', 'residue_err_passb_mv', 'power_mw', 'cm_error_mv',
+             'warmup_conversions', 'code_errors', 'sel_latency_ns', 'sel_max_high',
+             'sel_overlap_ns', 'dac_conflict_ns', 'sine_residue_err_mv', 'sine_code_errors',
+             'sine_cm_error_mv', 'cs_cf_drawn']
+    for k in order:
+        if k in fig:
+            v = fig[k]
+            print('%s = %s' % (k, v if isinstance(v, int) else '%.6g' % v))
+
+
+if __name__ == '__main__':
+    main()

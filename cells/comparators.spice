@@ -1,0 +1,66 @@
+* comparators: the two sub-ADC comparators of the 1.5-bit stage, at +Vref/4 (outh) and -Vref/4 (outl).
+* Each is a StrongARM latch with a signal pair (inp, inn) and a reference pair on the taps of an
+* rppd ladder between vrefp (0.75 V) and vrefn (0.35 V): tap_hi = vcm + Vref/8 = 0.60 V,
+* tap_lo = vcm - Vref/8 = 0.50 V (3 + 2 + 3 equal units), so both pairs sit at the same common
+* mode (0.55 V) and the threshold is (tap_hi - tap_lo) = +-100 mV by symmetry.
+*   outh: P side = inp + tap_lo, Q side = inn + tap_hi -> high when inp - inn > +100 mV
+*   outl: P side = inp + tap_hi, Q side = inn + tap_lo -> high when inp - inn > -100 mV
+* NMOS input pairs: at vcm = 0.55 V and 1.08 V, 0 C the PMOS (|Vth| ~0.5 V, Vsg <= 0.53 V) has
+* almost no overdrive; the NMOS at L = 0.35 um (reverse short-channel effect) has more.
+* clk high = evaluate (the strobe, the inverse of p1e); clk low = reset (outputs low). Each latch
+* holds its decision while clk is high; outputs are full logic levels (vdda) through an inverter.
+.subckt comparators inp inn vrefp vrefn clk outh outl vdda vss
+* ---- reference ladder: 8 equal rppd units (1 um x 12 um, ~3.2 kohm each, ~16 uA at typical,
+*      <= 18 uA at bcs); separate instances so each unit draws its own mismatch ----
+XR1 vrefp r1 vss rppd w=1u l=12u
+XR2 r1 r2 vss rppd w=1u l=12u
+XR3 r2 tap_hi vss rppd w=1u l=12u
+XR4 tap_hi r4 vss rppd w=1u l=12u
+XR5 r4 tap_lo vss rppd w=1u l=12u
+XR6 tap_lo r6 vss rppd w=1u l=12u
+XR7 r6 r7 vss rppd w=1u l=12u
+XR8 r7 vrefn vss rppd w=1u l=12u
+* tap decoupling against kickback (R3): 1 pF each (>= 0.5 pF); tau = 5.9 kohm x 1 pF ~6 ns
+XCh tap_hi vss cap_cmim w=26u l=26u
+XCl tap_lo vss cap_cmim w=26u l=26u
+* ---- the two latches ----
+Xh inp inn tap_lo tap_hi clk outh vdda vss cmp_sa
+Xl inp inn tap_hi tap_lo clk outl vdda vss cmp_sa
+.ends comparators
+
+* StrongARM latch with a signal pair (ip, in) and a reference pair (rp on the ip side, rn on the
+* in side); out is high when (ip + rp) > (in + rn), i.e. ip - in > rn - rp.
+.subckt cmp_sa ip in rp rn clk out vdd vss
+* input devices: 6u/0.35u each (W*L = 2.1 um2 -> sigma(Vth) ~2.7 mV; four of them -> ~5.4 mV on
+* the threshold); L = 0.35 um for a lower Vth at 0 C (RSCE) without the slower L = 0.5 um
+XM1 p ip s vss sg13_lv_nmos w=6u l=0.35u ng=2
+XM2 q in s vss sg13_lv_nmos w=6u l=0.35u ng=2
+XM3 p rp s vss sg13_lv_nmos w=6u l=0.35u ng=2
+XM4 q rn s vss sg13_lv_nmos w=6u l=0.35u ng=2
+* tail switch: 10u, so the 10 mV decision takes <= 0.4 ns at slow_cold
+XMt s clk vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+* cross-coupled pair (x falls when the p side draws more): 4u/0.2u, so their offset (sigma(Vth)
+* ~4.4 mV NMOS, ~2.5 mV PMOS, divided by the gain of the integration phase) stays small
+XM5 x y p vss sg13_lv_nmos w=4u l=0.2u
+XM6 y x q vss sg13_lv_nmos w=4u l=0.2u
+XM7 x y vdd vdd sg13_lv_pmos w=4u l=0.2u
+XM8 y x vdd vdd sg13_lv_pmos w=4u l=0.2u
+* reset: x, y, p, q to vdd while clk is low
+XR1 x clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+XR2 y clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+XR3 p clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+XR4 q clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+* output: x drives one inverter (out = not x, high when the p side wins), y a dummy of the same
+* size, so both nodes see equal, state-independent loads (an SR latch hung on x, y gave ~17 mV of
+* hysteresis through its state-dependent Miller load, and a latch behind inverters cost
+* ~0.3 ns at slow_cold). The StrongARM itself holds its decision while clk is high, so out is
+* valid from the decision until clk falls, and low (reset) while clk is low.
+XI1 out x vdd vss cmp_inv
+XI2 dmy y vdd vss cmp_inv
+.ends cmp_sa
+
+.subckt cmp_inv y a vdd vss
+XP1 y a vdd vdd sg13_lv_pmos w=2u l=0.13u   ; fast rise (the decision edge)
+XN1 y a vss vss sg13_lv_nmos w=0.5u l=0.13u ; weak pull-down (reset edge only); keeps the switching
+*                                              point high so the output rises early in regeneration
+.ends cmp_inv

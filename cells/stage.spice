@@ -1,0 +1,125 @@
+* stage: 1.5-bit flip-around MDAC first stage (IHP SG13G2, 1.2 V), one level above the leaves.
+* Holds the split sampling capacitors Cs and the feedback capacitors Cf (cap_cmim, equal
+* 0.3 pF units), ota_core with its R6 loop-break pin pairs joined here, the switches, the two
+* comparators, the kit clock buffers and DAC gate drivers on vddd, and the decision logic
+* rtl/stage_logic.sv co-simulated through d_cosim (compiled to build/rtl/stage_logic.vvp).
+*
+* Flip-around MDAC, per side: p1 (sample): Cs halves and Cf bottom plates on the input, top
+* plate (xp, xn) on vcmi; p1e opens the top plate 0.3 ns before p1 ends (sampling instant).
+* p2 (amplify): Cf bottom plate to the output, each Cs half to vrefp or vrefn by the code:
+*   Vout = Vs (1 + Cs/Cf) - (Cs/Cf) D Vref,  Cs/Cf = 2 units / 2 units = 1 (drawn).
+* D = 0 puts one half of each side's Cs on vrefp and the other on vrefn (no DAC switch at
+* mid-rail, R1).
+*
+* Timing of the DAC select (break-before-make, reviewer's case):
+*  - the logic latches outh/outl at p2i's rising edge; its select outputs are ANDed with p2d,
+*    which is p2i through three kit delay cells, ANDed with p2i (rises late, falls with p2):
+*    p2i -> p2d is sized to exceed the latch + decode delay of kit gates at every corner:
+*    kit cells at transistor level (dfrbp_1 CLK->Q + xor2_1, from the same p2i) take 0.32 ns
+*    typical, 0.51 slow, 0.52 slow_cold, 0.21 fast; dlygate4sd1_1 x3 + and2_1 take 0.45,
+*    0.72, 0.73, 0.30 ns (>= 40 % margin; two delay cells left only 10 to 20 ps), so no old
+*    code reaches the DAC;
+*  - the co-simulated select follows p2d through the slow-corner and2_1 delay (0.13 ns, kit
+*    Liberty slow_1p08V_125C), on both edges: in the gates, the decode has settled before p2d
+*    rises (benches/select_timing.sp shows the margin on transistors at every corner), so the
+*    select's own delay after p2d is the last AND's; the code outputs d1, d0 get the latch +
+*    decode delay from p2 on both edges (0.49 ns: dfrbp_1 CLK->Q 0.337 ns + xor2_1 0.153 ns
+*    at 1 fF);
+*  - every other bridge: 10 ps (input), 20 ps ramps (output).
+.include cells/ota_core.spice
+.include cells/switches.spice
+.include cells/comparators.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.subckt stage vinp vinn voutp voutn vrefp vrefn vcm ibias p1 p1e p2 d1 d0 vdda vddd vss
+
+* ---- sampling and feedback capacitors: 0.3 pF cap_cmim units --------------------------
+* unit: w = l = 14.09 um: 1.5 fF/um2 * 198.5 um2 + 0.04 fF/um * 56.36 um = 300.0 fF (kit
+* cap_cmim area and perimeter terms). PLUS (top metal) on the summing node, the plate with
+* the least parasitic capacitance; every unit equal, so Cs/Cf is the unit count (2/2).
+XCsap xp bsap cap_cmim w=14.09u l=14.09u   ; Cs p side, half a: one unit
+XCsbp xp bsbp cap_cmim w=14.09u l=14.09u   ; Cs p side, half b: one unit
+XCf1p xp bfp  cap_cmim w=14.09u l=14.09u   ; Cf p side: two units in parallel
+XCf2p xp bfp  cap_cmim w=14.09u l=14.09u
+XCsan xn bsan cap_cmim w=14.09u l=14.09u   ; Cs n side, half a
+XCsbn xn bsbn cap_cmim w=14.09u l=14.09u   ; Cs n side, half b
+XCf1n xn bfn  cap_cmim w=14.09u l=14.09u   ; Cf n side: two units in parallel
+XCf2n xn bfn  cap_cmim w=14.09u l=14.09u
+
+* ---- OTA core: xp feeds inn, xn feeds inp; outp is voutp (flip-around, p half) ----------
+* R6 loop breaks joined here: cmo/cmi on net cmc; boost_n outputs bno_p/bno_n to the NMOS
+* cascode gates cgn_p/cgn_n on nets bn_p/bn_n; boost_p outputs bpo_p/bpo_n to the PMOS
+* cascode gates cgp_p/cgp_n on nets bp_p/bp_n.
+Xota xn xp voutp voutn ibias p1i vcmi cmc cmc bn_p bn_n bn_p bn_n
++ bp_p bp_n bp_p bp_n vdda vss ota_core
+
+* ---- switches ------------------------------------------------------------------------
+Xsw vinp vinn xp xn bsap bsbp bfp bsan bsbn bfn voutp voutn vcm vcmi vrefp vrefn
++ p1i p1bi p1ei p1ebi p2i p2bi rph_ap rph_bp rph_an rph_bn rnh_ap rnh_bp rnh_an rnh_bn
++ vdda vddd vss switches
+
+* ---- comparators: strobed by clk = NOT p1e (rises just after the sampling instant) ----
+Xcmp vinp vinn vrefp vrefn clk outh outl vdda vss comparators
+
+* ---- clock phases (kit cells on vddd) ------------------------------------------------
+* p1i drives the bottom-plate TG NMOS (100 um at L = 0.3 um) and the output reset: ~0.5 pF
+Xb_p1   p1i   p1  vddd vss sg13g2_buf_16  ; two stages, like p1ei, so the 0.3 ns sampling gap holds
+Xi_p1b  p1bi  p1  vddd vss sg13g2_inv_16  ; TG PMOS gates (160 um at L = 0.13 um): ~0.4 pF
+Xb_p1e  p1ei  p1e vddd vss sg13g2_buf_4   ; top-plate NMOS (2 x 8 um): ~40 fF
+Xi_p1eb p1ebi p1e vddd vss sg13g2_inv_1   ; port of switches (unused there)
+* comparator strobe from the buffered p1e: it rises after the top plates have opened, so the
+* comparators' kickback into the 50 ohm input lands after the sampling instant
+Xi_clk  clk   p1ei vddd vss sg13g2_inv_4
+Xb_p2   p2i   p2  vddd vss sg13g2_buf_4   ; bootstrap control, CMFB switches, logic clock
+Xi_p2b  p2bi  p2  vddd vss sg13g2_inv_4
+* p2d: p2i delayed past the latch and decode (see the header and p2delay below)
+Xp2d    p2i   p2d vddd vss p2delay
+
+* ---- decision logic (rtl/stage_logic.sv through d_cosim) -------------------------------
+* in = {p2, p2d, outh, outl}, out = {sp, sz, sn, d1, d0}
+Abr_in [p2i p2d outh outl] [lp2 lp2d lh ll] stage_br_in
+.model stage_br_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
+Alogic [lp2 lp2d lh ll] [lsp lsz lsn ld1 ld0] stage_logic_cosim
+.model stage_logic_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/stage_logic.vvp"]
++ delay=0.13n
+* The co-simulation's own output delay (0.13 ns, the last AND) also keeps ngspice from cutting
+* back a time step past an Icarus event (Icarus can't go back in time).
+* code path: latch + decode delay on both edges (0.13 + 0.36 = 0.49 ns)
+Ad_d1 ld1 dd1 stage_dcode
+Ad_d0 ld0 dd0 stage_dcode
+.model stage_dcode d_buffer rise_delay=0.36n fall_delay=0.36n
+Abr_out [lsp lsz lsn dd1 dd0] [sp sz sn d1 d0] stage_br_out
+.model stage_br_out dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=20p t_fall=20p
+
+* ---- DAC gate drivers (kit cells on vddd), from the one-hot select --------------------
+* PMOS to vrefp (36 um, ~70 fF gate) is on when rph_h is low; NMOS to vrefn (12 um, ~25 fF)
+* is on when rnh_h is high. Each half gets one cell, so every switch turns on one gate after
+* its select. Exactly one select is high in p2 and none outside it, so a half never has both
+* switches on, and none is on outside p2d.
+* p side: half a to vrefp when sp or sz, to vrefn when sn
+Xg_rph_ap rph_ap sp sz vddd vss sg13g2_nor2_2
+Xg_rnh_ap rnh_ap sn    vddd vss sg13g2_buf_2
+* p side: half b to vrefp when sp, to vrefn when sz or sn
+Xg_rph_bp rph_bp sp    vddd vss sg13g2_inv_2
+Xg_rnh_bp rnh_bp sz sn vddd vss sg13g2_or2_2
+* n side: half a to vrefp when sn or sz, to vrefn when sp
+Xg_rph_an rph_an sn sz vddd vss sg13g2_nor2_2
+Xg_rnh_an rnh_an sp    vddd vss sg13g2_buf_2
+* n side: half b to vrefp when sn, to vrefn when sz or sp
+Xg_rph_bn rph_bn sn    vddd vss sg13g2_inv_2
+Xg_rnh_bn rnh_bn sz sp vddd vss sg13g2_or2_2
+.ends stage
+
+* p2delay: the DAC select enable. p2d rises after p2i's rise has passed through the decision
+* latch and its decode (break-before-make at p2's start), and falls with p2i through the AND
+* alone (break-before-make at p2's end). Also instantiated by benches/select_timing.sp.
+*   p2i -> p2d (kit cells on transistors): 0.45 ns typical, 0.72 slow, 0.73 slow_cold,
+*   0.30 fast; a replica latch + decode (dfrbp_1 CLK->Q + xor2_1) from the same p2i takes
+*   0.32, 0.51, 0.52, 0.21 ns: >= 90 ps of margin at every corner. Two delay cells gave
+*   only 7 to 16 ps.
+.subckt p2delay p2i p2d vddd vss
+Xd_p2a  p2da  p2i  vddd vss sg13g2_dlygate4sd1_1
+Xd_p2b  p2db  p2da vddd vss sg13g2_dlygate4sd1_1
+Xd_p2c  p2dc  p2db vddd vss sg13g2_dlygate4sd1_1
+Xa_p2d  p2d   p2i p2dc vddd vss sg13g2_and2_1
+.ends p2delay
