@@ -70,7 +70,7 @@ Xi_p1eb p1ebi p1e vddd vss sg13g2_inv_1   ; port of switches (unused there)
 * comparator strobe from the buffered p1e: it rises after the top plates have opened, so the
 * comparators' kickback into the 50 ohm input lands after the sampling instant
 Xi_clk  clk   p1ei vddd vss sg13g2_inv_4
-Xb_p2   p2i   p2  vddd vss sg13g2_buf_4   ; bootstrap control, CMFB switches, logic clock
+Xb_p2   p2i   p2  vddd vss sg13g2_buf_4   ; bootstrap control, logic clock, p2delay
 Xi_p2b  p2bi  p2  vddd vss sg13g2_inv_4
 * p2d: p2i delayed past the latch and decode (see the header and p2delay below)
 Xp2d    p2i   p2d vddd vss p2delay
