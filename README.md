@@ -64,8 +64,9 @@ Other figures of the same runs: residue error per code region at typical -1: 0.0
 typical and 1.88 mS at slow; Cpi 213 fF, beta 0.425 and second pole 404 MHz at typical;
 closed-loop crossover 108 MHz (typical), 86 MHz (slow); comparator resolution at 10 mV
 overdrive 0.31 ns at slow_cold; bootstrap Vgs 0.91 V (slow_cold) to 1.07 V (fast), its devices
-at most 1.48 V (fast); sampling tau 0.77 ns at slow_cold; the stage bench takes 9 to 11 minutes
-a corner (CI: mean 649 s, longest 739 s, whole CI 1091 s on 8 cores). Power is a typical-only row; the other corners' power is printed for information.
+at most 1.48 V (fast); sampling tau 0.77 ns at slow_cold; the stage bench takes 9 to 12 minutes
+a corner (CI: mean 649 s, longest 739 s, whole CI 1091 s on 8 cores). Power is a typical-only
+row; the other corners' power is printed for information.
 "none": at slow and fast the output CM settles within 2 conversions, but 6 to 8 mV off vcm,
 outside the 5 mV band that defines the count.
 
