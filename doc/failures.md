@@ -79,3 +79,17 @@ named, from the runs named in the README's table unless said otherwise.
   conversion, mostly at the clock edges of 225 transistors, over 230 conversions (case 1's pass
   B doubles the ramp). reltol = 1e-3 in the stage deck halves the points (residue errors within
   6 uV of reltol = 1e-4); still open, see the pending list.
+- **Residue error at fast three times that at typical, growing with |Vs|** (0.183 mV against
+  0.074 mV in the CI run of the first cut). The outputs of conversions 196 and 197 (pass B,
+  Vs = -0.4 and +0.4 V) at fast were within 1 uV of those of pass A's swing ends, which scored
+  0.055 mV, so the circuit was not the cause. Cause: the post took Vs from the input pins
+  (after the 50 ohm) at the sampling instant, interpolated on the 1 ns print grid. The p1e
+  edge's feedthrough and the strobe's kickback move the pins by up to 50 mV from 40 ps after
+  that instant on, and where the nearest time points straddled the instant the interpolation
+  added up to 50 uV to Vs, which the ideal doubles. The fast corner's faster edges put the
+  disturbance nearer the instant. A run of the same conversions with 0.1 ns steps and
+  reltol = 1e-4 gave 0.047 mV at the swing ends, and a longer read (the error read at 12, 16,
+  18 and 19.45 ns into p2) showed no slow tail (0.057, 0.049, 0.048, 0.047 mV), so there is no
+  doublet behind it. Fix: the post reads Vs from the bench's source behind the 50 ohm, which
+  is the applied input, and the post's tests hold a record with a spike just after the
+  sampling instant.
