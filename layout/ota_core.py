@@ -1,0 +1,317 @@
+import os
+import klayout.db as db
+
+# device sizes, as in cells/ota_main.spice, boost_n.spice, boost_p.spice and cmfb.spice
+# name: (type, w um, l um, ng, drain, gate, source); bodies go to vdda (p) and vss (n)
+DEVICES = {
+    "Mt": ("p", 320, 0.5, 32, "tail", "vbp", "vdda"),
+    "M1": ("p", 120, 0.2, 12, "fnn", "inp", "tail"),
+    "M2": ("p", 120, 0.2, 12, "fnp", "inn", "tail"),
+    "Mspf": ("n", 192, 1, 32, "fnp", "vbn", "vss"),
+    "Mspc": ("n", 96, 1, 16, "fnp", "cmi", "vss"),
+    "Msnf": ("n", 192, 1, 32, "fnn", "vbn", "vss"),
+    "Msnc": ("n", 96, 1, 16, "fnn", "cmi", "vss"),
+    "Mcnp": ("n", 60, 0.5, 10, "outp", "cgn_p", "fnp"),
+    "Mcnn": ("n", 60, 0.5, 10, "outn", "cgn_n", "fnn"),
+    "Mcpp": ("p", 100, 0.25, 10, "outp", "cgp_p", "fpp"),
+    "Mcpn": ("p", 100, 0.25, 10, "outn", "cgp_n", "fpn"),
+    "Mpp": ("p", 160, 0.5, 16, "fpp", "vbp", "vdda"),
+    "Mpn": ("p", 160, 0.5, 16, "fpn", "vbp", "vdda"),
+    "MN0": ("n", 4, 2, 1, "ibias", "ibias", "vss"),
+    "MN1": ("n", 2.7, 2, 1, "vbp", "ibias", "vss"),
+    "MP1": ("p", 10, 0.5, 1, "vfpref", "vbp", "vdda"),
+    "MP1c": ("p", 6.25, 0.25, 1, "vbp", "vbcp", "vfpref"),
+    "MN2": ("n", 2, 2, 1, "vbcp", "ibias", "vss"),
+    "MPb": ("p", 2.2, 2, 1, "vbcp", "vbcp", "vdda"),
+    "MP3": ("p", 10, 0.5, 1, "p3", "vbp", "vdda"),
+    "MP3c": ("p", 6.25, 0.25, 1, "vbn", "vbcp", "p3"),
+    "MP3t": ("p", 10, 0.5, 1, "t3", "vbp", "vdda"),
+    "MP3i": ("p", 7.5, 0.2, 1, "vfnref", "vcmi", "t3"),
+    "MNrc": ("n", 3.75, 0.5, 1, "vbn", "vbcn", "vfnref"),
+    "MNr": ("n", 18, 1, 3, "vfnref", "vbn", "vss"),
+    "MP4": ("p", 5, 0.5, 1, "vbcn", "vbp", "vdda"),
+    "MNb": ("n", 0.75, 4, 1, "vbcn", "vbcn", "vss"),
+    "MP5": ("p", 5, 0.5, 1, "vcmi", "vbp", "vdda"),
+    "MNc": ("n", 16, 2, 4, "vcmi", "vcmi", "vss"),
+    "bn.MT": ("p", 36, 0.5, 4, "bn.bt", "vbp", "vdda"),
+    "bn.M1": ("p", 8, 0.5, 2, "bn.bfn", "fnp", "bn.bt"),
+    "bn.M2": ("p", 8, 0.5, 2, "bn.bfp", "fnn", "bn.bt"),
+    "bn.MR": ("p", 9, 0.5, 2, "vss", "vfnref", "bn.bt"),
+    "bn.MS1": ("n", 18, 1, 3, "bn.bfn", "vbn", "vss"),
+    "bn.MS2": ("n", 18, 1, 3, "bn.bfp", "vbn", "vss"),
+    "bn.MC1": ("n", 2.4, 0.3, 1, "bno_p", "vbcn", "bn.bfn"),
+    "bn.MC2": ("n", 2.4, 0.3, 1, "bno_n", "vbcn", "bn.bfp"),
+    "bn.MD1": ("p", 5, 0.25, 1, "bno_p", "vbcp", "bn.bpp"),
+    "bn.MD2": ("p", 5, 0.25, 1, "bno_n", "vbcp", "bn.bpn"),
+    "bn.MP1": ("p", 8, 0.5, 1, "bn.bpp", "vbp", "vdda"),
+    "bn.MP2": ("p", 8, 0.5, 1, "bn.bpn", "vbp", "vdda"),
+    "bp.MT": ("n", 30, 1, 5, "bp.bt", "vbn", "vss"),
+    "bp.M1": ("n", 8, 0.3, 2, "bp.bfn", "fpp", "bp.bt"),
+    "bp.M2": ("n", 8, 0.3, 2, "bp.bfp", "fpn", "bp.bt"),
+    "bp.MR": ("n", 8, 0.3, 2, "vdda", "vfpref", "bp.bt"),
+    "bp.MP1": ("p", 18.67, 0.5, 2, "bp.bfn", "vbp", "vdda"),
+    "bp.MP2": ("p", 18.67, 0.5, 2, "bp.bfp", "vbp", "vdda"),
+    "bp.MD1": ("p", 5, 0.25, 1, "bpo_p", "vbcp", "bp.bfn"),
+    "bp.MD2": ("p", 5, 0.25, 1, "bpo_n", "vbcp", "bp.bfp"),
+    "bp.MC1": ("n", 2.4, 0.3, 1, "bpo_p", "vbcn", "bp.bnp"),
+    "bp.MC2": ("n", 2.4, 0.3, 1, "bpo_n", "vbcn", "bp.bnn"),
+    "bp.MS1": ("n", 6, 1, 1, "bp.bnp", "vbn", "vss"),
+    "bp.MS2": ("n", 6, 1, 1, "bp.bnn", "vbn", "vss"),
+    "cm.Mr": ("n", 0.5, 0.13, 1, "cmo", "p1", "vbn"),
+}
+
+# cap_cmim: (side um, top plate, bottom plate)
+CAPACITORS = {
+    "Ccmi": (14.09, "vcmi", "vss"),
+    "bn.CC1": (4.03, "bno_p", "vss"),
+    "bn.CC2": (4.03, "bno_n", "vss"),
+    "bp.CC1": (5.72, "bpo_p", "vss"),
+    "bp.CC2": (5.72, "bpo_n", "vss"),
+    "cm.Ccp": (9.95, "cmo", "outp"),
+    "cm.Ccn": (9.95, "cmo", "outn"),
+}
+
+
+def mirrored(left):
+    # the right half is the left half mirrored, with the p and n sides exchanged
+    swap = {"Mspf": "Msnf", "Msnf": "Mspf", "Mspc": "Msnc", "Msnc": "Mspc", "Mpp": "Mpn", "Mpn": "Mpp"}
+    return left + [swap.get(t, t) for t in reversed(left)]
+
+
+def swapped(row):
+    swap = {"Mspf": "Msnf", "Msnf": "Mspf", "Mspc": "Msnc", "Msnc": "Mspc", "M1": "M2", "M2": "M1"}
+    return [swap.get(t, t) for t in row]
+
+
+# rows from the bottom up; each token is one unit of a device ("-" a dummy), and a device's
+# fingers are shared equally among its tokens
+sinks = ["-"] + mirrored("Mspf Msnf Mspc Msnf Mspf Msnc Mspf Msnf Mspc Msnf Mspf Msnc".split()) + ["-"]
+quad = "- M1 M1 M1 M2 M2 M2 -".split()
+sources = ["-"] + mirrored(("Mt Mpp Mt Mpn " * 4).split()) + ["-"]
+ROWS = [
+    ("n", "- MN1 MN0 MN2 - MNb - MNc MNc MNc MNc - MNrc - cm.Mr -".split()),
+    ("n", "- bn.MC1 bp.MC1 - bp.MR bp.M1 bp.M2 bp.M2 bp.M1 bp.MR - bp.MC2 bn.MC2 -".split()),
+    ("n", ("- bn.MS1 bn.MS2 bn.MS1 bp.MS1 MNr bp.MT bp.MT MNr bp.MT bp.MT MNr bp.MT "
+           "bp.MS2 bn.MS2 bn.MS1 bn.MS2 -").split()),
+    ("n", sinks),
+    ("n", swapped(sinks)),
+    ("n", ["-"] + "Mcnp Mcnn Mcnn Mcnp".split() * 5 + ["-"]),
+    ("p", quad),
+    ("p", swapped(quad)),
+    ("p", sources),
+    ("p", ["-", "bn.MD1", "bp.MD1", "MP1c", "-"] + "Mcpp Mcpn Mcpn Mcpp".split() * 5
+     + ["-", "MP3c", "bp.MD2", "bn.MD2", "-"]),
+    ("p", "- MP4 MP1 bn.MP1 bp.MP1 bn.MT bn.MT bn.MT bn.MT bp.MP2 bn.MP2 MP3 MP3t MP5 -".split()),
+    ("p", "- bn.MR bn.M1 bn.M2 bn.M2 bn.M1 bn.MR - MP3i - MPb -".split()),
+]
+CAP_ROW = "bn.CC1 bp.CC1 cm.Ccp cm.Ccn bp.CC2 bn.CC2 Ccmi".split()
+
+# vertical trunks on Metal3, pairs placed mirrored about the axis of symmetry (left, right)
+TRUNKS = [
+    ("fnp", "fnn"), ("outp", "outn"), ("cgn_p", "cgn_n"), ("cgp_p", "cgp_n"), ("fpp", "fpn"),
+    ("inp", "inn"), ("bno_p", "bno_n"), ("bpo_p", "bpo_n"), ("bn.bfn", "bn.bfp"),
+    ("bp.bfn", "bp.bfp"), ("bp.bnp", "bp.bnn"), ("bn.bpp", "bn.bpn"), ("cmo", "cmi"),
+    ("vbn", "vbp"), ("vbcn", "vbcp"), ("vfnref", "vfpref"), ("tail", "vcmi"), ("bn.bt", "bp.bt"),
+    ("ibias", "p3"), ("t3", "p1"),
+]
+PORTS = ("inp inn outp outn ibias p1 vcmi cmo cmi bno_p bno_n cgn_p cgn_n bpo_p bpo_n "
+         "cgp_p cgp_n vdda vss").split()
+
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+          "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+          "Via4": (66, 0), "Metal5": (67, 0), "NWell": (31, 0), "pSD": (14, 0)}
+PITCH = 0.6        # track and trunk pitch
+TRACK = 0.3        # track and trunk width
+GAP = 0.4          # between units
+SUPPLY = {"n": "vss", "p": "vdda"}
+
+layout = db.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("ota_core")
+layer = {k: layout.layer(*v) for k, v in LAYERS.items()}
+pcells = {}
+
+
+def box(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def via(name, x, y, size=0.19):
+    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(name, "SG13_dev", {k: v if isinstance(v, int) and name == "via_stack" else str(v) for k, v in params.items()})
+    return pcells[key]
+
+
+def place(cell, x, y):
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+
+
+def shapes_of(cell, name):
+    return sorted((s.dbox for s in cell.shapes(layer[name]).each()), key=lambda b: b.left)
+
+
+def um(value):
+    return f"{round(value, 4)}u"
+
+
+# units of each device
+count = {}
+for _, tokens in ROWS:
+    for t in tokens:
+        count[t] = count.get(t, 0) + 1
+for name, (kind, w, l, ng, d, g, s) in DEVICES.items():
+    assert ng % count.get(name, 0) == 0 if name in count else False, f"{name}: fingers do not divide"
+
+
+def unit(token, neighbour):
+    if token != "-":
+        kind, w, l, ng, d, g, s = DEVICES[token]
+        fingers = ng // count[token]
+        return kind, w / ng, l, fingers, d, g, s
+    kind, w, l, ng, *_ = DEVICES[neighbour]
+    return kind, w / ng, l, 1, SUPPLY[kind], SUPPLY[kind], SUPPLY[kind]
+
+
+tracks = {}   # (band, net) -> [y, xmin, xmax, layer]
+rows_y = []
+y = 0.0
+width = 0.0
+for kind, tokens in ROWS:
+    real = [t for t in tokens if t != "-"]
+    units = []
+    for i, t in enumerate(tokens):
+        neighbour = t if t != "-" else next((u for u in tokens[i:] if u != "-"), real[-1])
+        units.append(unit(t, neighbour))
+    cells = [pcell("nmos" if k == "n" else "pmos", w=um(fw * nf), l=um(l), ng=nf) for k, fw, l, nf, *_ in units]
+    sizes = [max(b.right for b in shapes_of(c, "Activ")) for c in cells]
+    span = sum(sizes) + GAP * (len(sizes) - 1)
+    width = max(width, span)
+    sd_nets = list(dict.fromkeys(n for u in units for n in (u[6], u[4])))
+    gate_nets = list(dict.fromkeys(u[5] for u in units))
+    base = y
+    tap_y = base
+    sd_y = [base + 1.45 + i * PITCH for i in range(len(sd_nets))]
+    dev_y = sd_y[-1] + 0.75
+    wmax = max(u[1] for u in units)
+    gate_y = [dev_y + wmax + 1.1 + i * PITCH for i in range(len(gate_nets))]
+    rows_y.append((kind, base, gate_y[-1] + 0.55))
+    band = len(rows_y) * 3
+    x = -span / 2
+    for (k, fw, l, nf, d, g, s), c, size in zip(units, cells, sizes):
+        place(c, x, dev_y)
+        strips = shapes_of(c, "Metal1")
+        strips = sorted({(round(b.left, 3), round(b.right, 3)) for b in strips})
+        polys = sorted({(round(b.left, 3), round(b.right, 3)) for b in shapes_of(c, "GatPoly")})
+        for i, (a, b) in enumerate(strips):
+            net = s if i % 2 == 0 else d
+            ty = sd_y[sd_nets.index(net)]
+            cx = x + (a + b) / 2
+            box("Metal1", x + a, ty - 0.145, x + b, dev_y)
+            box("Metal1", cx - 0.125, ty - 0.145, cx + 0.125, ty + 0.145)
+            via("Via1", cx, ty)
+            t = tracks.setdefault((band + 1, net), [ty, cx, cx, "Metal2"])
+            t[1], t[2] = min(t[1], cx), max(t[2], cx)
+        # gate strap: poly across the fingers, one contact a finger, Metal1 up to the gate track
+        centres = [x + (a + b) / 2 for a, b in polys]
+        sy = dev_y + fw + 0.18
+        box("GatPoly", min(x + polys[0][0], centres[0] - 0.15), sy, max(x + polys[-1][1], centres[-1] + 0.15), sy + 0.44)
+        for cx in centres:
+            via("Cont", cx, sy + 0.22, 0.16)
+        box("Metal1", centres[0] - 0.13, sy + 0.09, centres[-1] + 0.13, sy + 0.35)
+        gx = (centres[0] + centres[-1]) / 2
+        ty = gate_y[gate_nets.index(g)]
+        box("Metal1", gx - 0.13, sy + 0.09, gx + 0.13, ty + 0.145)
+        via("Via1", gx, ty)
+        t = tracks.setdefault((band + 2, g), [ty, gx, gx, "Metal2"])
+        t[1], t[2] = min(t[1], gx), max(t[2], gx)
+        x += size + GAP
+    if kind == "p":
+        box("pSD", -span / 2 - 0.2, dev_y - 0.3, span / 2 + 0.2, dev_y + wmax + 0.3)
+    # body tie along the row, doubling as a supply track
+    tracks[(band, SUPPLY[kind])] = [tap_y + 0.5, -span / 2, span / 2, "Metal2"]
+    rows_y[-1] += (span,)
+    y = gate_y[-1] + 1.2
+
+# capacitors above the rows, their plates brought down on Metal5 to Metal4 tracks
+cap_nets = list(dict.fromkeys(n for c in CAP_ROW for n in CAPACITORS[c][1:]))
+cap_y = [y + 0.5 + i * PITCH for i in range(len(cap_nets))]
+plate_y = cap_y[-1] + 1.5
+pitch = [CAPACITORS[c][0] + 4.2 for c in CAP_ROW]
+x = -(sum(pitch[:3]) - 2.1)
+for name, step in zip(CAP_ROW, pitch):
+    side, top_net, bottom_net = CAPACITORS[name]
+    place(pcell("cmim", w=um(side), l=um(side)), x, plate_y)
+    stack = pcell("via_stack", b_layer="Metal5", t_layer="TopMetal1", vn_columns=1, vn_rows=1, vt1_columns=1, vt1_rows=1)
+    sx = x + side + 1.25
+    place(stack, sx, plate_y + 0.945)
+    top.shapes(layout.layer(126, 0)).insert(db.DBox(x + side - 2.0, plate_y + 0.125, sx, plate_y + 1.765))
+    for net, cx, y2 in ((top_net, sx, plate_y + 0.945), (bottom_net, x + 0.5, plate_y - 0.3)):
+        ty = cap_y[cap_nets.index(net)]
+        box("Metal5", cx - 0.35, ty - 0.3, cx + 0.35, y2)
+        via("Via4", cx, ty)
+        t = tracks.setdefault((0, net), [ty, cx, cx, "Metal4"])
+        t[1], t[2] = min(t[1], cx), max(t[2], cx)
+    x += step
+height = plate_y + max(s for s, *_ in CAPACITORS.values()) + 0.6
+width = max(width, 2 * (x + 0.0))
+
+# Metal3 trunks, and supply trunks at both edges
+half = width / 2 + 1.2
+columns = {}
+for i, (left, right) in enumerate(TRUNKS):
+    columns.setdefault(left, []).append(-(0.6 + i * PITCH))
+    columns.setdefault(right, []).append(0.6 + i * PITCH)
+for net in ("vss", "vdda"):
+    columns[net] = [-half - (0.6 if net == "vdda" else 0), half + (0.6 if net == "vdda" else 0)]
+for (band, net), t in tracks.items():
+    if net in ("vss", "vdda"):
+        t[1], t[2] = -half - 1.2, half + 1.2
+for net, xs in columns.items():
+    ys = [t[0] for (b, n), t in tracks.items() if n == net]
+    bands = {b for (b, n) in tracks if n == net}
+    if len(bands) < 2 and net not in PORTS:
+        continue
+    for cx in xs:
+        box("Metal3", cx - 0.15, min(ys) - 0.3, cx + 0.15, max(ys) + 0.3)
+        for (b, n), t in tracks.items():
+            if n == net:
+                t[1], t[2] = min(t[1], cx), max(t[2], cx)
+                via("Via2" if t[3] == "Metal2" else "Via3", cx, t[0])
+missing = {n for (b, n) in tracks if len({b2 for (b2, n2) in tracks if n2 == n}) > 1} - set(columns)
+assert not missing, f"nets without a trunk: {missing}"
+
+for (band, net), (ty, x1, x2, metal) in tracks.items():
+    box(metal, x1 - 0.3, ty - 0.15, x2 + 0.3, ty + 0.15)
+
+# tap stripes and wells
+for kind, base, top_y, span in rows_y:
+    tap = pcell("ptap1" if kind == "n" else "ntap1", w=um(2 * half), l="1u")
+    place(tap, -half, base)
+    for i in range(int(2 * half / 2)):
+        via("Via1", -half + 1 + 2 * i, base + 0.5)
+    if kind == "p":
+        box("NWell", -half - 1.2, base - 0.5, half + 1.2, top_y + 0.3)
+
+# port labels and pins on their trunks, else on their tracks
+for net in PORTS:
+    if net in columns:
+        cx = columns[net][0]
+        ys = [t[0] for (b, n), t in tracks.items() if n == net]
+        metal, y1, y2 = (30, min(ys) - 0.3, max(ys) + 0.3)
+        x1, x2 = cx - 0.15, cx + 0.15
+    else:
+        (ty, x1, x2, name) = next(t for (b, n), t in tracks.items() if n == net)
+        metal, y1, y2 = (10, ty - 0.15, ty + 0.15)
+    top.shapes(layout.layer(metal, 2)).insert(db.DBox(x1, y1, x2, y2))
+    top.shapes(layout.layer(metal, 25)).insert(db.DText(net, (x1 + x2) / 2, (y1 + y2) / 2))
+
+out = os.environ.get("OUT", "build/layout/ota_core.gds")
+os.makedirs(os.path.dirname(out), exist_ok=True)
+layout.write(out)
+print(f"ota_core: {2 * half:.1f} x {height:.1f} um")
