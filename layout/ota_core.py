@@ -89,30 +89,29 @@ sinks = ["-"] + mirrored("Mspf Msnf Mspc Msnf Mspf Msnc Mspf Msnf Mspc Msnf Mspf
 quad = "- M1 M1 M1 M2 M2 M2 -".split()
 sources = ["-"] + mirrored(("Mt Mpp Mt Mpn " * 4).split()) + ["-"]
 ROWS = [
-    ("n", "- MN1 MN0 MN2 - MNb - MNc MNc MNc MNc - MNrc - cm.Mr -".split()),
-    ("n", "- bn.MC1 bp.MC1 - bp.MR bp.M1 bp.M2 bp.M2 bp.M1 bp.MR - bp.MC2 bn.MC2 -".split()),
-    ("n", ("- bn.MS1 bn.MS2 bn.MS1 bp.MS1 MNr bp.MT bp.MT MNr bp.MT bp.MT MNr bp.MT "
-           "bp.MS2 bn.MS2 bn.MS1 bn.MS2 -").split()),
+    ("n", ("- MN1 MN0 MN2 - MNb - MNc MNc MNc MNc - MNrc - cm.Mr - "
+           "bp.MR bp.M1 bp.M2 bp.M2 bp.M1 bp.MR -").split()),
+    ("n", ("- bn.MC1 bp.MC1 - bn.MS1 bn.MS2 bn.MS1 bp.MS1 MNr bp.MT bp.MT MNr bp.MT bp.MT MNr "
+           "bp.MT bp.MS2 bn.MS2 bn.MS1 bn.MS2 - bp.MC2 bn.MC2 -").split()),
     ("n", sinks),
     ("n", swapped(sinks)),
     ("n", ["-"] + "Mcnp Mcnn Mcnn Mcnp".split() * 5 + ["-"]),
-    ("p", quad),
-    ("p", swapped(quad)),
+    ("p", ["-", "MP3i", "-", "bn.MR", "bn.M1", "bn.M2", "-"] + quad + ["-", "bn.M2", "bn.M1", "bn.MR", "-", "MPb", "-"]),
+    ("p", "- MP4 MP1 bn.MP1 bp.MP1 bn.MT bn.MT".split() + swapped(quad)
+     + "bn.MT bn.MT bp.MP2 bn.MP2 MP3 MP3t MP5 -".split()),
     ("p", sources),
     ("p", ["-", "bn.MD1", "bp.MD1", "MP1c", "-"] + "Mcpp Mcpn Mcpn Mcpp".split() * 5
      + ["-", "MP3c", "bp.MD2", "bn.MD2", "-"]),
-    ("p", "- MP4 MP1 bn.MP1 bp.MP1 bn.MT bn.MT bn.MT bn.MT bp.MP2 bn.MP2 MP3 MP3t MP5 -".split()),
-    ("p", "- bn.MR bn.M1 bn.M2 bn.M2 bn.M1 bn.MR - MP3i - MPb -".split()),
 ]
 CAP_ROW = "bn.CC1 bp.CC1 cm.Ccp cm.Ccn bp.CC2 bn.CC2 Ccmi".split()
 
 # vertical trunks on Metal3, pairs placed mirrored about the axis of symmetry (left, right)
 TRUNKS = [
-    ("fnp", "fnn"), ("outp", "outn"), ("cgn_p", "cgn_n"), ("cgp_p", "cgp_n"), ("fpp", "fpn"),
-    ("inp", "inn"), ("bno_p", "bno_n"), ("bpo_p", "bpo_n"), ("bn.bfn", "bn.bfp"),
-    ("bp.bfn", "bp.bfp"), ("bp.bnp", "bp.bnn"), ("bn.bpp", "bn.bpn"), ("cmo", "cmi"),
-    ("vbn", "vbp"), ("vbcn", "vbcp"), ("vfnref", "vfpref"), ("tail", "vcmi"), ("bn.bt", "bp.bt"),
-    ("ibias", "p3"), ("t3", "p1"),
+    ("vdda", "vss"), ("inp", "inn"), ("vbp", "vbn"), ("fnp", "fnn"), ("vss", "vdda"),
+    ("outp", "outn"), ("vbcn", "vbcp"), ("cgn_p", "cgn_n"), ("cgp_p", "cgp_n"), ("vdda", "vss"),
+    ("fpp", "fpn"), ("vfnref", "vfpref"), ("bno_p", "bno_n"), ("tail", "vcmi"), ("bpo_p", "bpo_n"),
+    ("ibias", "p1"), ("bn.bfn", "bn.bfp"), ("cmo", "cmi"), ("bp.bfn", "bp.bfp"), ("bn.bt", "bp.bt"),
+    ("bp.bnp", "bp.bnn"), ("t3", "p3"), ("bn.bpp", "bn.bpn"),
 ]
 PORTS = ("inp inn outp outn ibias p1 vcmi cmo cmi bno_p bno_n cgn_p cgn_n bpo_p bpo_n "
          "cgp_p cgp_n vdda vss").split()
@@ -120,7 +119,8 @@ PORTS = ("inp inn outp outn ibias p1 vcmi cmo cmi bno_p bno_n cgn_p cgn_n bpo_p 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
           "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
           "Via4": (66, 0), "Metal5": (67, 0), "NWell": (31, 0), "pSD": (14, 0)}
-PITCH = 0.6        # track and trunk pitch
+PITCH = 0.6        # track pitch
+COLUMN = 0.8       # trunk pitch
 TRACK = 0.3        # track and trunk width
 GAP = 0.4          # between units
 SUPPLY = {"n": "vss", "p": "vdda"}
@@ -195,7 +195,6 @@ for kind, tokens in ROWS:
     sd_nets = list(dict.fromkeys(n for u in units for n in (u[6], u[4])))
     gate_nets = list(dict.fromkeys(u[5] for u in units))
     base = y
-    tap_y = base
     sd_y = [base + 1.45 + i * PITCH for i in range(len(sd_nets))]
     dev_y = sd_y[-1] + 0.75
     wmax = max(u[1] for u in units)
@@ -234,7 +233,7 @@ for kind, tokens in ROWS:
     if kind == "p":
         box("pSD", -span / 2 - 0.2, dev_y - 0.3, span / 2 + 0.2, dev_y + wmax + 0.3)
     # body tie along the row, doubling as a supply track
-    tracks[(band, SUPPLY[kind])] = [tap_y + 0.5, -span / 2, span / 2, "Metal2"]
+    tracks[(("tap", base), SUPPLY[kind])] = [base + 0.5, -span / 2 - 0.5, span / 2 + 0.5, "Metal2"]
     rows_y[-1] += (span,)
     y = gate_y[-1] + 1.2
 
@@ -243,7 +242,7 @@ cap_nets = list(dict.fromkeys(n for c in CAP_ROW for n in CAPACITORS[c][1:]))
 cap_y = [y + 0.5 + i * PITCH for i in range(len(cap_nets))]
 plate_y = cap_y[-1] + 1.5
 pitch = [CAPACITORS[c][0] + 4.2 for c in CAP_ROW]
-x = -(sum(pitch[:3]) - 2.1)
+x = -(sum(pitch) - 4.2) / 2
 for name, step in zip(CAP_ROW, pitch):
     side, top_net, bottom_net = CAPACITORS[name]
     place(pcell("cmim", w=um(side), l=um(side)), x, plate_y)
@@ -258,20 +257,25 @@ for name, step in zip(CAP_ROW, pitch):
         t = tracks.setdefault((0, net), [ty, cx, cx, "Metal4"])
         t[1], t[2] = min(t[1], cx), max(t[2], cx)
     x += step
-height = plate_y + max(s for s, *_ in CAPACITORS.values()) + 0.6
-width = max(width, 2 * (x + 0.0))
 
-# Metal3 trunks, and supply trunks at both edges
-half = width / 2 + 1.2
+# tap stripes, one well over every pmos row, and a last tap above the top row
+wells = [r for r in rows_y if r[0] == "p"]
+well_end = max(r[3] for r in wells) / 2 + 1
+wells.append(("p", wells[-1][2] + 0.2, wells[-1][2] + 1.2, 2 * well_end - 2))
+box("NWell", -well_end - 0.5, wells[0][1] - 0.5, well_end + 0.5, wells[-1][2] + 0.3)
+for kind, base, top_y, span in rows_y + wells[-1:]:
+    end = span / 2 + 1 if kind == "n" else well_end
+    place(pcell("ptap1" if kind == "n" else "ntap1", w=um(2 * end), l="1u"), -end, base)
+    if kind == "p":
+        tracks[(("tap", base), "vdda")] = [base + 0.5, -end - 0.5, end + 0.5, "Metal2"]
+    for i in range(int(end)):
+        via("Via1", -end + 1 + 2 * i, base + 0.5)
+
+# Metal3 trunks
 columns = {}
 for i, (left, right) in enumerate(TRUNKS):
-    columns.setdefault(left, []).append(-(0.6 + i * PITCH))
-    columns.setdefault(right, []).append(0.6 + i * PITCH)
-for net in ("vss", "vdda"):
-    columns[net] = [-half - (0.6 if net == "vdda" else 0), half + (0.6 if net == "vdda" else 0)]
-for (band, net), t in tracks.items():
-    if net in ("vss", "vdda"):
-        t[1], t[2] = -half - 1.2, half + 1.2
+    columns.setdefault(left, []).append(-(0.6 + i * COLUMN))
+    columns.setdefault(right, []).append(0.6 + i * COLUMN)
 for net, xs in columns.items():
     ys = [t[0] for (b, n), t in tracks.items() if n == net]
     bands = {b for (b, n) in tracks if n == net}
@@ -289,15 +293,6 @@ assert not missing, f"nets without a trunk: {missing}"
 for (band, net), (ty, x1, x2, metal) in tracks.items():
     box(metal, x1 - 0.3, ty - 0.15, x2 + 0.3, ty + 0.15)
 
-# tap stripes and wells
-for kind, base, top_y, span in rows_y:
-    tap = pcell("ptap1" if kind == "n" else "ntap1", w=um(2 * half), l="1u")
-    place(tap, -half, base)
-    for i in range(int(2 * half / 2)):
-        via("Via1", -half + 1 + 2 * i, base + 0.5)
-    if kind == "p":
-        box("NWell", -half - 1.2, base - 0.5, half + 1.2, top_y + 0.3)
-
 # port labels and pins on their trunks, else on their tracks
 for net in PORTS:
     if net in columns:
@@ -314,4 +309,4 @@ for net in PORTS:
 out = os.environ.get("OUT", "build/layout/ota_core.gds")
 os.makedirs(os.path.dirname(out), exist_ok=True)
 layout.write(out)
-print(f"ota_core: {2 * half:.1f} x {height:.1f} um")
+print(f"ota_core: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
