@@ -1,12 +1,15 @@
 # wander-stage: first stage of a 10-bit, 25 MS/s pipeline ADC on IHP SG13G2.
 #   make stage [CORNER=typical|slow|slow_cold|fast]   the whole stage on transistors (ramp and sine)
 #   make ota   [CORNER=...]                           open-loop gain, closed loop with booster margins, CM loop
+#   make layout                                       draws the OTA core, then signs it off (drc, lvs, pex, gain)
 #   make test                                         the CI command: signoff run, then the pending list
 CORNER ?= typical
 CONFIG := signoff/stage.toml
 VVP    := build/rtl/stage_logic.vvp
+GDS    := build/layout/ota_core.gds
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: stage ota test logic clean
+.PHONY: stage ota test logic layout gds png clean
 
 logic: $(VVP)
 
@@ -15,14 +18,32 @@ $(VVP): rtl/stage_logic.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
-stage: $(VVP)
+# The drawn core; the stage configuration simulates its extraction, so every run needs the GDS.
+$(GDS): layout/ota_core.py
+	mkdir -p $(dir $@)
+	rm -f $@
+	$(KLAYOUT) -r $< -rd out=$@ || (rm -f $@; exit 1)
+	test -s $@
+
+gds:
+	rm -f $(GDS)
+	$(MAKE) $(GDS)
+
+layout: $(GDS)
+	signoff run signoff/ota_core.toml
+
+# The committed picture of the layout.
+png: $(GDS)
+	GDS=$(GDS) PNG=doc/ota_core_layout.png $(KLAYOUT) -r layout/png.py
+
+stage: $(VVP) $(GDS)
 	signoff sim $(CONFIG) stage --corner $(CORNER)
 
-ota:
+ota: $(GDS)
 	signoff sim $(CONFIG) ota_gain ota_loop cm_loop --corner $(CORNER)
 
 # The run's time is printed before the pending list (CI_START is set by .ci/run).
-test: $(VVP)
+test: $(VVP) $(GDS)
 	signoff run $(CONFIG); status=$$?; \
 	[ -z "$${CI_START:-}" ] || echo "CI: whole run took $$(( $$(date +%s) - $$CI_START )) s"; \
 	echo; echo "== signoff/pending"; cat signoff/pending; exit $$status

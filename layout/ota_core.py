@@ -306,7 +306,7 @@ for net in PORTS:
     top.shapes(layout.layer(metal, 2)).insert(db.DBox(x1, y1, x2, y2))
     top.shapes(layout.layer(metal, 25)).insert(db.DText(net, (x1 + x2) / 2, (y1 + y2) / 2))
 
-out = os.environ.get("OUT", "build/layout/ota_core.gds")
+out = globals().get("out", "build/layout/ota_core.gds")
 os.makedirs(os.path.dirname(out), exist_ok=True)
 layout.write(out)
 print(f"ota_core: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")

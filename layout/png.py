@@ -2,11 +2,11 @@ import os
 import pya
 
 view = pya.LayoutView()
-view.load_layout(os.environ.get("GDS", "build/layout/ota_core.gds"), True)
+view.load_layout(os.environ["GDS"], True)
 view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image(os.environ.get("PNG", "doc/ota_core_layout.png"), 560, 1100)
+view.save_image(os.environ["PNG"], 560, 1100)

@@ -79,3 +79,22 @@ named, from the runs named in the README's table unless said otherwise.
   conversion, mostly at the clock edges of 225 transistors, over 230 conversions (case 1's pass
   B doubles the ramp). reltol = 1e-3 in the stage deck halves the points (residue errors within
   6 uV of reltol = 1e-4); still open, see the pending list.
+
+## OTA core layout (layout/ota_core.py, `signoff run signoff/ota_core.toml`)
+
+- **LVS found vdda shorted to vss, and DRC 4,000 ContBar and latch-up errors.** Cause: the
+  ntap1 and ptap1 PCells take their length along x from `w`, not `l`, so a 108 um `l` drew
+  vertical tap columns through every row. Fix: `w` is the stripe's length and `l` 1 um.
+- **pSD.b between neighbouring PMOS units** 0.4 um apart: each PCell draws its own pSD with
+  0.18 um of margin, leaving 0.04 um gaps. Fix: one pSD rectangle over every PMOS row.
+- **Cnt.d on the gate straps of the 0.2 um input devices.** Cause: the strap ended at the
+  outer poly edge, 0.02 um from the contact centred on the finger. Fix: the strap reaches
+  0.15 um past the outer contact centres.
+- **LU.a in the top PMOS row**, its far devices more than 20 um from the ntap below its track
+  band. Fix: a second ntap stripe above the top row.
+- **NBL.b notches** once each PMOS row had its own well and tap length: the ntap1 PCell draws
+  nBuLay around the stripe, and stripes of unequal length left notches under 1.5 um. Fix: one
+  NWell over all PMOS rows and ntap stripes of one length.
+- **LVS left five cap_cmim bottom plates on unnamed nets.** Cause: the first row's tap track
+  and the capacitor band's vss track shared one key in the script's track table, so the
+  Metal4 track was drawn at the tap's height. Fix: tap tracks have keys of their own.
