@@ -89,19 +89,18 @@ sinks = ["-"] + mirrored("Mspf Msnf Mspc Msnf Mspf Msnc Mspf Msnf Mspc Msnf Mspf
 quad = "- M1 M1 M1 M2 M2 M2 -".split()
 sources = ["-"] + mirrored(("Mt Mpp Mt Mpn " * 4).split()) + ["-"]
 ROWS = [
-    ("n", ("- MN1 MN0 MN2 - MNb - MNc MNc MNc MNc - MNrc - cm.Mr - "
-           "bp.MR bp.M1 bp.M2 bp.M2 bp.M1 bp.MR -").split()),
-    ("n", ("- bn.MC1 bp.MC1 - bn.MS1 bn.MS2 bn.MS1 bp.MS1 MNr bp.MT bp.MT MNr bp.MT bp.MT MNr "
-           "bp.MT bp.MS2 bn.MS2 bn.MS1 bn.MS2 - bp.MC2 bn.MC2 -").split()),
+    ("n", "- MN1 MN0 MN2 - MNb - MNc MNc MNc MNc - MNrc - cm.Mr - MNr MNr MNr -".split()),
     ("n", sinks),
     ("n", swapped(sinks)),
-    ("n", ["-"] + "Mcnp Mcnn Mcnn Mcnp".split() * 5 + ["-"]),
-    ("p", ["-", "MP3i", "-", "bn.MR", "bn.M1", "bn.M2", "-"] + quad + ["-", "bn.M2", "bn.M1", "bn.MR", "-", "MPb", "-"]),
-    ("p", "- MP4 MP1 bn.MP1 bp.MP1 bn.MT bn.MT".split() + swapped(quad)
-     + "bn.MT bn.MT bp.MP2 bn.MP2 MP3 MP3t MP5 -".split()),
+    ("n", "- bn.MC1 bn.MS1 bn.MS2 bn.MS1 -".split() + "Mcnp Mcnn Mcnn Mcnp".split() * 5
+     + "- bn.MS2 bn.MS1 bn.MS2 bn.MC2 -".split()),
+    ("p", "- MP3i - bn.MR bn.M1 bn.M2".split() + quad + "bn.M2 bn.M1 bn.MR - MPb -".split()),
+    ("p", "- bn.MD1 MP4 MP1 bn.MP1 bp.MP1 bn.MT bn.MT".split() + swapped(quad)
+     + "bn.MT bn.MT bp.MP2 bn.MP2 MP3 MP3t MP5 bn.MD2 -".split()),
     ("p", sources),
-    ("p", ["-", "bn.MD1", "bp.MD1", "MP1c", "-"] + "Mcpp Mcpn Mcpn Mcpp".split() * 5
-     + ["-", "MP3c", "bp.MD2", "bn.MD2", "-"]),
+    ("p", "- bp.MD1 MP1c -".split() + "Mcpp Mcpn Mcpn Mcpp".split() * 5 + "- MP3c bp.MD2 -".split()),
+    ("n", ("- bp.MC1 bp.MS1 bp.MT bp.MT - bp.MR bp.M1 bp.M2 bp.M2 bp.M1 bp.MR - "
+           "bp.MT bp.MT bp.MT bp.MS2 bp.MC2 -").split()),
 ]
 CAP_ROW = "bn.CC1 bp.CC1 cm.Ccp cm.Ccn bp.CC2 bn.CC2 Ccmi".split()
 
@@ -121,7 +120,7 @@ LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), 
           "Via4": (66, 0), "Metal5": (67, 0), "NWell": (31, 0), "pSD": (14, 0)}
 PITCH = 0.6        # track pitch
 COLUMN = 0.8       # trunk pitch
-TRACK = 0.3        # track and trunk width
+TRACK = 0.2        # track and trunk width
 GAP = 0.4          # between units
 SUPPLY = {"n": "vss", "p": "vdda"}
 
@@ -192,8 +191,13 @@ for kind, tokens in ROWS:
     sizes = [max(b.right for b in shapes_of(c, "Activ")) for c in cells]
     span = sum(sizes) + GAP * (len(sizes) - 1)
     width = max(width, span)
-    sd_nets = list(dict.fromkeys(n for u in units for n in (u[6], u[4])))
+    # the supply track sits between the two halves' nets
+    sd_nets = [n for n in dict.fromkeys(n for u in units for n in (u[6], u[4])) if n != SUPPLY[kind]]
+    sd_nets.insert(len(sd_nets) // 2, SUPPLY[kind])
     gate_nets = list(dict.fromkeys(u[5] for u in units))
+    if rows_y and rows_y[-1][0] == "p" and kind == "n":
+        well_top = y
+        y += 2.5
     base = y
     sd_y = [base + 1.45 + i * PITCH for i in range(len(sd_nets))]
     dev_y = sd_y[-1] + 0.75
@@ -261,7 +265,8 @@ for name, step in zip(CAP_ROW, pitch):
 # tap stripes, one well over every pmos row, and a last tap above the top row
 wells = [r for r in rows_y if r[0] == "p"]
 well_end = max(r[3] for r in wells) / 2 + 1
-wells.append(("p", wells[-1][2] + 0.2, wells[-1][2] + 1.2, 2 * well_end - 2))
+well_top = well_top if ROWS[-1][0] == "n" else wells[-1][2] + 0.2
+wells.append(("p", well_top, well_top + 1, 2 * well_end - 2))
 box("NWell", -well_end - 0.5, wells[0][1] - 0.5, well_end + 0.5, wells[-1][2] + 0.3)
 for kind, base, top_y, span in rows_y + wells[-1:]:
     end = span / 2 + 1 if kind == "n" else well_end
@@ -282,7 +287,7 @@ for net, xs in columns.items():
     if len(bands) < 2 and net not in PORTS:
         continue
     for cx in xs:
-        box("Metal3", cx - 0.15, min(ys) - 0.3, cx + 0.15, max(ys) + 0.3)
+        box("Metal3", cx - TRACK / 2, min(ys) - 0.3, cx + TRACK / 2, max(max(ys), min(ys) + 0.6) + 0.3)
         for (b, n), t in tracks.items():
             if n == net:
                 t[1], t[2] = min(t[1], cx), max(t[2], cx)
@@ -291,18 +296,18 @@ missing = {n for (b, n) in tracks if len({b2 for (b2, n2) in tracks if n2 == n})
 assert not missing, f"nets without a trunk: {missing}"
 
 for (band, net), (ty, x1, x2, metal) in tracks.items():
-    box(metal, x1 - 0.3, ty - 0.15, x2 + 0.3, ty + 0.15)
+    box(metal, x1 - 0.3, ty - TRACK / 2, x2 + 0.3, ty + TRACK / 2)
 
 # port labels and pins on their trunks, else on their tracks
 for net in PORTS:
     if net in columns:
         cx = columns[net][0]
         ys = [t[0] for (b, n), t in tracks.items() if n == net]
-        metal, y1, y2 = (30, min(ys) - 0.3, max(ys) + 0.3)
-        x1, x2 = cx - 0.15, cx + 0.15
+        metal, y1, y2 = (30, min(ys) - 0.3, max(max(ys), min(ys) + 0.6) + 0.3)
+        x1, x2 = cx - TRACK / 2, cx + TRACK / 2
     else:
         (ty, x1, x2, name) = next(t for (b, n), t in tracks.items() if n == net)
-        metal, y1, y2 = (10, ty - 0.15, ty + 0.15)
+        metal, y1, y2 = (10, ty - TRACK / 2, ty + TRACK / 2)
     top.shapes(layout.layer(metal, 2)).insert(db.DBox(x1, y1, x2, y2))
     top.shapes(layout.layer(metal, 25)).insert(db.DText(net, (x1 + x2) / 2, (y1 + y2) / 2))
 
