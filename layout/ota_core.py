@@ -117,7 +117,7 @@ PORTS = ("inp inn outp outn ibias p1 vcmi cmo cmi bno_p bno_n cgn_p cgn_n bpo_p 
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
           "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-          "Via4": (66, 0), "Metal5": (67, 0), "NWell": (31, 0), "pSD": (14, 0)}
+          "Via4": (66, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "pSD": (14, 0)}
 PITCH = 0.6        # track pitch
 COLUMN = 0.8       # trunk pitch
 TRACK = 0.2        # track and trunk width
@@ -143,7 +143,9 @@ def via(name, x, y, size=0.19):
 def pcell(name, **params):
     key = (name, tuple(sorted(params.items())))
     if key not in pcells:
-        pcells[key] = layout.create_cell(name, "SG13_dev", {k: v if isinstance(v, int) and name == "via_stack" else str(v) for k, v in params.items()})
+        # the via stack takes its counts as integers, every other PCell strings
+        values = {k: v if name == "via_stack" else str(v) for k, v in params.items()}
+        pcells[key] = layout.create_cell(name, "SG13_dev", values)
     return pcells[key]
 
 
@@ -164,8 +166,9 @@ count = {}
 for _, tokens in ROWS:
     for t in tokens:
         count[t] = count.get(t, 0) + 1
-for name, (kind, w, l, ng, d, g, s) in DEVICES.items():
-    assert ng % count.get(name, 0) == 0 if name in count else False, f"{name}: fingers do not divide"
+for name, (kind, w, l, ng, *_) in DEVICES.items():
+    assert name in count and ng % count[name] == 0, f"{name}: its fingers do not share out over its units"
+assert set(CAP_ROW) == set(CAPACITORS)
 
 
 def unit(token, neighbour):
@@ -180,7 +183,6 @@ def unit(token, neighbour):
 tracks = {}   # (band, net) -> [y, xmin, xmax, layer]
 rows_y = []
 y = 0.0
-width = 0.0
 for kind, tokens in ROWS:
     real = [t for t in tokens if t != "-"]
     units = []
@@ -190,7 +192,6 @@ for kind, tokens in ROWS:
     cells = [pcell("nmos" if k == "n" else "pmos", w=um(fw * nf), l=um(l), ng=nf) for k, fw, l, nf, *_ in units]
     sizes = [max(b.right for b in shapes_of(c, "Activ")) for c in cells]
     span = sum(sizes) + GAP * (len(sizes) - 1)
-    width = max(width, span)
     # the supply track sits between the two halves' nets
     sd_nets = [n for n in dict.fromkeys(n for u in units for n in (u[6], u[4])) if n != SUPPLY[kind]]
     sd_nets.insert(len(sd_nets) // 2, SUPPLY[kind])
@@ -253,7 +254,7 @@ for name, step in zip(CAP_ROW, pitch):
     stack = pcell("via_stack", b_layer="Metal5", t_layer="TopMetal1", vn_columns=1, vn_rows=1, vt1_columns=1, vt1_rows=1)
     sx = x + side + 1.25
     place(stack, sx, plate_y + 0.945)
-    top.shapes(layout.layer(126, 0)).insert(db.DBox(x + side - 2.0, plate_y + 0.125, sx, plate_y + 1.765))
+    box("TopMetal1", x + side - 2.0, plate_y + 0.125, sx, plate_y + 1.765)
     for net, cx, y2 in ((top_net, sx, plate_y + 0.945), (bottom_net, x + 0.5, plate_y - 0.3)):
         ty = cap_y[cap_nets.index(net)]
         box("Metal5", cx - 0.35, ty - 0.3, cx + 0.35, y2)
@@ -298,18 +299,14 @@ assert not missing, f"nets without a trunk: {missing}"
 for (band, net), (ty, x1, x2, metal) in tracks.items():
     box(metal, x1 - 0.3, ty - TRACK / 2, x2 + 0.3, ty + TRACK / 2)
 
-# port labels and pins on their trunks, else on their tracks
+# port pins and labels on their first trunks
+assert set(PORTS) <= set(columns)
 for net in PORTS:
-    if net in columns:
-        cx = columns[net][0]
-        ys = [t[0] for (b, n), t in tracks.items() if n == net]
-        metal, y1, y2 = (30, min(ys) - 0.3, max(max(ys), min(ys) + 0.6) + 0.3)
-        x1, x2 = cx - TRACK / 2, cx + TRACK / 2
-    else:
-        (ty, x1, x2, name) = next(t for (b, n), t in tracks.items() if n == net)
-        metal, y1, y2 = (10, ty - TRACK / 2, ty + TRACK / 2)
-    top.shapes(layout.layer(metal, 2)).insert(db.DBox(x1, y1, x2, y2))
-    top.shapes(layout.layer(metal, 25)).insert(db.DText(net, (x1 + x2) / 2, (y1 + y2) / 2))
+    cx = columns[net][0]
+    ys = [t[0] for (b, n), t in tracks.items() if n == net]
+    pin = db.DBox(cx - TRACK / 2, min(ys) - 0.3, cx + TRACK / 2, max(max(ys), min(ys) + 0.6) + 0.3)
+    top.shapes(layout.layer(30, 2)).insert(pin)
+    top.shapes(layout.layer(30, 25)).insert(db.DText(net, pin.center().x, pin.center().y))
 
 out = globals().get("out", "build/layout/ota_core.gds")
 os.makedirs(os.path.dirname(out), exist_ok=True)
