@@ -8,8 +8,8 @@ PMOS input pair and a switched-capacitor CMFB, two StrongARM comparators at +-Vr
 rppd ladder, and a small SystemVerilog decision latch that drives the three-level DAC through
 kit cells. Its headline figure is residue settling within a quarter of a 10-bit LSB (0.39 mV
 at the output) inside one amplify phase at every corner. This is the first cut: the whole stage
-on transistors, every transistor row with its bench; the core is not drawn yet, and the model
-and pipeline come later (`signoff/pending`).
+on transistors, every transistor row with its bench. The OTA core is drawn, and every bench
+that holds it simulates its extraction; the model and pipeline come later (`signoff/pending`).
 
 ```
  vinp/vinn ──┬──[switches: p1 bottom plates]──Cs (2 halves), Cf──┬── xp/xn ──[ota_core]──┬── voutp/voutn
@@ -30,7 +30,7 @@ change to it: `docs/architecture.md`. Review findings and the test of each: `doc
 
 ## Results
 
-Every figure comes from the schematic (kit transistors, no layout extracted yet), from
+Every figure in this table comes from the schematic (kit transistors, before the core was drawn), from
 `signoff sim signoff/stage.toml BENCH --corner ...` runs of this commit's netlists on
 2026-12-19; `make test` (`signoff run`) repeats them all. Limits in brackets; **bold** is
 unmet (each is on the pending list).
@@ -70,16 +70,61 @@ row; the other corners' power is printed for information.
 "none": at slow and fast the output CM settles within 2 conversions, but 6 to 8 mV off vcm,
 outside the 5 mV band that defines the count.
 
+## OTA core layout
+
+`layout/ota_core.py` draws `ota_core` (ota_main, boost_n, boost_p and cmfb) with the kit's
+PCells into `build/layout/ota_core.gds`, and `make layout` signs it off with
+`signoff run signoff/ota_core.toml`: DRC, LVS, capacitance extraction and ota_dc_gain on the
+extracted core at the four corners. The device sizes stand in one table at the top of the
+script, copied from the cell files. The devices sit in rows of equal-size units, each row with
+its ptap or ntap stripe, its source and drain tracks on Metal2 below and its gate tracks above.
+Metal3 trunks join the rows, each differential pair mirrored about the vertical axis, and the
+port pins (the five loop-break pairs included) are labelled on their trunks. From the bottom:
+the bias row; the NMOS sinks in two rows, common-centroid in both directions with end dummies;
+the NMOS cascodes (ABBA) with boost_n's NMOS; the input pair as a cross-coupled quad over two
+rows, flanked by boost_n's input pair and the small PMOS sources; the PMOS sources interdigitated
+with the tail; the PMOS cascodes (ABBA); boost_p's NMOS above the well; the cap_cmim row on top.
+`make png` redraws `doc/ota_core_layout.png`.
+
+No device is resized. Devices with several fingers are drawn as units of one or two fingers
+(for example M1 and M2 as six units of two 10 um fingers each, the sinks as units of two 6 um
+fingers), which LVS merges back to the schematic's total width. The core measures 88.9 x
+195.1 um (17,338 um2), and its extraction holds 1.33 pF of wiring capacitance in all.
+
+Figures of the extracted core, from runs of this commit on 2026-12-20 (`signoff run
+signoff/ota_core.toml` for ota_dc_gain; `signoff sim signoff/stage.toml BENCH --corner ...`
+for the rest, with the switches still schematic), against the schematic table above:
+
+| Figure (bench) | Corner | Extracted | Schematic |
+|---|---|---|---|
+| gain_db (ota_gain) | typical / slow / slow_cold / fast | 87.9 / 84.9 / 89.3 / 89.4 | 87.9 / 84.9 / 89.3 / 89.4 |
+| gain_end_db (ota_gain) | slow | 81.9 | 81.9 |
+| cpi_ff, beta, p2_mhz (ota_gain) | slow | 189, 0.432, 358 | |
+| pm_deg (ota_loop) | typical / fast | 72.5 / 71.4 | 74.4 / 73.1 |
+| boostn_pm_deg (ota_loop) | typical / fast | 65.0 / 64.5 | 65.7 / 64.8 |
+| boostp_pm_deg (ota_loop) | typical / fast | 68.1 / 67.4 | 72.5 / 71.7 |
+| pm_deg (cm_loop) | typical | 90.4 | 88.1 |
+| input_noise_uv (noise) | typical, 27 C / 85 C | 169.9 / 186.6 | 175.2 / 192.5 |
+
+The stage bench has not been run on the extracted core yet. Note that ota_loop's t0 (the
+loop gain at 10 Hz, from single-ended ratios at the break) reads 52.4 dB extracted against
+60.1 dB on the schematic at typical. The differential gain at the break is the same in both
+(87.8 dB at 1 kHz), and the drawn core's slight asymmetry puts a common-mode part at the break
+that the single-ended ratio picks up where the differential signal is smallest.
+
 ## Use
 
     make stage                  # the whole stage on transistors at typical: ramp (two passes) and sine
     make stage CORNER=slow      # the same at another corner (slow, slow_cold, fast)
     make ota                    # ota_gain, ota_loop (with the booster loop margins), cm_loop
+    make layout                 # draws the OTA core and signs it off (drc, lvs, extraction, gain)
+    make gds                    # draws the OTA core only; the stage configuration needs its GDS
+    make png                    # the layout picture in doc/
     make test                   # the tests, as CI runs them: signoff run, then the pending list
 
 `.ci/run` installs what the tests use, checks each tool and runs `make test`.
 
 Tools it needs: `signoff` (the project's sign-off command), ngspice 45 with its d_cosim and
-`ivlng.so`, Icarus Verilog (iverilog, vvp), python3 with NumPy, and the IHP SG13G2 kit under
-`PDK_ROOT`. `signoff run signoff/stage.toml` ends with one line: only SIGNOFF PASS is signed
+`ivlng.so`, Icarus Verilog (iverilog, vvp), python3 with NumPy, KLayout (`klayout -zz`, for the
+core's GDS and its picture), and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run signoff/stage.toml` ends with one line: only SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
