@@ -75,11 +75,14 @@ alter @itmp[acmag] = 0
 alter @itmn[acmag] = 0
 let t = 1/(1/(1+{$pv}.tv) + 1/(1+ti)) - 1
 let tdb = db(t)
+* cph unwraps from 1 Hz, where a drawn core's small asymmetry can start it a turn away, so
+* every margin is folded into -180 to 180 deg
 let tph = 180/pi*cph(t)
 meas ac t0 find tdb at=10
 meas ac fc when tdb=0 fall=1
 meas ac phc find tph when tdb=0 fall=1
 let pm = 180 + phc
+let pm = pm - 360*floor((pm + 180)/360)
 let fcm = fc/1e6
 set pm_deg = $&pm
 set ugf_mhz = $&fcm
@@ -107,6 +110,7 @@ meas ac tn0 find tdb at=10
 meas ac fcn when tdb=0 fall=last
 meas ac phn find tph when tdb=0 fall=last
 let pmn = 180 + phn
+let pmn = pmn - 360*floor((pmn + 180)/360)
 let fcnm = fcn/1e6
 set boostn_pm_deg = $&pmn
 set boostn_ugf_mhz = $&fcnm
@@ -132,6 +136,7 @@ meas ac tp0 find tdb at=10
 meas ac fcp when tdb=0 fall=last
 meas ac php find tph when tdb=0 fall=last
 let pmp = 180 + php
+let pmp = pmp - 360*floor((pmp + 180)/360)
 let fcpm = fcp/1e6
 set boostp_pm_deg = $&pmp
 set boostp_ugf_mhz = $&fcpm

@@ -95,20 +95,24 @@ ROWS = [
     ("n", "- bn.MC1 bn.MS1 bn.MS2 bn.MS1 -".split() + "Mcnp Mcnn Mcnn Mcnp".split() * 5
      + "- bn.MS2 bn.MS1 bn.MS2 bn.MC2 -".split()),
     ("p", "- MP3i - bn.MR bn.M1 bn.M2".split() + quad + "bn.M2 bn.M1 bn.MR - MPb -".split()),
-    ("p", "- bn.MD1 MP4 MP1 bn.MP1 bp.MP1 bn.MT bn.MT".split() + swapped(quad)
-     + "bn.MT bn.MT bp.MP2 bn.MP2 MP3 MP3t MP5 bn.MD2 -".split()),
+    ("p", "- bn.MD1 MP4 MP1 MP3 bn.MP1 bp.MP1 bn.MT bn.MT".split() + swapped(quad)
+     + "bn.MT bn.MT bp.MP2 bn.MP2 MP3t MP5 - bn.MD2 -".split()),
     ("p", sources),
     ("p", "- bp.MD1 MP1c -".split() + "Mcpp Mcpn Mcpn Mcpp".split() * 5 + "- MP3c bp.MD2 -".split()),
     ("n", ("- bp.MC1 bp.MS1 bp.MT bp.MT - bp.MR bp.M1 bp.M2 bp.M2 bp.M1 bp.MR - "
            "bp.MT bp.MT bp.MT bp.MS2 bp.MC2 -").split()),
 ]
-CAP_ROW = "bn.CC1 bp.CC1 cm.Ccp cm.Ccn bp.CC2 bn.CC2 Ccmi".split()
+# capacitors left of the bar have their top-plate contact on the left, the others on the right
+FLIPPED = {2, 4, 7}
+CAP_ROW = "Ccmi bn.CC1 bp.CC1 cm.Ccp | cm.Ccn bp.CC2 bn.CC2".split()
 
-# vertical trunks on Metal3, pairs placed mirrored about the axis of symmetry (left, right)
+# vertical trunks on Metal3, pairs placed mirrored about the axis of symmetry (left, right);
+# supply pairs between the signal pairs shield them from each other
 TRUNKS = [
-    ("vdda", "vss"), ("inp", "inn"), ("vbp", "vbn"), ("fnp", "fnn"), ("vss", "vdda"),
-    ("outp", "outn"), ("vbcn", "vbcp"), ("cgn_p", "cgn_n"), ("cgp_p", "cgp_n"), ("vdda", "vss"),
-    ("fpp", "fpn"), ("vfnref", "vfpref"), ("bno_p", "bno_n"), ("tail", "vcmi"), ("bpo_p", "bpo_n"),
+    ("vdda", "vss"), ("inp", "inn"), ("vss", "vdda"), ("fnp", "fnn"), ("vdda", "vss"), ("outp", "outn"),
+    ("vss", "vdda"), ("fpp", "fpn"), ("vdda", "vss"), ("cgn_p", "cgn_n"), ("vss", "vdda"),
+    ("cgp_p", "cgp_n"), ("vdda", "vss"), ("bno_p", "bno_n"), ("vss", "vdda"), ("bpo_p", "bpo_n"),
+    ("vdda", "vss"), ("vbp", "vbn"), ("vbcn", "vbcp"), ("vfnref", "vfpref"), ("tail", "vcmi"),
     ("ibias", "p1"), ("bn.bfn", "bn.bfp"), ("cmo", "cmi"), ("bp.bfn", "bp.bfp"), ("bn.bt", "bp.bt"),
     ("bp.bnp", "bp.bnn"), ("t3", "p3"), ("bn.bpp", "bn.bpn"),
 ]
@@ -161,6 +165,18 @@ def um(value):
     return f"{round(value, 4)}u"
 
 
+def ordered(nets, middle, flip=False):
+    # the two halves' nets mirrored about the middle net, so that each pair sees the same neighbours;
+    # rows in FLIPPED put the n side's nets nearest the devices, which evens out the stub lengths
+    nets = list(dict.fromkeys(nets))[:: -1 if flip else 1]
+    pairs = [(a, b) for a, b in TRUNKS if a in nets and b in nets and not {a, b} & set(SUPPLY.values())]
+    paired = {n for pair in pairs for n in pair}
+    single = [n for n in nets if n not in paired and n != middle]
+    centre = single[: len(single) // 2] + [middle] * (middle in nets) + single[len(single) // 2:]
+    order = [a for a, b in pairs] + centre + [b for a, b in reversed(pairs)]
+    return order[::-1] if flip else order
+
+
 # units of each device
 count = {}
 for _, tokens in ROWS:
@@ -168,7 +184,7 @@ for _, tokens in ROWS:
         count[t] = count.get(t, 0) + 1
 for name, (kind, w, l, ng, *_) in DEVICES.items():
     assert name in count and ng % count[name] == 0, f"{name}: its fingers do not share out over its units"
-assert set(CAP_ROW) == set(CAPACITORS)
+assert set(CAP_ROW) - {"|"} == set(CAPACITORS)
 
 
 def unit(token, neighbour):
@@ -183,7 +199,7 @@ def unit(token, neighbour):
 tracks = {}   # (band, net) -> [y, xmin, xmax, layer]
 rows_y = []
 y = 0.0
-for kind, tokens in ROWS:
+for index, (kind, tokens) in enumerate(ROWS):
     real = [t for t in tokens if t != "-"]
     units = []
     for i, t in enumerate(tokens):
@@ -192,10 +208,8 @@ for kind, tokens in ROWS:
     cells = [pcell("nmos" if k == "n" else "pmos", w=um(fw * nf), l=um(l), ng=nf) for k, fw, l, nf, *_ in units]
     sizes = [max(b.right for b in shapes_of(c, "Activ")) for c in cells]
     span = sum(sizes) + GAP * (len(sizes) - 1)
-    # the supply track sits between the two halves' nets
-    sd_nets = [n for n in dict.fromkeys(n for u in units for n in (u[6], u[4])) if n != SUPPLY[kind]]
-    sd_nets.insert(len(sd_nets) // 2, SUPPLY[kind])
-    gate_nets = list(dict.fromkeys(u[5] for u in units))
+    sd_nets = ordered([n for u in units for n in (u[6], u[4])], SUPPLY[kind], index in FLIPPED)
+    gate_nets = ordered([u[5] for u in units], SUPPLY[kind], index in FLIPPED)
     if rows_y and rows_y[-1][0] == "p" and kind == "n":
         well_top = y
         y += 2.5
@@ -205,7 +219,7 @@ for kind, tokens in ROWS:
     wmax = max(u[1] for u in units)
     gate_y = [dev_y + wmax + 1.1 + i * PITCH for i in range(len(gate_nets))]
     rows_y.append((kind, base, gate_y[-1] + 0.55))
-    band = len(rows_y) * 3
+    row = len(rows_y) * 3
     x = -span / 2
     for (k, fw, l, nf, d, g, s), c, size in zip(units, cells, sizes):
         place(c, x, dev_y)
@@ -219,7 +233,7 @@ for kind, tokens in ROWS:
             box("Metal1", x + a, ty - 0.145, x + b, dev_y)
             box("Metal1", cx - 0.125, ty - 0.145, cx + 0.125, ty + 0.145)
             via("Via1", cx, ty)
-            t = tracks.setdefault((band + 1, net), [ty, cx, cx, "Metal2"])
+            t = tracks.setdefault((row + 1, net), [ty, cx, cx, "Metal2"])
             t[1], t[2] = min(t[1], cx), max(t[2], cx)
         # gate strap: poly across the fingers, one contact a finger, Metal1 up to the gate track
         centres = [x + (a + b) / 2 for a, b in polys]
@@ -232,7 +246,7 @@ for kind, tokens in ROWS:
         ty = gate_y[gate_nets.index(g)]
         box("Metal1", gx - 0.13, sy + 0.09, gx + 0.13, ty + 0.145)
         via("Via1", gx, ty)
-        t = tracks.setdefault((band + 2, g), [ty, gx, gx, "Metal2"])
+        t = tracks.setdefault((row + 2, g), [ty, gx, gx, "Metal2"])
         t[1], t[2] = min(t[1], gx), max(t[2], gx)
         x += size + GAP
     if kind == "p":
@@ -243,25 +257,30 @@ for kind, tokens in ROWS:
     y = gate_y[-1] + 1.2
 
 # capacitors above the rows, their plates brought down on Metal5 to Metal4 tracks
-cap_nets = list(dict.fromkeys(n for c in CAP_ROW for n in CAPACITORS[c][1:]))
+cap_nets = ordered([n for c in CAP_ROW if c != "|" for n in CAPACITORS[c][1:]], "vss")
 cap_y = [y + 0.5 + i * PITCH for i in range(len(cap_nets))]
 plate_y = cap_y[-1] + 1.5
-pitch = [CAPACITORS[c][0] + 4.2 for c in CAP_ROW]
-x = -(sum(pitch) - 4.2) / 2
-for name, step in zip(CAP_ROW, pitch):
+stack = pcell("via_stack", b_layer="Metal5", t_layer="TopMetal1", vn_columns=1, vn_rows=1, vt1_columns=1, vt1_rows=1)
+x = -(sum(CAPACITORS[c][0] + 4.2 for c in CAP_ROW if c != "|") + 2.0) / 2
+left = True
+for name in CAP_ROW:
+    if name == "|":
+        left, x = False, x + 2.0
+        continue
     side, top_net, bottom_net = CAPACITORS[name]
-    place(pcell("cmim", w=um(side), l=um(side)), x, plate_y)
-    stack = pcell("via_stack", b_layer="Metal5", t_layer="TopMetal1", vn_columns=1, vn_rows=1, vt1_columns=1, vt1_rows=1)
-    sx = x + side + 1.25
+    cap_x = x + 4.2 if left else x
+    place(pcell("cmim", w=um(side), l=um(side)), cap_x, plate_y)
+    sx = cap_x - 1.25 if left else cap_x + side + 1.25
     place(stack, sx, plate_y + 0.945)
-    box("TopMetal1", x + side - 2.0, plate_y + 0.125, sx, plate_y + 1.765)
-    for net, cx, y2 in ((top_net, sx, plate_y + 0.945), (bottom_net, x + 0.5, plate_y - 0.3)):
+    box("TopMetal1", sx, plate_y + 0.125, cap_x + 2.0 if left else cap_x + side - 2.0, plate_y + 1.765)
+    bx = cap_x + side - 0.5 if left else cap_x + 0.5
+    for net, cx, y2 in ((top_net, sx, plate_y + 0.945), (bottom_net, bx, plate_y - 0.3)):
         ty = cap_y[cap_nets.index(net)]
         box("Metal5", cx - 0.35, ty - 0.3, cx + 0.35, y2)
         via("Via4", cx, ty)
         t = tracks.setdefault((0, net), [ty, cx, cx, "Metal4"])
         t[1], t[2] = min(t[1], cx), max(t[2], cx)
-    x += step
+    x += side + 4.2
 
 # tap stripes, one well over every pmos row, and a last tap above the top row
 wells = [r for r in rows_y if r[0] == "p"]
@@ -296,8 +315,8 @@ for net, xs in columns.items():
 missing = {n for (b, n) in tracks if len({b2 for (b2, n2) in tracks if n2 == n}) > 1} - set(columns)
 assert not missing, f"nets without a trunk: {missing}"
 
-for (band, net), (ty, x1, x2, metal) in tracks.items():
-    box(metal, x1 - 0.3, ty - TRACK / 2, x2 + 0.3, ty + TRACK / 2)
+for (_, net), (ty, x1, x2, metal) in tracks.items():
+    box(metal, x1 - 0.3, ty - TRACK / 2, max(x2, x1 + 0.2) + 0.3, ty + TRACK / 2)
 
 # port pins and labels on their first trunks
 assert set(PORTS) <= set(columns)

@@ -89,7 +89,9 @@ with the tail; the PMOS cascodes (ABBA); boost_p's NMOS above the well; the cap_
 No device is resized. Devices with several fingers are drawn as units of one or two fingers
 (for example M1 and M2 as six units of two 10 um fingers each, the sinks as units of two 6 um
 fingers), which LVS merges back to the schematic's total width. The core measures 88.9 x
-195.1 um (17,338 um2), and its extraction holds 1.33 pF of wiring capacitance in all.
+195.1 um (17,338 um2), and its extraction holds 1.26 pF of wiring capacitance in all. The
+tracks of each row are ordered so that the two halves' nets mirror about the supply track, and
+rows 2, 4 and 7 reverse that order. Supply trunks stand between the trunks of the signal pairs.
 
 Figures of the extracted core, from runs of this commit on 2026-12-20 (`signoff run
 signoff/ota_core.toml` for ota_dc_gain; `signoff sim signoff/stage.toml BENCH --corner ...`
@@ -99,18 +101,19 @@ for the rest, with the switches still schematic), against the schematic table ab
 |---|---|---|---|
 | gain_db (ota_gain) | typical / slow / slow_cold / fast | 87.9 / 84.9 / 89.3 / 89.4 | 87.9 / 84.9 / 89.3 / 89.4 |
 | gain_end_db (ota_gain) | slow | 81.9 | 81.9 |
-| cpi_ff, beta, p2_mhz (ota_gain) | slow | 189, 0.432, 358 | |
-| pm_deg (ota_loop) | typical / fast | 72.5 / 71.4 | 74.4 / 73.1 |
-| boostn_pm_deg (ota_loop) | typical / fast | 65.0 / 64.5 | 65.7 / 64.8 |
-| boostp_pm_deg (ota_loop) | typical / fast | 68.1 / 67.4 | 72.5 / 71.7 |
-| pm_deg (cm_loop) | typical | 90.4 | 88.1 |
-| input_noise_uv (noise) | typical, 27 C / 85 C | 169.9 / 186.6 | 175.2 / 192.5 |
+| cpi_ff, beta, p2_mhz (ota_gain) | slow | 189, 0.432, 363 | |
+| pm_deg (ota_loop) | typical / fast | 73.1 / 72.0 | 74.4 / 73.1 |
+| boostn_pm_deg (ota_loop) | typical / fast | 66.4 / 65.9 | 65.7 / 64.8 |
+| boostp_pm_deg (ota_loop) | typical / fast | 65.4 / 64.6 | 72.5 / 71.7 |
+| pm_deg (cm_loop) | typical | 89.5 | 88.1 |
+| input_noise_uv (noise) | typical, 27 C / 85 C | 170.0 / 186.7 | 175.2 / 192.5 |
 
-The stage bench has not been run on the extracted core yet. Note that ota_loop's t0 (the
-loop gain at 10 Hz, from single-ended ratios at the break) reads 52.4 dB extracted against
-60.1 dB on the schematic at typical. The differential gain at the break is the same in both
-(87.8 dB at 1 kHz), and the drawn core's slight asymmetry puts a common-mode part at the break
-that the single-ended ratio picks up where the differential signal is smallest.
+The stage bench has not been run on the extracted core yet. The drawn core's small asymmetry
+puts a common-mode part at the main loop's break, which the single-ended ratios of ota_loop
+pick up where the differential signal is smallest. Its t0 (the loop gain at 10 Hz) reads
+62.4 dB extracted against 60.1 dB on the schematic at typical, while the differential gain at
+the break is the same in both (87.8 dB at 1 kHz), and the unwrapped phase started a turn away.
+ota_loop therefore folds every margin into -180 to 180 deg.
 
 ## Use
 

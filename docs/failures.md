@@ -98,3 +98,12 @@ named, from the runs named in the README's table unless said otherwise.
 - **LVS left five cap_cmim bottom plates on unnamed nets.** Cause: the first row's tap track
   and the capacitor band's vss track shared one key in the script's track table, so the
   Metal4 track was drawn at the tap's height. Fix: tap tracks have keys of their own.
+- **ota_loop printed a main-loop margin of 433 deg on the extracted core** (typical and fast).
+  Cause: the drawn core's small asymmetry puts a common-mode part at the break, which the
+  single-ended ratios pick up at low frequency, so cph unwrapped from a phase one turn away
+  (phc = 253 deg at crossover). Fix: every margin in ota_loop is folded into -180 to 180 deg;
+  the schematic's figures are unchanged (74.4 deg at typical).
+- **Unequal wiring capacitance on the two halves** (outp 80 fF, outn 62 fF) once the tracks of
+  each row were mirrored about the supply track, since the nets of one side always sat farther
+  from the devices. Fix: rows 2, 4 and 7 reverse the order, and supply trunks stand between the
+  signal pairs' trunks: outp 68 fF, outn 72 fF; fnp 107 fF, fnn 98 fF.
