@@ -91,7 +91,9 @@ No device is resized. Devices with several fingers are drawn as units of one or 
 fingers), which LVS merges back to the schematic's total width. The core measures 88.9 x
 195.1 um (17,338 um2), and its extraction holds 1.26 pF of wiring capacitance in all. The
 tracks of each row are ordered so that the two halves' nets mirror about the supply track, and
-rows 2, 4 and 7 reverse that order. Supply trunks stand between the trunks of the signal pairs.
+the second sink row, the first input-pair row and the PMOS cascode row reverse that order.
+Supply trunks stand between the trunks of the signal pairs. The two halves then differ by at
+most 9 fF of wiring per node (fnp 107, fnn 98, outp 68, outn 73, fpp 63, fpn 69 fF).
 
 Figures of the extracted core, from runs of this commit on 2026-12-20 (`signoff run
 signoff/ota_core.toml` for ota_dc_gain; `signoff sim signoff/stage.toml BENCH --corner ...`
