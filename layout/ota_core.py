@@ -102,8 +102,9 @@ ROWS = [
     ("n", ("- bp.MC1 bp.MS1 bp.MT bp.MT - bp.MR bp.M1 bp.M2 bp.M2 bp.M1 bp.MR - "
            "bp.MT bp.MT bp.MT bp.MS2 bp.MC2 -").split()),
 ]
-# capacitors left of the bar have their top-plate contact on the left, the others on the right
+# rows whose tracks put the n side's nets nearest the devices
 FLIPPED = {2, 4, 7}
+# capacitors left of the bar have their top-plate contact on the left, the others on the right
 CAP_ROW = "Ccmi bn.CC1 bp.CC1 cm.Ccp | cm.Ccn bp.CC2 bn.CC2".split()
 
 # vertical trunks on Metal3, pairs placed mirrored about the axis of symmetry (left, right);
@@ -166,8 +167,8 @@ def um(value):
 
 
 def ordered(nets, middle, flip=False):
-    # the two halves' nets mirrored about the middle net, so that each pair sees the same neighbours;
-    # rows in FLIPPED put the n side's nets nearest the devices, which evens out the stub lengths
+    # the two halves' nets mirrored about the middle net, so that each pair sees the same
+    # neighbours; flipped rows even out the lengths of the strips down to the tracks
     nets = list(dict.fromkeys(nets))[:: -1 if flip else 1]
     pairs = [(a, b) for a, b in TRUNKS if a in nets and b in nets and not {a, b} & set(SUPPLY.values())]
     paired = {n for pair in pairs for n in pair}
