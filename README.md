@@ -8,8 +8,8 @@ PMOS input pair and a switched-capacitor CMFB, two StrongARM comparators at +-Vr
 rppd ladder, and a small SystemVerilog decision latch that drives the three-level DAC through
 kit cells. Its headline figure is residue settling within a quarter of a 10-bit LSB (0.39 mV
 at the output) inside one amplify phase at every corner. This is the first cut: the whole stage
-on transistors, every transistor row with its bench; the core is not drawn yet, and the model
-and pipeline come later (`signoff/pending`).
+on transistors, every transistor row with its bench. The OTA core is drawn, and every bench
+that holds it simulates its extraction; the model and pipeline come later (`signoff/pending`).
 
 ```
  vinp/vinn ──┬──[switches: p1 bottom plates]──Cs (2 halves), Cf──┬── xp/xn ──[ota_core]──┬── voutp/voutn
@@ -30,7 +30,7 @@ change to it: `docs/architecture.md`. Review findings and the test of each: `doc
 
 ## Results
 
-Every figure comes from the schematic (kit transistors, no layout extracted yet), from
+Every figure in this table comes from the schematic (kit transistors, before the core was drawn), from
 `signoff sim signoff/stage.toml BENCH --corner ...` runs of this commit's netlists on
 2026-12-19; `make test` (`signoff run`) repeats them all. Limits in brackets; **bold** is
 unmet (each is on the pending list).
@@ -70,16 +70,66 @@ row; the other corners' power is printed for information.
 "none": at slow and fast the output CM settles within 2 conversions, but 6 to 8 mV off vcm,
 outside the 5 mV band that defines the count.
 
+## OTA core layout
+
+`layout/ota_core.py` draws `ota_core` (ota_main, boost_n, boost_p and cmfb) with the kit's
+PCells into `build/layout/ota_core.gds`, and `make layout` signs it off with
+`signoff run signoff/ota_core.toml`: DRC, LVS, capacitance extraction and ota_dc_gain on the
+extracted core at the four corners. The device sizes stand in one table at the top of the
+script, copied from the cell files. The devices sit in rows of equal-size units, each row with
+its ptap or ntap stripe, its source and drain tracks on Metal2 below and its gate tracks above.
+Metal3 trunks join the rows, each differential pair mirrored about the vertical axis, and the
+port pins (the five loop-break pairs included) are labelled on their trunks. From the bottom:
+the bias row; the NMOS sinks in two rows, common-centroid in both directions with end dummies;
+the NMOS cascodes (ABBA) with boost_n's NMOS; the input pair as a cross-coupled quad over two
+rows, flanked by boost_n's input pair and the small PMOS sources; the PMOS sources interdigitated
+with the tail; the PMOS cascodes (ABBA); boost_p's NMOS above the well; the cap_cmim row on top.
+`make png` redraws `doc/ota_core_layout.png`.
+
+No device is resized. Devices with several fingers are drawn as units of one or two fingers
+(for example M1 and M2 as six units of two 10 um fingers each, the sinks as units of two 6 um
+fingers), which LVS merges back to the schematic's total width. The core measures 88.9 x
+195.1 um (17,338 um2), and its extraction holds 1.26 pF of wiring capacitance in all. The
+tracks of each row are ordered so that the two halves' nets mirror about the supply track, and
+the second sink row, the first input-pair row and the PMOS cascode row reverse that order.
+Supply trunks stand between the trunks of the signal pairs. The two halves then differ by at
+most 9 fF of wiring per node (fnp 107, fnn 98, outp 68, outn 73, fpp 63, fpn 69 fF).
+
+Figures of the extracted core, from runs of this commit on 2026-12-20 (`signoff run
+signoff/ota_core.toml` for ota_dc_gain; `signoff sim signoff/stage.toml BENCH --corner ...`
+for the rest, with the switches still schematic), against the schematic table above:
+
+| Figure (bench) | Corner | Extracted | Schematic |
+|---|---|---|---|
+| gain_db (ota_gain) | typical / slow / slow_cold / fast | 87.9 / 84.9 / 89.3 / 89.4 | 87.9 / 84.9 / 89.3 / 89.4 |
+| gain_end_db (ota_gain) | slow | 81.9 | 81.9 |
+| cpi_ff, beta, p2_mhz (ota_gain) | slow | 189, 0.432, 363 | |
+| pm_deg (ota_loop) | typical / fast | 73.1 / 72.0 | 74.4 / 73.1 |
+| boostn_pm_deg (ota_loop) | typical / fast | 66.4 / 65.9 | 65.7 / 64.8 |
+| boostp_pm_deg (ota_loop) | typical / fast | 65.4 / 64.6 | 72.5 / 71.7 |
+| pm_deg (cm_loop) | typical | 89.5 | 88.1 |
+| input_noise_uv (noise) | typical, 27 C / 85 C | 170.0 / 186.7 | 175.2 / 192.5 |
+
+The stage bench has not been run on the extracted core yet. The drawn core's small asymmetry
+puts a common-mode part at the main loop's break, which the single-ended ratios of ota_loop
+pick up where the differential signal is smallest. Its t0 (the loop gain at 10 Hz) reads
+62.4 dB extracted against 60.1 dB on the schematic at typical, while the differential gain at
+the break is the same in both (87.8 dB at 1 kHz), and the unwrapped phase started a turn away.
+ota_loop therefore folds every margin into -180 to 180 deg.
+
 ## Use
 
     make stage                  # the whole stage on transistors at typical: ramp (two passes) and sine
     make stage CORNER=slow      # the same at another corner (slow, slow_cold, fast)
     make ota                    # ota_gain, ota_loop (with the booster loop margins), cm_loop
+    make layout                 # draws the OTA core and signs it off (drc, lvs, extraction, gain)
+    make gds                    # draws the OTA core only; the stage configuration needs its GDS
+    make png                    # the layout picture in doc/
     make test                   # the tests, as CI runs them: signoff run, then the pending list
 
 `.ci/run` installs what the tests use, checks each tool and runs `make test`.
 
 Tools it needs: `signoff` (the project's sign-off command), ngspice 45 with its d_cosim and
-`ivlng.so`, Icarus Verilog (iverilog, vvp), python3 with NumPy, and the IHP SG13G2 kit under
-`PDK_ROOT`. `signoff run signoff/stage.toml` ends with one line: only SIGNOFF PASS is signed
+`ivlng.so`, Icarus Verilog (iverilog, vvp), python3 with NumPy, KLayout (`klayout -zz`, for the
+core's GDS and its picture), and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run signoff/stage.toml` ends with one line: only SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.

@@ -93,3 +93,31 @@ named, from the runs named in the README's table unless said otherwise.
   doublet behind it. Fix: the post reads Vs from the bench's source behind the 50 ohm, which
   is the applied input, and the post's tests hold a record with a spike just after the
   sampling instant.
+
+## OTA core layout (layout/ota_core.py, `signoff run signoff/ota_core.toml`)
+
+- **LVS found vdda shorted to vss, and DRC 4,000 ContBar and latch-up errors.** Cause: the
+  ntap1 and ptap1 PCells take their length along x from `w`, not `l`, so a 108 um `l` drew
+  vertical tap columns through every row. Fix: `w` is the stripe's length and `l` 1 um.
+- **pSD.b between neighbouring PMOS units** 0.4 um apart: each PCell draws its own pSD with
+  0.18 um of margin, leaving 0.04 um gaps. Fix: one pSD rectangle over every PMOS row.
+- **Cnt.d on the gate straps of the 0.2 um input devices.** Cause: the strap ended at the
+  outer poly edge, 0.02 um from the contact centred on the finger. Fix: the strap reaches
+  0.15 um past the outer contact centres.
+- **LU.a in the top PMOS row**, its far devices more than 20 um from the ntap below its track
+  band. Fix: a second ntap stripe above the top row.
+- **NBL.b notches** once each PMOS row had its own well and tap length: the ntap1 PCell draws
+  nBuLay around the stripe, and stripes of unequal length left notches under 1.5 um. Fix: one
+  NWell over all PMOS rows and ntap stripes of one length.
+- **LVS left five cap_cmim bottom plates on unnamed nets.** Cause: the first row's tap track
+  and the capacitor band's vss track shared one key in the script's track table, so the
+  Metal4 track was drawn at the tap's height. Fix: tap tracks have keys of their own.
+- **ota_loop printed a main-loop margin of 433 deg on the extracted core** (typical and fast).
+  Cause: the drawn core's small asymmetry puts a common-mode part at the break, which the
+  single-ended ratios pick up at low frequency, so cph unwrapped from a phase one turn away
+  (phc = 253 deg at crossover). Fix: every margin in ota_loop is folded into -180 to 180 deg;
+  the schematic's figures are unchanged (74.4 deg at typical).
+- **Unequal wiring capacitance on the two halves** (outp 80 fF, outn 62 fF) once the tracks of
+  each row were mirrored about the supply track, since the nets of one side always sat farther
+  from the devices. Fix: rows 2, 4 and 7 reverse the order, and supply trunks stand between the
+  signal pairs' trunks: outp 68 fF, outn 72 fF; fnp 107 fF, fnn 98 fF.
