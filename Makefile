@@ -2,7 +2,7 @@
 #   make stage [CORNER=typical|slow|slow_cold|fast]   the whole stage on transistors (ramp and sine)
 #   make ota   [CORNER=...]                           open-loop gain, closed loop with booster margins, CM loop
 #   make layout                                       draws the OTA core, then signs it off (drc, lvs, pex, gain)
-#   make test                                         the CI command: signoff run on both configurations, then the pending list
+#   make test                                         the CI command: the posts' tests, signoff run on both configurations, the bench time, the pending list
 CORNER ?= typical
 CONFIG := signoff/stage.toml
 VVP    := build/rtl/stage_logic.vvp
@@ -44,8 +44,11 @@ ota: $(GDS)
 
 # The run's time is printed before the pending list (CI_START is set by .ci/run).
 test: $(VVP) $(GDS)
+	python3 -m unittest discover -s tests -p 'test_*.py'; units=$$?; \
 	signoff run signoff/ota_core.toml; core=$$?; \
-	signoff run $(CONFIG); status=$$?; [ $$core -eq 0 ] || status=$$core; \
+	signoff run $(CONFIG); status=$$?; \
+	[ $$core -eq 0 ] || status=$$core; [ $$units -eq 0 ] || status=$$units; \
+	python3 .ci/bench_time.py build/signoff/ota_core build/signoff/stage; \
 	[ -z "$${CI_START:-}" ] || echo "CI: whole run took $$(( $$(date +%s) - $$CI_START )) s"; \
 	echo; echo "== signoff/pending"; cat signoff/pending; exit $$status
 
