@@ -10,7 +10,9 @@ Inputs (all in $SIGNOFF_DIR, the run folder):
   stage_wave.txt  time, v(vs), vid, vod, voc, v(d1), v(d0), v(ptot), v(nsel), v(dov), v(don),
                   v(p2) at every accepted time point
 Conversion n samples at n*T + T/2 - 0.55 ns (p1e falls) and is read at n*T + T - 0.55 ns
-(0.3 ns before p2 falls). Exits non-zero, printing no figure, when the data are incomplete.
+(0.3 ns before p2 falls). The sine's SNDR and SFDR come from the stage's reconstructed output
+(Vout + D*Vref*Cs/Cf)/(1 + Cs/Cf) at the read instants, one sample a conversion, over whole
+cycles (coherent, no window). Exits non-zero, printing no figure, when the data are incomplete.
 """
 import os
 import re
@@ -124,6 +126,39 @@ def drawn_ratio(lines, carea, cjsw):
     return csp, cfp, csn, cfn
 
 
+def region_worst(err, code, scored):
+    """Largest |err| within each code region (-1, 0, +1) over the scored conversions."""
+    worst = {}
+    for c in (-1, 0, 1):
+        sel = scored & (code == c)
+        if not np.any(sel):
+            fail('no scored conversion in code region %d' % c)
+        worst[c] = float(np.max(np.abs(err[sel])))
+    return worst
+
+
+def sine_figures(y, cycles):
+    """SNDR and SFDR (dB) of a coherent record y of whole cycles, one-sided power, DC left out."""
+    y = np.asarray(y, dtype=float)
+    n = len(y)
+    if n < 8 or not np.all(np.isfinite(y)):
+        fail('sine record too short or not finite')
+    k = cycles % n
+    k = min(k, n - k)
+    if k == 0 or k == n / 2 or np.gcd(cycles, n) != 1:
+        fail('sine of %d cycles in %d samples is not coherent with distinct codes' % (cycles, n))
+    spec = np.abs(np.fft.rfft(y)) ** 2
+    spec[1:(n + 1) // 2] *= 2
+    spec[0] = 0.0
+    sig = spec[k]
+    rest = np.delete(spec[1:], k - 1)
+    if sig <= 0 or sig < np.max(rest):
+        fail('the sine is not the largest tone of the record')
+    if np.sum(rest) <= 0:
+        return float('inf'), float('inf')
+    return 10 * np.log10(sig / np.sum(rest)), 10 * np.log10(sig / max(np.max(rest), 1e-300))
+
+
 def main():
     rdir = os.environ.get('SIGNOFF_DIR', '.')
     deck = os.path.join(rdir, 'run.sp')
@@ -134,7 +169,8 @@ def main():
     par = deck_params(lines)
     try:
         fclk, vddd = par['fclk'], par['vddd']
-        nw, na, nb, ns = (int(par[k]) for k in ('seq_nw', 'seq_na', 'seq_nb', 'seq_ns'))
+        nw, nb, nl, ns, cycles = (int(par[k]) for k in ('seq_nw', 'seq_nb', 'seq_nl', 'seq_ns',
+                                                         'seq_sine_cycles'))
     except KeyError as e:
         fail('parameter %s missing in run.sp' % e)
     T = 1.0 / fclk
@@ -144,7 +180,12 @@ def main():
 
     with open(wave) as f:
         head = f.readline().split()
-    d = np.loadtxt(wave, skiprows=1)
+    try:
+        d = np.loadtxt(wave, skiprows=1, ndmin=2)
+    except ValueError as e:
+        fail('stage_wave.txt garbled: %s' % e)
+    if d.shape[1] != len(head) or not np.all(np.isfinite(d)):
+        fail('stage_wave.txt garbled')
     col = {n: i for i, n in enumerate(head)}
     need = ['time', 'v(vs)', 'vid', 'vod', 'voc', 'v(d1)', 'v(d0)', 'v(ptot)', 'v(nsel)',
             'v(dov)', 'v(don)', 'v(p2)']
@@ -152,7 +193,7 @@ def main():
         if n not in col:
             fail('column %s missing in stage_wave.txt' % n)
     t = d[:, col['time']]
-    ntot = nw + na + nb + ns
+    ntot = nw + nb + nl + ns
     if t[-1] < ntot * T - 1e-12:
         fail('transient ended at %.4g s, before the %d conversions (%.4g s)' % (t[-1], ntot, ntot * T))
     keep = np.concatenate(([True], np.diff(t) > 0))
@@ -160,7 +201,9 @@ def main():
     def at(name, when):
         return np.interp(when, t, d[:, col[name]])
 
-    tags = ['W'] * nw + ['A'] * na + ['P', 'B'] * (nb // 2) + ['S'] * ns
+    if nb % 2:
+        fail('seq_nb must count pre-step and level pairs')
+    tags = ['W'] * nw + ['P', 'B'] * (nb // 2) + ['L'] * nl + ['S'] * ns
     n = np.arange(ntot)
     ts = n * T + T / 2 - 0.55e-9           # sampling instant (p1e falls)
     tr = n * T + T - 0.55e-9               # read instant (0.3 ns before p2 falls)
@@ -188,16 +231,14 @@ def main():
                                                              vod[i], ideal[i], err[i] * 1e3, cm[i] * 1e3))
 
     tg = np.array(tags)
-    scored = (tg == 'A') | (tg == 'B')
+    scored = (tg == 'P') | (tg == 'B')
     fig = {}
-    for name, code in (('residue_err_m1_mv', -1), ('residue_err_0_mv', 0), ('residue_err_p1_mv', 1)):
-        sel = scored & (D == code)
-        if not np.any(sel):
-            fail('no scored conversion in code region %d' % code)
-        fig[name] = np.max(np.abs(err[sel])) * 1e3
-    fig['residue_error_mv'] = max(fig['residue_err_m1_mv'], fig['residue_err_0_mv'],
-                                  fig['residue_err_p1_mv'])
-    fig['residue_err_passa_mv'] = np.max(np.abs(err[tg == 'A'])) * 1e3
+    worst = region_worst(err, D, scored)
+    fig['residue_err_m1_mv'] = worst[-1] * 1e3
+    fig['residue_err_0_mv'] = worst[0] * 1e3
+    fig['residue_err_p1_mv'] = worst[1] * 1e3
+    fig['residue_error_mv'] = max(worst.values()) * 1e3
+    fig['residue_err_prestep_mv'] = np.max(np.abs(err[tg == 'P'])) * 1e3
     fig['residue_err_passb_mv'] = np.max(np.abs(err[tg == 'B'])) * 1e3
     fig['cm_error_mv'] = np.max(np.abs(cm[scored])) * 1e3
     fig['code_errors'] = int(np.sum(D[scored] != Dideal[scored]))
@@ -224,7 +265,7 @@ def main():
               file=sys.stderr)
 
     # power over whole conversion cycles of the ramp part (passes A and B)
-    t0, t1 = nw * T, (nw + na + nb) * T
+    t0, t1 = nw * T, (nw + nb) * T
     m = (t >= t0) & (t <= t1)
     tt = np.concatenate(([t0], t[m], [t1]))
     pp = np.concatenate(([at('v(ptot)', t0)], d[m, col['v(ptot)']], [at('v(ptot)', t1)]))
@@ -251,18 +292,22 @@ def main():
         lat.append(c1[0] - c0[0])
     fig['sel_latency_ns'] = max(lat) * 1e9
 
-    # sine (information)
+    # sine: reconstructed output against the sampled input
     sine = tg == 'S'
     if np.any(sine):
+        y = (vod[sine] + D[sine] * VREF * ratio) / (1 + ratio)
+        fig['sine_sndr_db'], fig['sine_sfdr_db'] = sine_figures(y, cycles)
+        fig['sine_input_sndr_db'], _ = sine_figures(vs[sine], cycles)
         fig['sine_residue_err_mv'] = np.max(np.abs(err[sine])) * 1e3
         fig['sine_code_errors'] = int(np.sum(D[sine] != Dideal[sine]))
         fig['sine_cm_error_mv'] = np.max(np.abs(cm[sine])) * 1e3
     fig['cs_cf_drawn'] = ratio
 
     order = ['residue_error_mv', 'residue_err_m1_mv', 'residue_err_0_mv', 'residue_err_p1_mv',
-             'residue_err_passa_mv', 'residue_err_passb_mv', 'power_mw', 'cm_error_mv',
+             'residue_err_prestep_mv', 'residue_err_passb_mv', 'power_mw', 'cm_error_mv',
              'warmup_conversions', 'code_errors', 'sel_latency_ns', 'sel_max_high',
-             'sel_overlap_ns', 'dac_conflict_ns', 'sine_residue_err_mv', 'sine_code_errors',
+             'sel_overlap_ns', 'dac_conflict_ns', 'sine_sndr_db', 'sine_sfdr_db', 'sine_input_sndr_db',
+             'sine_residue_err_mv', 'sine_code_errors',
              'sine_cm_error_mv', 'cs_cf_drawn']
     for k in order:
         if k in fig:

@@ -62,9 +62,9 @@ Xsw vinp vinn xp xn bsap bsbp bfp bsan bsbn bfn voutp voutn vcm vcmi vrefp vrefn
 Xcmp vinp vinn vrefp vrefn clk outh outl vdda vss comparators
 
 * ---- clock phases (kit cells on vddd) ------------------------------------------------
-* p1i drives the bottom-plate TG NMOS (100 um at L = 0.3 um) and the output reset: ~0.5 pF
-Xb_p1   p1i   p1  vddd vss sg13g2_buf_16  ; two stages, like p1ei, so the 0.3 ns sampling gap holds
-Xi_p1b  p1bi  p1  vddd vss sg13g2_inv_16  ; TG PMOS gates (160 um at L = 0.13 um): ~0.4 pF
+* p1i drives the bootstrap clocks, the output reset and the CMFB refresh: ~0.1 pF
+Xb_p1   p1i   p1  vddd vss sg13g2_buf_8   ; two stages, like p1ei, so the 0.3 ns sampling gap holds
+Xi_p1b  p1bi  p1  vddd vss sg13g2_inv_4   ; bootstrap discharge and cap-bottom gates (~30 fF)
 Xb_p1e  p1ei  p1e vddd vss sg13g2_buf_4   ; top-plate NMOS (2 x 8 um): ~40 fF
 Xi_p1eb p1ebi p1e vddd vss sg13g2_inv_1   ; port of switches (unused there)
 * comparator strobe from the buffered p1e: it rises after the top plates have opened, so the

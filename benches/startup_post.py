@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+"""Post of the startup bench (benches/startup.sp): conversions from the end of each supply
+ramp until every residue is within 0.39 mV of the ideal from the drawn ratio and the stage's
+own code, the worse of the fast and the slow ramp.
+
+Inputs in $SIGNOFF_DIR: run.sp (fclk, vddd, ramp_f, ramp_s and the stage's cap_cmim
+instances) and startup_wave.txt (time, then vid, vod, voc, v(d1), v(d0) of copy f, then of
+copy s). Conversion n samples at n*T + T/2 - 0.55 ns and is read at n*T + T - 0.55 ns; those
+sampled after a ramp's end are numbered 1, 2, ... The count is the number of the last
+conversion outside the band (0 if none). No count, no figure and a non-zero exit when the last
+conversion is outside the band, or when the conversions after the count are fewer than
+TAIL_MIN or miss a code region or a swing end (a stuck core must not score).
+"""
+import os
+import sys
+
+import numpy as np
+
+from stage_post import VREF, deck_params, drawn_ratio, fail, kit_cap_coeffs, read_deck
+
+TOL = 0.39e-3
+TAIL_MIN = 6
+END = 0.3           # |Vs| beyond which a conversion counts as a swing end
+
+
+def startup_count(t, vid, vod, d1, d0, T, tramp, vddd, ratio):
+    """(count, largest |error| after it) for one copy, or (None, reason)."""
+    n = np.arange(int(np.floor((t[-1] - T + 0.55e-9) / T)) + 1)
+    ts = n * T + T / 2 - 0.55e-9
+    tr = n * T + T - 0.55e-9
+    after = ts > tramp
+    if np.sum(after) < TAIL_MIN:
+        return None, 'fewer than %d conversions after the ramp' % TAIL_MIN
+    vs = np.interp(ts[after], t, vid)
+    out = np.interp(tr[after], t, vod)
+    b1 = np.interp(tr[after], t, d1)
+    b0 = np.interp(tr[after], t, d0)
+    lo, hi = 0.2 * vddd, 0.8 * vddd
+    logic = ((b1 < lo) | (b1 > hi)) & ((b0 < lo) | (b0 > hi)) & ~((b1 > hi) & (b0 > hi))
+    code = np.where(b1 > hi, 1, np.where(b0 > hi, 0, -1))
+    err = out - (vs * (1 + ratio) - ratio * code * VREF)
+    bad = ~logic | ~(np.abs(err) <= TOL)
+    if bad[-1]:
+        return None, 'the last conversion is outside the band (%.3g mV)' % (abs(err[-1]) * 1e3)
+    count = int(np.nonzero(bad)[0][-1] + 1) if np.any(bad) else 0
+    tail = slice(count, None)
+    if len(err[tail]) < TAIL_MIN:
+        return None, 'only %d conversions after the count' % len(err[tail])
+    if set(code[tail]) != {-1, 0, 1}:
+        return None, 'the conversions after the count miss a code region'
+    if not (np.any(vs[tail] > END) and np.any(vs[tail] < -END)):
+        return None, 'the conversions after the count miss a swing end'
+    return count, float(np.max(np.abs(err[tail])))
+
+
+def main():
+    rdir = os.environ.get('SIGNOFF_DIR', '.')
+    deck = os.path.join(rdir, 'run.sp')
+    wave = os.path.join(rdir, 'startup_wave.txt')
+    if not os.path.exists(deck) or not os.path.exists(wave):
+        fail('run.sp or startup_wave.txt missing in %s' % rdir)
+    lines = read_deck(deck)
+    par = deck_params(lines)
+    try:
+        fclk, vddd = par['fclk'], par['vddd']
+        ramps = {'f': par['ramp_f'], 's': par['ramp_s']}
+    except KeyError as e:
+        fail('parameter %s missing in run.sp' % e)
+    carea, cjsw, _ = kit_cap_coeffs(lines)
+    csp, cfp, csn, cfn = drawn_ratio(lines, carea, cjsw)
+    ratio = 0.5 * (csp / cfp + csn / cfn)
+
+    with open(wave) as f:
+        head = f.readline().split()
+    try:
+        d = np.loadtxt(wave, skiprows=1, ndmin=2)
+    except ValueError as e:
+        fail('startup_wave.txt garbled: %s' % e)
+    col = {name: i for i, name in enumerate(head)}
+    need = ['time'] + ['%s_%s' % (q, c) for c in ramps for q in ('vid', 'vod', 'voc')] + \
+           ['v(%s_%s)' % (q, c) for c in ramps for q in ('d1', 'd0')]
+    for name in need:
+        if name not in col:
+            fail('column %s missing in startup_wave.txt' % name)
+    if d.shape[1] != len(head) or not np.all(np.isfinite(d)):
+        fail('startup_wave.txt garbled')
+    t = d[:, col['time']]
+    keep = np.concatenate(([True], np.diff(t) > 0))
+    d, t = d[keep], t[keep]
+
+    fig, why = {}, []
+    for c in ramps:
+        count, extra = startup_count(t, d[:, col['vid_' + c]], d[:, col['vod_' + c]],
+                                     d[:, col['v(d1_%s)' % c]], d[:, col['v(d0_%s)' % c]],
+                                     1.0 / fclk, ramps[c], vddd, ratio)
+        if count is None:
+            why.append('copy %s (%.0f ns ramp): %s' % (c, ramps[c] * 1e9, extra))
+        else:
+            fig[c] = (count, extra)
+    if why:
+        fail('no count: ' + '; '.join(why))
+    print('startup_conversions = %d' % max(fig['f'][0], fig['s'][0]))
+    print('startup_fast_conversions = %d' % fig['f'][0])
+    print('startup_slow_conversions = %d' % fig['s'][0])
+    print('startup_tail_error_mv = %.4g' % (max(fig['f'][1], fig['s'][1]) * 1e3))
+
+
+if __name__ == '__main__':
+    main()

@@ -1,0 +1,175 @@
+"""Synthetic run folders for the tests of the bench posts: a deck (run.sp) with the parameters
+and cells the post reads, and a waveform file whose figures are known by construction.
+
+Each writer takes a folder and the errors to plant, and returns what the post must print.
+"""
+import math
+import os
+
+import numpy as np
+
+PDK_ROOT = os.environ.get('PDK_ROOT', '/opt/pdk')
+CAPLIB = os.path.join(PDK_ROOT, 'ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib')
+VREF = 0.4
+STAGE_CAPS = """.subckt stage vinp vinn voutp voutn vrefp vrefn vcm ibias p1 p1e p2 d1 d0 vdda vddd vss
+XCsap xp bsap cap_cmim w=14.09u l=14.09u
+XCsbp xp bsbp cap_cmim w=14.09u l=14.09u
+XCf1p xp bfp  cap_cmim w=14.09u l=14.09u
+XCf2p xp bfp  cap_cmim w=14.09u l=14.09u
+XCsan xn bsan cap_cmim w=14.09u l=14.09u
+XCsbn xn bsbn cap_cmim w=14.09u l=14.09u
+XCf1n xn bfn  cap_cmim w=14.09u l=14.09u
+XCf2n xn bfn  cap_cmim w=14.09u l=14.09u
+.ends stage
+"""
+
+
+def code_of(vs):
+    return 1 if vs > VREF / 4 else (-1 if vs < -VREF / 4 else 0)
+
+
+def write_table(path, names, rows):
+    with open(path, 'w') as f:
+        f.write(' '.join(names) + '\n')
+        for r in rows:
+            f.write(' '.join('%.12e' % x for x in r) + '\n')
+
+
+def stage_case(folder, errors=None, spurs=((3, -60.0), (5, -70.0)), fclk=25e6, vddd=1.2,
+               power_w=0.8e-3, levels=(-0.35, -0.2, -0.05, 0.05, 0.2, 0.35), drop=None):
+    """A stage bench record: two warm-up conversions, each level after its opposite-extreme
+    pre-step, a sine lead-in and 32 sine conversions of 13 cycles.
+
+    errors: {conversion index: residue error in V}, planted on top of the ideal residue.
+    spurs: (harmonic, dBc) tones added to the reconstructed sine output.
+    drop: a column name left out of the wave file."""
+    errors = errors or {}
+    os.makedirs(folder, exist_ok=True)
+    T = 1 / fclk
+    nw, ns, cycles, amp, phase = 2, 32, 13, 0.4 * 10 ** (-0.1 / 20), 0.3
+    plan = [(0.0, 'W')] * nw
+    for v in levels:
+        ideal = 2 * v - code_of(v) * VREF
+        plan += [(-0.4 if ideal > 0 else 0.4, 'P'), (v, 'B')]
+    theta = [2 * math.pi * cycles * (m - 1) / ns + phase for m in range(ns + 1)]
+    for m, th in enumerate(theta):
+        plan.append((amp * math.sin(th), 'L' if m == 0 else 'S'))
+    nb = sum(1 for _, tag in plan if tag in 'PB')
+    with open(os.path.join(folder, 'run.sp'), 'w') as f:
+        f.write('* synthetic stage record\n.lib %s cap_typ\n' % CAPLIB)
+        f.write('.param fclk=25e6\n.param vdd=1.2 vddd=1.2\n')
+        f.write('.param seq_nw=%d seq_nb=%d seq_nl=1 seq_ns=%d seq_sine_cycles=%d\n'
+                % (nw, nb, ns, cycles))
+        f.write(STAGE_CAPS)
+        f.write('.param fclk=%g\n.param vddd=%g\n.end\n' % (fclk, vddd))
+    names = ['time', 'v(vs)', 'vid', 'vod', 'voc', 'v(d1)', 'v(d0)', 'v(ptot)', 'v(nsel)',
+             'v(dov)', 'v(don)', 'v(p2)']
+    rows = []
+    for n, (vs, tag) in enumerate(plan):
+        D = code_of(vs)
+        if tag in 'LS':
+            th = theta[n - (len(plan) - ns - 1)]
+            y = vs + sum(amp * 10 ** (dbc / 20) * math.sin(h * th + 0.7) for h, dbc in spurs)
+            out = 2 * y - D * VREF
+        else:
+            out = 2 * vs - D * VREF
+        out += errors.get(n, 0.0)
+        d1, d0 = (vddd, 0) if D == 1 else ((0, vddd) if D == 0 else (0, 0))
+        t0 = n * T
+        for dt, p2, don, sel in ((1e-12, 0, 0, 0), (T / 2 - 0.55e-9, 0, 0, 0),
+                                 (T / 2 + 0.15e-9, 0, 0, 0), (T / 2 + 0.35e-9, vddd, 0, 0),
+                                 (T / 2 + 0.7e-9, vddd, 0, 1), (T / 2 + 0.9e-9, vddd, vddd, 1),
+                                 (T - 0.55e-9, vddd, vddd, 1), (T - 0.2e-9, vddd, vddd, 1),
+                                 (T - 0.05e-9, 0, 0, 0)):
+            rows.append([t0 + dt, vs, vs, out, 0.55 + 0.001, d1, d0, power_w, sel, 0, don, p2])
+    rows.append([len(plan) * T + 1e-12] + rows[-1][1:])
+    if drop:
+        i = names.index(drop)
+        names = names[:i] + names[i + 1:]
+        rows = [r[:i] + r[i + 1:] for r in rows]
+    write_table(os.path.join(folder, 'stage_wave.txt'), names, rows)
+    return plan
+
+
+LEVELS = (0.39, -0.05, -0.39, 0.25, 0.05, -0.25)
+
+
+def startup_case(folder, errors_f, errors_s, nconv=49, fclk=25e6, vddd=1.2, ramps=(200e-9, 1e-6),
+                 stuck=None, inputs=LEVELS):
+    """A startup record of two copies. errors_c(k) gives the planted residue error of the
+    conversion numbered k after that copy's ramp (k < 1 before it); stuck = (vod, d1, d0)
+    holds copy s at one output and code throughout."""
+    os.makedirs(folder, exist_ok=True)
+    T = 1 / fclk
+    with open(os.path.join(folder, 'run.sp'), 'w') as f:
+        f.write('* synthetic startup record\n.lib %s cap_typ\n' % CAPLIB)
+        f.write('.param fclk=25e6\n.param vdd=1.2 vddd=1.2\n')
+        f.write('.param ramp_f=%g ramp_s=%g\n' % ramps)
+        f.write(STAGE_CAPS)
+        f.write('.param fclk=%g\n.param vddd=%g\n.end\n' % (fclk, vddd))
+    names = ['time']
+    for c in 'fs':
+        names += ['vid_' + c, 'vod_' + c, 'voc_' + c]
+    for c in 'fs':
+        names += ['v(d1_%s)' % c, 'v(d0_%s)' % c]
+    first = [int(math.floor((r - T / 2 + 0.55e-9) / T)) + 1 for r in ramps]
+    rows = []
+    for n in range(nconv):
+        vs = inputs[n % len(inputs)]
+        D = code_of(vs)
+        d1, d0 = (vddd, 0) if D == 1 else ((0, vddd) if D == 0 else (0, 0))
+        outs, codes = [], []
+        for c, fn, k0 in (('f', errors_f, first[0]), ('s', errors_s, first[1])):
+            out = 2 * vs - D * VREF + fn(n - k0 + 1)
+            code = (d1, d0)
+            if stuck and c == 's':
+                out, code = stuck[0], stuck[1:]
+            outs.append(out)
+            codes.append(code)
+        for dt in (1e-12, T / 2 - 0.55e-9, T - 0.55e-9, T - 0.1e-9):
+            rows.append([n * T + dt, vs, outs[0], 0.55, vs, outs[1], 0.55,
+                         codes[0][0], codes[0][1], codes[1][0], codes[1][1]])
+    write_table(os.path.join(folder, 'startup_wave.txt'), names, rows)
+    return first
+
+
+SWITCHES_NET = """* synthetic switches record
+.subckt switches a g b pw vddd vss
+XMs a g b vss sg13_lv_nmos w=1u l=0.13u
+Xk a g2 vddd vss keeper
+.ends switches
+.subckt keeper s g2 vddd vss
+XMp g2 s vddd wl sg13_lv_pmos w=1u l=0.13u
+XCb wl s cap_cmim w=5u l=5u
+XI gc vddd vss isolbox w=6u l=4u
+XMn wl vddd gc gc sg13_lv_nmos w=1u l=0.13u
+.ends keeper
+XDUT na ng nb npw vddd 0 switches
+XMbench na ng big 0 sg13_lv_nmos w=1u l=0.13u
+.end
+"""
+
+
+def switches_case(folder, waves, fmt='ascii'):
+    """A switches record: the netlist above and an ngspice raw file of the given node
+    waveforms ({name: list}, 'time' first)."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, 'run.sp'), 'w') as f:
+        f.write(SWITCHES_NET)
+    names = list(waves)
+    npts = len(waves['time'])
+    head = ['Title: synthetic', 'Date: none', 'Plotname: Transient Analysis', 'Flags: real',
+            'No. Variables: %d' % len(names), 'No. Points: %d' % npts, 'Variables:']
+    head += ['\t%d\t%s\t%s' % (i, n, 'time' if n == 'time' else 'voltage') for i, n in enumerate(names)]
+    path = os.path.join(folder, 'switches.raw')
+    if fmt == 'ascii':
+        body = ['Values:']
+        for p in range(npts):
+            body.append('%d\t%.12e' % (p, waves[names[0]][p]))
+            body += ['\t%.12e' % waves[n][p] for n in names[1:]]
+        with open(path, 'w') as f:
+            f.write('\n'.join(head + body) + '\n')
+    else:
+        with open(path, 'wb') as f:
+            f.write(('\n'.join(head + ['Binary:']) + '\n').encode())
+            f.write(np.array([[waves[n][p] for n in names] for p in range(npts)], dtype='<f8').tobytes())

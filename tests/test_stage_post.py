@@ -1,0 +1,202 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, 'benches'))
+sys.path.insert(0, os.path.join(ROOT, 'tests', 'cases'))
+
+import make_cases  # noqa: E402
+import stage_post  # noqa: E402
+
+
+def run_post(folder):
+    env = dict(os.environ, SIGNOFF_DIR=folder)
+    p = subprocess.run([sys.executable, os.path.join(ROOT, 'benches', 'stage_post.py')],
+                       cwd=ROOT, env=env, capture_output=True, text=True)
+    fig = {}
+    for line in p.stdout.splitlines():
+        name, _, value = line.partition(' = ')
+        fig[name] = float(value)
+    return p.returncode, fig
+
+
+def tone(n, cycles, amp, phase=0.3):
+    return amp * np.sin(2 * np.pi * cycles * np.arange(n) / n + phase)
+
+
+class SineFigures(unittest.TestCase):
+    def test_one_spur_sets_both(self):
+        y = tone(32, 13, 0.4) + tone(32, 39, 0.4e-3, 1.1)
+        sndr, sfdr = stage_post.sine_figures(y, 13)
+        self.assertAlmostEqual(sfdr, 60.0, places=6)
+        self.assertAlmostEqual(sndr, 60.0, places=6)
+
+    def test_spurs_add_in_power_for_sndr_and_largest_sets_sfdr(self):
+        y = tone(32, 13, 0.4) + tone(32, 39, 0.4e-3, 1.1) + tone(32, 65, 0.4 * 10 ** -3.5, 0.2)
+        sndr, sfdr = stage_post.sine_figures(y, 13)
+        self.assertAlmostEqual(sfdr, 60.0, places=6)
+        self.assertAlmostEqual(sndr, -10 * math.log10(1e-6 + 1e-7), places=6)
+
+    def test_unequal_spurs_either_order(self):
+        a = tone(32, 13, 0.4) + tone(32, 6, 0.4e-3) + tone(32, 7, 0.4e-4)
+        b = tone(32, 13, 0.4) + tone(32, 6, 0.4e-4) + tone(32, 7, 0.4e-3)
+        for y in (a, b):
+            self.assertAlmostEqual(stage_post.sine_figures(y, 13)[1], 60.0, places=6)
+
+    def test_dc_is_left_out(self):
+        y = tone(32, 13, 0.4) + 0.1 + tone(32, 7, 0.4e-3)
+        self.assertAlmostEqual(stage_post.sine_figures(y, 13)[1], 60.0, places=6)
+
+    def test_nyquist_bin_counts_once(self):
+        y = tone(32, 13, 0.4) + 0.4e-3 * np.cos(np.pi * np.arange(32))
+        self.assertAlmostEqual(stage_post.sine_figures(y, 13)[1], 60.0 - 10 * math.log10(2), places=6)
+
+    def test_not_coherent_fails(self):
+        with self.assertRaises(SystemExit):
+            stage_post.sine_figures(tone(32, 12, 0.4), 12)
+
+    def test_garbled_fails(self):
+        y = tone(32, 13, 0.4)
+        y[5] = np.nan
+        with self.assertRaises(SystemExit):
+            stage_post.sine_figures(y, 13)
+
+    def test_spur_above_signal_fails(self):
+        with self.assertRaises(SystemExit):
+            stage_post.sine_figures(tone(32, 13, 0.1) + tone(32, 7, 0.2), 13)
+
+
+class RegionWorst(unittest.TestCase):
+    def test_each_region_its_own_worst(self):
+        err = np.array([1e-4, -3e-4, 2e-4, 0.5e-4, -1e-4, 9e-4])
+        code = np.array([-1, -1, 0, 0, 1, 1])
+        scored = np.array([True, True, True, True, True, False])
+        self.assertEqual(stage_post.region_worst(err, code, scored), {-1: 3e-4, 0: 2e-4, 1: 1e-4})
+
+    def test_either_order(self):
+        code = np.array([-1, 0, 1, -1, 0, 1])
+        scored = np.ones(6, bool)
+        a = stage_post.region_worst(np.array([1e-4, 2e-4, 3e-4, 4e-4, 5e-4, 6e-4]), code, scored)
+        b = stage_post.region_worst(np.array([4e-4, 5e-4, 6e-4, 1e-4, 2e-4, 3e-4]), code, scored)
+        self.assertEqual(a, b)
+        self.assertEqual(a[1], 6e-4)
+
+    def test_empty_region_fails(self):
+        with self.assertRaises(SystemExit):
+            stage_post.region_worst(np.zeros(3), np.array([-1, 0, 0]), np.ones(3, bool))
+
+
+class StageRecord(unittest.TestCase):
+    def case(self, **kw):
+        folder = tempfile.mkdtemp(prefix='stage_case_')
+        self.addCleanup(shutil.rmtree, folder)
+        plan = make_cases.stage_case(folder, **kw)
+        return folder, plan
+
+    def index(self, plan, tag, code):
+        return [i for i, (v, t) in enumerate(plan) if t == tag and make_cases.code_of(v) == code]
+
+    def test_planted_errors_per_region(self):
+        folder, plan = self.case()
+        errors = {self.index(plan, 'B', -1)[0]: 0.10e-3, self.index(plan, 'B', 0)[1]: -0.25e-3,
+                  self.index(plan, 'B', 1)[0]: 0.05e-3}
+        make_cases.stage_case(folder, errors=errors)
+        rc, fig = run_post(folder)
+        self.assertEqual(rc, 0)
+        self.assertAlmostEqual(fig['residue_err_m1_mv'], 0.10, places=4)
+        self.assertAlmostEqual(fig['residue_err_0_mv'], 0.25, places=4)
+        self.assertAlmostEqual(fig['residue_err_p1_mv'], 0.05, places=4)
+        self.assertAlmostEqual(fig['residue_error_mv'], 0.25, places=4)
+        self.assertAlmostEqual(fig['cs_cf_drawn'], 1.0, places=6)
+
+    def test_worst_region_swapped(self):
+        folder, plan = self.case()
+        errors = {self.index(plan, 'B', -1)[0]: -0.30e-3, self.index(plan, 'B', 0)[0]: 0.05e-3,
+                  self.index(plan, 'B', 1)[1]: 0.12e-3}
+        make_cases.stage_case(folder, errors=errors)
+        rc, fig = run_post(folder)
+        self.assertEqual(rc, 0)
+        self.assertAlmostEqual(fig['residue_error_mv'], 0.30, places=4)
+        self.assertAlmostEqual(fig['residue_err_m1_mv'], 0.30, places=4)
+
+    def test_pre_steps_are_scored(self):
+        folder, plan = self.case()
+        pre = [i for i, (v, t) in enumerate(plan) if t == 'P' and v > 0][0]
+        make_cases.stage_case(folder, errors={pre: 0.33e-3, self.index(plan, 'B', 0)[0]: 0.1e-3})
+        rc, fig = run_post(folder)
+        self.assertEqual(rc, 0)
+        self.assertAlmostEqual(fig['residue_error_mv'], 0.33, places=4)
+        self.assertAlmostEqual(fig['residue_err_prestep_mv'], 0.33, places=4)
+        self.assertAlmostEqual(fig['residue_err_passb_mv'], 0.10, places=4)
+
+    def test_warm_up_is_not_scored(self):
+        folder, plan = self.case()
+        make_cases.stage_case(folder, errors={0: 5e-3, 1: 4e-3})
+        rc, fig = run_post(folder)
+        self.assertEqual(rc, 0)
+        self.assertLess(fig['residue_error_mv'], 1e-6)
+
+    def test_sine_from_the_reconstructed_output(self):
+        folder, _ = self.case()
+        rc, fig = run_post(folder)
+        self.assertEqual(rc, 0)
+        self.assertAlmostEqual(fig['sine_sfdr_db'], 60.0, places=3)
+        self.assertAlmostEqual(fig['sine_sndr_db'], -10 * math.log10(1e-6 + 1e-7), places=3)
+        self.assertGreater(fig['sine_input_sndr_db'], 150)
+
+    def test_power_and_latency(self):
+        folder, _ = self.case()
+        rc, fig = run_post(folder)
+        self.assertEqual(rc, 0)
+        self.assertAlmostEqual(fig['power_mw'], 0.8, places=6)
+        self.assertAlmostEqual(fig['sel_latency_ns'], 0.55, places=6)
+        self.assertAlmostEqual(fig['dac_conflict_ns'], 0.0, places=9)
+        self.assertAlmostEqual(fig['cm_error_mv'], 1.0, places=6)
+        self.assertEqual(fig['warmup_conversions'], 1)
+
+    def test_missing_wave_fails(self):
+        folder, _ = self.case()
+        os.remove(os.path.join(folder, 'stage_wave.txt'))
+        rc, fig = run_post(folder)
+        self.assertNotEqual(rc, 0)
+        self.assertEqual(fig, {})
+
+    def test_missing_column_fails(self):
+        folder, _ = self.case(drop='vod')
+        rc, fig = run_post(folder)
+        self.assertNotEqual(rc, 0)
+        self.assertEqual(fig, {})
+
+    def test_garbled_wave_fails(self):
+        folder, _ = self.case()
+        path = os.path.join(folder, 'stage_wave.txt')
+        with open(path) as f:
+            lines = f.read().splitlines()
+        lines[40] = lines[40].replace('e', 'x', 3)
+        with open(path, 'w') as f:
+            f.write('\n'.join(lines) + '\n')
+        rc, fig = run_post(folder)
+        self.assertNotEqual(rc, 0)
+        self.assertEqual(fig, {})
+
+    def test_short_record_fails(self):
+        folder, _ = self.case()
+        path = os.path.join(folder, 'stage_wave.txt')
+        with open(path) as f:
+            lines = f.read().splitlines()
+        with open(path, 'w') as f:
+            f.write('\n'.join(lines[:-60]) + '\n')
+        rc, fig = run_post(folder)
+        self.assertNotEqual(rc, 0)
+        self.assertEqual(fig, {})
+
+
+if __name__ == '__main__':
+    unittest.main()
