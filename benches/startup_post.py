@@ -3,15 +3,17 @@
 ramp until every residue is within 0.39 mV of the ideal from the drawn ratio and the stage's
 own code, the worse of the fast and the slow ramp.
 
-Inputs in $SIGNOFF_DIR: run.sp (fclk, vddd, ramp_f, ramp_s and the stage's cap_cmim
-instances) and startup_wave.txt (time, then vid, vod, voc, v(d1), v(d0) of copy f, then of
-copy s). Conversion n samples at n*T + T/2 - 0.55 ns and is read at n*T + T - 0.55 ns; those
+Inputs in $SIGNOFF_DIR, written by benches/startup_run.py for the fast (f) and the slow (s)
+ramp: startup_f.sp and startup_s.sp, the decks as run (fclk, vddd, tramp and the stage's
+cap_cmim instances, with the corner's header.spice that they include), and startup_wave_f.txt
+and startup_wave_s.txt (time, vid, vod, voc, v(d1), v(d0)). Conversion n samples at n*T + T/2 - 0.55 ns and is read at n*T + T - 0.55 ns; those
 sampled after a ramp's end are numbered 1, 2, ... The count is the number of the last
 conversion outside the band (0 if none). No count, no figure and a non-zero exit when the last
 conversion is outside the band, or when the conversions after the count are fewer than
 TAIL_MIN or miss a code region or a swing end (a stuck core must not score).
 """
 import os
+import re
 import sys
 
 import numpy as np
@@ -53,19 +55,23 @@ def startup_count(t, vid, vod, d1, d0, T, tramp, vddd, ratio):
     return count, float(np.max(np.abs(err[tail])))
 
 
-def main():
-    rdir = os.environ.get('SIGNOFF_DIR', '.')
-    deck = os.path.join(rdir, 'run.sp')
-    wave = os.path.join(rdir, 'startup_wave.txt')
+def record(rdir, tag):
+    """(count, largest |error| after it) of one ramp's record, or (None, reason)."""
+    deck = os.path.join(rdir, 'startup_%s.sp' % tag)
+    wave = os.path.join(rdir, 'startup_wave_%s.txt' % tag)
     if not os.path.exists(deck) or not os.path.exists(wave):
-        fail('run.sp or startup_wave.txt missing in %s' % rdir)
-    lines = read_deck(deck)
+        fail('startup_%s.sp or startup_wave_%s.txt missing in %s' % (tag, tag, rdir))
+    lines = []
+    for ln in read_deck(deck):
+        m = re.match(r'\.include\s+"?([^"\s]+)"?', ln, re.I)
+        if m and os.path.basename(m.group(1)) == 'header.spice' and os.path.exists(m.group(1)):
+            lines += read_deck(m.group(1))
+        lines.append(ln)
     par = deck_params(lines)
     try:
-        fclk, vddd = par['fclk'], par['vddd']
-        ramps = {'f': par['ramp_f'], 's': par['ramp_s']}
+        fclk, vddd, tramp = par['fclk'], par['vddd'], par['tramp']
     except KeyError as e:
-        fail('parameter %s missing in run.sp' % e)
+        fail('parameter %s missing in %s' % (e, deck))
     carea, cjsw, _ = kit_cap_coeffs(lines)
     csp, cfp, csn, cfn = drawn_ratio(lines, carea, cjsw)
     ratio = 0.5 * (csp / cfp + csn / cfn)
@@ -75,35 +81,38 @@ def main():
     try:
         d = np.loadtxt(wave, skiprows=1, ndmin=2)
     except ValueError as e:
-        fail('startup_wave.txt garbled: %s' % e)
+        fail('%s garbled: %s' % (wave, e))
     col = {name: i for i, name in enumerate(head)}
-    need = ['time'] + ['%s_%s' % (q, c) for c in ramps for q in ('vid', 'vod', 'voc')] + \
-           ['v(%s_%s)' % (q, c) for c in ramps for q in ('d1', 'd0')]
-    for name in need:
+    for name in ('time', 'vid', 'vod', 'voc', 'v(d1)', 'v(d0)'):
         if name not in col:
-            fail('column %s missing in startup_wave.txt' % name)
+            fail('column %s missing in %s' % (name, wave))
     if d.shape[1] != len(head) or not np.all(np.isfinite(d)):
-        fail('startup_wave.txt garbled')
+        fail('%s garbled' % wave)
     t = d[:, col['time']]
     keep = np.concatenate(([True], np.diff(t) > 0))
     d, t = d[keep], t[keep]
+    count, extra = startup_count(t, d[:, col['vid']], d[:, col['vod']], d[:, col['v(d1)']],
+                                 d[:, col['v(d0)']], 1.0 / fclk, tramp, vddd, ratio)
+    return count, extra, tramp
 
+
+def main():
+    rdir = os.environ.get('SIGNOFF_DIR', '.')
     fig, why = {}, []
-    for c in ramps:
-        count, extra = startup_count(t, d[:, col['vid_' + c]], d[:, col['vod_' + c]],
-                                     d[:, col['v(d1_%s)' % c]], d[:, col['v(d0_%s)' % c]],
-                                     1.0 / fclk, ramps[c], vddd, ratio)
+    for tag in ('f', 's'):
+        count, extra, tramp = record(rdir, tag)
         if count is None:
-            why.append('copy %s (%.0f ns ramp): %s' % (c, ramps[c] * 1e9, extra))
+            why.append('%.0f ns ramp: %s' % (tramp * 1e9, extra))
         else:
-            fig[c] = (count, extra)
+            fig[tag] = (count, extra)
     if why:
         fail('no count: ' + '; '.join(why))
     print('startup_conversions = %d' % max(fig['f'][0], fig['s'][0]))
     print('startup_fast_conversions = %d' % fig['f'][0])
     print('startup_slow_conversions = %d' % fig['s'][0])
     print('startup_tail_error_mv = %.4g' % (max(fig['f'][1], fig['s'][1]) * 1e3))
+    return 0
 
 
 if __name__ == '__main__':
-    main()
+    sys.exit(main())

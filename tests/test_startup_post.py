@@ -89,7 +89,7 @@ class StartupRecord(unittest.TestCase):
         folder = tempfile.mkdtemp(prefix='startup_case_')
         self.addCleanup(shutil.rmtree, folder)
         make_cases.startup_case(folder, settles(2), settles(2))
-        os.remove(os.path.join(folder, 'startup_wave.txt'))
+        os.remove(os.path.join(folder, 'startup_wave_s.txt'))
         env = dict(os.environ, SIGNOFF_DIR=folder)
         p = subprocess.run([sys.executable, os.path.join(ROOT, 'benches', 'startup_post.py')],
                            cwd=ROOT, env=env, capture_output=True, text=True)
@@ -98,7 +98,7 @@ class StartupRecord(unittest.TestCase):
 
     def test_garbled_wave_fails(self):
         rc, fig, folder = self.run_case(settles(2), settles(2))
-        path = os.path.join(folder, 'startup_wave.txt')
+        path = os.path.join(folder, 'startup_wave_f.txt')
         with open(path) as f:
             lines = f.read().splitlines()
         lines[30] = lines[30] + ' 1.0'

@@ -94,43 +94,37 @@ def stage_case(folder, errors=None, spurs=((3, -60.0), (5, -70.0)), fclk=25e6, v
 LEVELS = (0.39, -0.05, -0.39, 0.25, 0.05, -0.25)
 
 
-def startup_case(folder, errors_f, errors_s, nconv=49, fclk=25e6, vddd=1.2, ramps=(200e-9, 1e-6),
-                 stuck=None, inputs=LEVELS):
-    """A startup record of two copies. errors_c(k) gives the planted residue error of the
-    conversion numbered k after that copy's ramp (k < 1 before it); stuck = (vod, d1, d0)
-    holds copy s at one output and code throughout."""
+def startup_case(folder, errors_f, errors_s, nconv=(30, 49), fclk=25e6, vddd=1.2,
+                 ramps=(200e-9, 1e-6), stuck=None, inputs=LEVELS):
+    """Records of the fast (f) and the slow (s) ramp. errors_c(k) gives the planted residue
+    error of the conversion numbered k after that ramp's end (k < 1 before it); stuck = (vod,
+    d1, d0) holds the slow record at one output and code throughout."""
     os.makedirs(folder, exist_ok=True)
     T = 1 / fclk
-    with open(os.path.join(folder, 'run.sp'), 'w') as f:
-        f.write('* synthetic startup record\n.lib %s cap_typ\n' % CAPLIB)
-        f.write('.param fclk=25e6\n.param vdd=1.2 vddd=1.2\n')
-        f.write('.param ramp_f=%g ramp_s=%g\n' % ramps)
-        f.write(STAGE_CAPS)
-        f.write('.param fclk=%g\n.param vddd=%g\n.end\n' % (fclk, vddd))
-    names = ['time']
-    for c in 'fs':
-        names += ['vid_' + c, 'vod_' + c, 'voc_' + c]
-    for c in 'fs':
-        names += ['v(d1_%s)' % c, 'v(d0_%s)' % c]
-    first = [int(math.floor((r - T / 2 + 0.55e-9) / T)) + 1 for r in ramps]
-    rows = []
-    for n in range(nconv):
-        vs = inputs[n % len(inputs)]
-        D = code_of(vs)
-        d1, d0 = (vddd, 0) if D == 1 else ((0, vddd) if D == 0 else (0, 0))
-        outs, codes = [], []
-        for c, fn, k0 in (('f', errors_f, first[0]), ('s', errors_s, first[1])):
-            out = 2 * vs - D * VREF + fn(n - k0 + 1)
-            code = (d1, d0)
-            if stuck and c == 's':
+    firsts = []
+    for tag, fn, tramp, count in (('f', errors_f, ramps[0], nconv[0]), ('s', errors_s, ramps[1], nconv[1])):
+        with open(os.path.join(folder, 'header.spice'), 'w') as f:
+            f.write('* header\n.lib %s cap_typ\n.param vdd=1.2\n.param vddd=%g\n.param fclk=%g\n'
+                    % (CAPLIB, vddd, fclk))
+        with open(os.path.join(folder, 'startup_%s.sp' % tag), 'w') as f:
+            f.write('* synthetic startup record\n.include "%s"\n' % os.path.join(folder, 'header.spice'))
+            f.write(STAGE_CAPS)
+            f.write('.param tc={1/fclk}\n.param tramp=%g tail=24\n.end\n' % tramp)
+        first = int(math.floor((tramp - T / 2 + 0.55e-9) / T)) + 1
+        firsts.append(first)
+        rows = []
+        for n in range(count):
+            vs = inputs[n % len(inputs)]
+            D = code_of(vs)
+            code = (vddd, 0) if D == 1 else ((0, vddd) if D == 0 else (0, 0))
+            out = 2 * vs - D * VREF + fn(n - first + 1)
+            if stuck and tag == 's':
                 out, code = stuck[0], stuck[1:]
-            outs.append(out)
-            codes.append(code)
-        for dt in (1e-12, T / 2 - 0.55e-9, T - 0.55e-9, T - 0.1e-9):
-            rows.append([n * T + dt, vs, outs[0], 0.55, vs, outs[1], 0.55,
-                         codes[0][0], codes[0][1], codes[1][0], codes[1][1]])
-    write_table(os.path.join(folder, 'startup_wave.txt'), names, rows)
-    return first
+            for dt in (1e-12, T / 2 - 0.55e-9, T - 0.55e-9, T - 0.1e-9):
+                rows.append([n * T + dt, vs, out, 0.55, code[0], code[1]])
+        write_table(os.path.join(folder, 'startup_wave_%s.txt' % tag),
+                    ['time', 'vid', 'vod', 'voc', 'v(d1)', 'v(d0)'], rows)
+    return firsts
 
 
 SWITCHES_NET = """* synthetic switches record

@@ -32,6 +32,25 @@ named, from the runs named in the README's table unless said otherwise.
   bottom plate.
 - **Bootstrap top reached vout + vddd at p2 fall** when the bottom plate was grounded in p1.
   Fix: grounded by p2b, sized against the gate discharge.
+- **The bottom-plate transmission gates distorted a moving input at slow_cold.** Symptom: with
+  the stage bench's continuous sine (13/32 fclk, -0.1 dBFS, 50 ohm source), the first cut's
+  switches gave a third harmonic at -46.3 dBc, SFDR 46.3 dB and SNDR 46.0 dB at slow_cold (hand
+  run of the sine part of the stage deck with the first cut's switches). The ramp and the held
+  levels never moved during sampling, so no row had seen it. Cause: the gates' Ron ran from 0.3
+  to 1.2 kohm over the swing, so each unit tracked the input with a delay that followed the
+  signal. Fix: one bootstrapped gate a side drives three NMOS bottom-plate switches; its Vgs
+  stays within 3 mV of 0.92 V over a track phase at slow_cold, and the same run gives SFDR
+  90.0 dB.
+- **The gate-discharge cascode had a 1.9 V drain junction.** Symptom: found by calculation while
+  writing the terminal-pair check. The cascode NMOS of each bootstrap has its drain on the boosted
+  gate (up to about 1.9 V at fast) and its body on vss, and the first cut's bench listed only
+  the pairs it named by hand. Fix: that NMOS sits in an isolated p-well (the kit's isolbox) tied
+  to its source, and the switches post now takes every pair of every device from the netlist
+  (largest junction 1.50 V at fast).
+- **Two copies of the stage in one power-up deck stopped at once.** Symptom: "This VVP simulation
+  has already run and can not be reused" from the second d_cosim instance. Cause: Icarus runs
+  one simulation in a process. Fix: the startup bench is a command that runs its deck once per
+  ramp, each in its own ngspice.
 - **Bench faults in switches.sp:** a string `if` and an on/off name clash gave ngspice warnings
   and a floating DAC gate. Fix: rewritten; the deck runs with no warning.
 
