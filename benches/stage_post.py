@@ -12,7 +12,8 @@ Inputs (all in $SIGNOFF_DIR, the run folder):
 Conversion n samples at n*T + T/2 - 0.55 ns (p1e falls) and is read at n*T + T - 0.55 ns
 (0.3 ns before p2 falls). The sine's SNDR and SFDR come from the stage's reconstructed output
 (Vout + D*Vref*Cs/Cf)/(1 + Cs/Cf) at the read instants, one sample a conversion, over whole
-cycles (coherent, no window). Exits non-zero, printing no figure, when the data are incomplete.
+cycles (coherent, no window), and sine_input_sndr_db is the same figure of the input at the
+sampling instants. Exits non-zero, printing no figure, when the data are incomplete.
 """
 import os
 import re

@@ -94,6 +94,12 @@ named, from the runs named in the README's table unless said otherwise.
   Still open: 8.3 mV at slow and 6.1 mV at fast, since the CM current error reaches the
   output divided by gm(cmi)·k, which the split did not raise (a sixth of the sinks with
   2 x 200 fF gave 8.15 mV at slow).
+- **The stage's sine read SFDR 70.9 dB and SNDR 65.1 dB at fast**, with a flat floor near
+  -80 dBc in every bin and residuals of up to 0.4 mV on single samples. Cause: the deck's 1 ns
+  largest step. The moving input's tracking and each residue's settling were integrated with
+  an error that changed from conversion to conversion (the ramp's held levels hid it). The
+  sine part alone gave 88 dB SNDR and 91 dB SFDR with a 0.1 ns step. Fix: forced time points
+  every 0.01 T through the sine section only (fast: SNDR 86.7 and SFDR 92.3 dB).
 - **Stage deck 10 to 11 minutes a corner** (plan: 5). Cause: about 400 time points a
   conversion, mostly at the clock edges of 225 transistors, over 230 conversions (case 1's pass
   B doubles the ramp). reltol = 1e-3 in the stage deck halves the points (residue errors within
