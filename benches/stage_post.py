@@ -208,7 +208,9 @@ def main():
     n = np.arange(ntot)
     ts = n * T + T / 2 - 0.55e-9           # sampling instant (p1e falls)
     tr = n * T + T - 0.55e-9               # read instant (0.3 ns before p2 falls)
-    vs = at('vid', ts)
+    # the applied input: the source behind the 50 ohm, since the pins carry the p1e edge's
+    # feedthrough and the strobe's kickback from 40 ps after the instant on
+    vs = at('v(vs)', ts)
     vod = at('vod', tr)
     voc = at('voc', tr)
     d1, d0 = at('v(d1)', tr), at('v(d0)', tr)

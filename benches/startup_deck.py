@@ -83,14 +83,13 @@ XCl2n ln lb cap_cmim w=14.09u l=14.09u
 .option xtrtol=7 reltol=1e-3
 .tran 1n {tramp+tail*tc} uic
 .control
-save v(vinp) v(vinn) v(voutp) v(voutn) v(d1) v(d0)
+save v(vs) v(voutp) v(voutn) v(d1) v(d0)
 run
-let vid = v(vinp) - v(vinn)
 let vod = v(voutp) - v(voutn)
 let voc = (v(voutp) + v(voutn))/2
 set wr_singlescale
 set wr_vecnames
-wrdata startup_wave.txt vid vod voc v(d1) v(d0)
+wrdata startup_wave.txt v(vs) vod voc v(d1) v(d0)
 echo "startup deck done"
 .endc
 .end

@@ -6,7 +6,7 @@ own code, the worse of the fast and the slow ramp.
 Inputs in $SIGNOFF_DIR, written by benches/startup_run.py for the fast (f) and the slow (s)
 ramp: startup_f.sp and startup_s.sp, the decks as run (fclk, vddd, tramp and the stage's
 cap_cmim instances, with the corner's header.spice that they include), and startup_wave_f.txt
-and startup_wave_s.txt (time, vid, vod, voc, v(d1), v(d0)). Conversion n samples at n*T + T/2 - 0.55 ns and is read at n*T + T - 0.55 ns; those
+and startup_wave_s.txt (time, v(vs), vod, voc, v(d1), v(d0)). Conversion n samples at n*T + T/2 - 0.55 ns and is read at n*T + T - 0.55 ns; those
 sampled after a ramp's end are numbered 1, 2, ... The count is the number of the last
 conversion outside the band (0 if none). No count, no figure and a non-zero exit when the last
 conversion is outside the band, or when the conversions after the count are fewer than
@@ -25,7 +25,7 @@ TAIL_MIN = 6
 END = 0.3           # |Vs| beyond which a conversion counts as a swing end
 
 
-def startup_count(t, vid, vod, d1, d0, T, tramp, vddd, ratio):
+def startup_count(t, vin, vod, d1, d0, T, tramp, vddd, ratio):
     """(count, largest |error| after it) for one copy, or (None, reason)."""
     n = np.arange(int(np.floor((t[-1] - T + 0.55e-9) / T)) + 1)
     ts = n * T + T / 2 - 0.55e-9
@@ -33,7 +33,7 @@ def startup_count(t, vid, vod, d1, d0, T, tramp, vddd, ratio):
     after = ts > tramp
     if np.sum(after) < TAIL_MIN:
         return None, 'fewer than %d conversions after the ramp' % TAIL_MIN
-    vs = np.interp(ts[after], t, vid)
+    vs = np.interp(ts[after], t, vin)
     out = np.interp(tr[after], t, vod)
     b1 = np.interp(tr[after], t, d1)
     b0 = np.interp(tr[after], t, d0)
@@ -83,7 +83,7 @@ def record(rdir, tag):
     except ValueError as e:
         fail('%s garbled: %s' % (wave, e))
     col = {name: i for i, name in enumerate(head)}
-    for name in ('time', 'vid', 'vod', 'voc', 'v(d1)', 'v(d0)'):
+    for name in ('time', 'v(vs)', 'vod', 'voc', 'v(d1)', 'v(d0)'):
         if name not in col:
             fail('column %s missing in %s' % (name, wave))
     if d.shape[1] != len(head) or not np.all(np.isfinite(d)):
@@ -91,7 +91,7 @@ def record(rdir, tag):
     t = d[:, col['time']]
     keep = np.concatenate(([True], np.diff(t) > 0))
     d, t = d[keep], t[keep]
-    count, extra = startup_count(t, d[:, col['vid']], d[:, col['vod']], d[:, col['v(d1)']],
+    count, extra = startup_count(t, d[:, col['v(vs)']], d[:, col['vod']], d[:, col['v(d1)']],
                                  d[:, col['v(d0)']], 1.0 / fclk, tramp, vddd, ratio)
     return count, extra, tramp
 

@@ -136,6 +136,12 @@ class StageRecord(unittest.TestCase):
         self.assertAlmostEqual(fig['residue_err_prestep_mv'], 0.33, places=4)
         self.assertAlmostEqual(fig['residue_err_passb_mv'], 0.10, places=4)
 
+    def test_input_from_the_source_not_the_pins(self):
+        folder, plan = self.case(pin_kick=3e-3)
+        rc, fig = run_post(folder)
+        self.assertEqual(rc, 0)
+        self.assertAlmostEqual(fig['residue_error_mv'], 0.0, places=4)
+
     def test_warm_up_is_not_scored(self):
         folder, plan = self.case()
         make_cases.stage_case(folder, errors={0: 5e-3, 1: 4e-3})

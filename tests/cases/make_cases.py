@@ -36,13 +36,15 @@ def write_table(path, names, rows):
 
 
 def stage_case(folder, errors=None, spurs=((3, -60.0), (5, -70.0)), fclk=25e6, vddd=1.2,
-               power_w=0.8e-3, levels=(-0.35, -0.2, -0.05, 0.05, 0.2, 0.35), drop=None):
+               power_w=0.8e-3, levels=(-0.35, -0.2, -0.05, 0.05, 0.2, 0.35), drop=None,
+               pin_kick=0.0):
     """A stage bench record: two warm-up conversions, each level after its opposite-extreme
     pre-step, a sine lead-in and 32 sine conversions of 13 cycles.
 
     errors: {conversion index: residue error in V}, planted on top of the ideal residue.
     spurs: (harmonic, dBc) tones added to the reconstructed sine output.
-    drop: a column name left out of the wave file."""
+    drop: a column name left out of the wave file.
+    pin_kick: a disturbance of the input pins (vid) 40 ps after each sampling instant, in V."""
     errors = errors or {}
     os.makedirs(folder, exist_ok=True)
     T = 1 / fclk
@@ -76,12 +78,14 @@ def stage_case(folder, errors=None, spurs=((3, -60.0), (5, -70.0)), fclk=25e6, v
         out += errors.get(n, 0.0)
         d1, d0 = (vddd, 0) if D == 1 else ((0, vddd) if D == 0 else (0, 0))
         t0 = n * T
-        for dt, p2, don, sel in ((1e-12, 0, 0, 0), (T / 2 - 0.55e-9, 0, 0, 0),
+        for dt, p2, don, sel in ((1e-12, 0, 0, 0), (T / 2 - 0.57e-9, 0, 0, 0),
+                                 (T / 2 - 0.51e-9, 0, 0, 0),
                                  (T / 2 + 0.15e-9, 0, 0, 0), (T / 2 + 0.35e-9, vddd, 0, 0),
                                  (T / 2 + 0.7e-9, vddd, 0, 1), (T / 2 + 0.9e-9, vddd, vddd, 1),
                                  (T - 0.55e-9, vddd, vddd, 1), (T - 0.2e-9, vddd, vddd, 1),
                                  (T - 0.05e-9, 0, 0, 0)):
-            rows.append([t0 + dt, vs, vs, out, 0.55 + 0.001, d1, d0, power_w, sel, 0, don, p2])
+            pins = vs + (pin_kick if abs(dt - (T / 2 - 0.51e-9)) < 1e-13 else 0.0)
+            rows.append([t0 + dt, vs, pins, out, 0.55 + 0.001, d1, d0, power_w, sel, 0, don, p2])
     rows.append([len(plan) * T + 1e-12] + rows[-1][1:])
     if drop:
         i = names.index(drop)
@@ -123,7 +127,7 @@ def startup_case(folder, errors_f, errors_s, nconv=(30, 49), fclk=25e6, vddd=1.2
             for dt in (1e-12, T / 2 - 0.55e-9, T - 0.55e-9, T - 0.1e-9):
                 rows.append([n * T + dt, vs, out, 0.55, code[0], code[1]])
         write_table(os.path.join(folder, 'startup_wave_%s.txt' % tag),
-                    ['time', 'vid', 'vod', 'voc', 'v(d1)', 'v(d0)'], rows)
+                    ['time', 'v(vs)', 'vod', 'voc', 'v(d1)', 'v(d0)'], rows)
     return firsts
 
 
