@@ -9,11 +9,19 @@
 * break, exact at high-impedance breaks and with the real loading on both sides:
 *   T_v = -v(a)/v(b) (voltage run), T_i = i(a side)/i(b side) (current run),
 *   1/(1+T) = 1/(1+T_v) + 1/(1+T_i).
-* Injection is antisymmetric on the two halves, so the figures are the differential loops.
+* Injection is antisymmetric on the two halves for the differential loops, and in phase on
+* both halves of a booster's break pins for that booster's common-mode loop (R13).
 *   main loop: break between each summing node (xp, xn) and its OTA input gate;
 *   boost_n loop: break at bno_p/cgn_p and bno_n/cgn_n;  boost_p loop: bpo_p/cgp_p, bpo_n/cgp_n.
 * Prints: pm_deg (main loop phase margin), ugf_mhz (its crossover), boostn_pm_deg,
-*   boostn_ugf_mhz, boostp_pm_deg, boostp_ugf_mhz, out_cm_mv (operating point, R4).
+*   boostn_ugf_mhz, boostp_pm_deg, boostp_ugf_mhz, the CM loops' boostn_cm_pm_deg,
+*   boostp_cm_pm_deg (with their crossovers, gains at 10 Hz and peaks), boost_cm_pm_deg (the
+*   smaller CM margin), out_cm_mv (operating point, R4).
+* A booster CM loop whose gain stays below 0 dB at every frequency can't oscillate, but it has
+* no crossover and so no phase margin; it then holds no common mode either, which is a fault of
+* the design or of the break. The deck prints its peak loop gain and no margin for it, and no
+* boost_cm_pm_deg, so that row fails. The same holds when the break takes under 10 % of the
+* injected current at the crossover (the pins close no loop).
 * Operating point (R4): summing nodes get DC paths to vcmi through 1e15 H (corner ~5 mHz with
 * ~1.5 pF), the CMFB control node (capacitor-only in p2, cmo = cmi joined) a DC-only servo
 * through 1e15 H holding the output CM at vcm. The bootstrapped gate node of each p2 switch is
@@ -136,12 +144,121 @@ let fcpm = fcp/1e6
 set boostp_pm_deg = $&pmp
 set boostp_ugf_mhz = $&fcpm
 
+alter @itpp[acmag] = 0
+alter @itpn[acmag] = 0
+
+* ---------------- boost_n common-mode loop ----------------
+* both halves injected in phase: the loop through the booster's own CM control (MR against
+* the pair) and the main NMOS cascodes
+alter @vtnp[acmag] = 1
+alter @vtnn[acmag] = 1
+ac dec 40 1 10g
+let tv = -(v(bno_p)+v(bno_n))/(v(cgn_p)+v(cgn_n))
+set pv = $curplot
+alter @vtnp[acmag] = 0
+alter @vtnn[acmag] = 0
+alter @itnp[acmag] = 1
+alter @itnn[acmag] = 1
+ac dec 40 1 10g
+let ib = -(i(vtnp)+i(vtnn))/2
+let ti = (1 - ib)/ib
+alter @itnp[acmag] = 0
+alter @itnn[acmag] = 0
+let t = 1/(1/(1+{$pv}.tv) + 1/(1+ti)) - 1
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac bncm_dc_db find tdb at=10
+meas ac bncm_peak_db max tdb
+set boostn_cm_dc_db = $&bncm_dc_db
+set boostn_cm_peak_db = $&bncm_peak_db
+set ncmx = 0
+if bncm_peak_db > 0
+  meas ac fcnc when tdb=0 fall=last
+  meas ac phnc find tph when tdb=0 fall=last
+  let ibm = mag(ib)
+  meas ac ibnc find ibm when tdb=0 fall=last
+  let pmnc = 180 + phnc
+  let fcncm = fcnc/1e6
+  set ncmx = 1
+  if ibnc < 0.1
+    set ncmx = 0
+    echo "ota_loop: boost_n CM break takes $&ibnc of the injected current at the crossover: it closes no loop"
+  end
+  set boostn_cm_pm_deg = $&pmnc
+  set boostn_cm_ugf_mhz = $&fcncm
+else
+  echo "ota_loop: boost_n CM loop gain stays below 0 dB (peak $&bncm_peak_db dB): no crossover, no margin"
+end
+
+* ---------------- boost_p common-mode loop ----------------
+alter @vtpp[acmag] = 1
+alter @vtpn[acmag] = 1
+ac dec 40 1 10g
+let tv = -(v(bpo_p)+v(bpo_n))/(v(cgp_p)+v(cgp_n))
+set pv = $curplot
+alter @vtpp[acmag] = 0
+alter @vtpn[acmag] = 0
+alter @itpp[acmag] = 1
+alter @itpn[acmag] = 1
+ac dec 40 1 10g
+let ib = -(i(vtpp)+i(vtpn))/2
+let ti = (1 - ib)/ib
+alter @itpp[acmag] = 0
+alter @itpn[acmag] = 0
+let t = 1/(1/(1+{$pv}.tv) + 1/(1+ti)) - 1
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac bpcm_dc_db find tdb at=10
+meas ac bpcm_peak_db max tdb
+set boostp_cm_dc_db = $&bpcm_dc_db
+set boostp_cm_peak_db = $&bpcm_peak_db
+set pcmx = 0
+if bpcm_peak_db > 0
+  meas ac fcpc when tdb=0 fall=last
+  meas ac phpc find tph when tdb=0 fall=last
+  let ibm = mag(ib)
+  meas ac ibpc find ibm when tdb=0 fall=last
+  let pmpc = 180 + phpc
+  let fcpcm = fcpc/1e6
+  set pcmx = 1
+  if ibpc < 0.1
+    set pcmx = 0
+    echo "ota_loop: boost_p CM break takes $&ibpc of the injected current at the crossover: it closes no loop"
+  end
+  set boostp_cm_pm_deg = $&pmpc
+  set boostp_cm_ugf_mhz = $&fcpcm
+else
+  echo "ota_loop: boost_p CM loop gain stays below 0 dB (peak $&bpcm_peak_db dB): no crossover, no margin"
+end
+
 echo "pm_deg = $pm_deg"
 echo "ugf_mhz = $ugf_mhz"
 echo "boostn_pm_deg = $boostn_pm_deg"
 echo "boostn_ugf_mhz = $boostn_ugf_mhz"
 echo "boostp_pm_deg = $boostp_pm_deg"
 echo "boostp_ugf_mhz = $boostp_ugf_mhz"
+echo "boostn_cm_dc_db = $boostn_cm_dc_db"
+echo "boostp_cm_dc_db = $boostp_cm_dc_db"
+echo "boostn_cm_peak_db = $boostn_cm_peak_db"
+echo "boostp_cm_peak_db = $boostp_cm_peak_db"
+if $ncmx > 0
+  echo "boostn_cm_pm_deg = $boostn_cm_pm_deg"
+  echo "boostn_cm_ugf_mhz = $boostn_cm_ugf_mhz"
+end
+if $pcmx > 0
+  echo "boostp_cm_pm_deg = $boostp_cm_pm_deg"
+  echo "boostp_cm_ugf_mhz = $boostp_cm_ugf_mhz"
+end
+if $ncmx > 0
+  if $pcmx > 0
+    let pmcm = $boostn_cm_pm_deg
+    if $boostp_cm_pm_deg < $boostn_cm_pm_deg
+      let pmcm = $boostp_cm_pm_deg
+    end
+    set boost_cm_pm_deg = $&pmcm
+    echo "boost_cm_pm_deg = $boost_cm_pm_deg"
+  end
+end
 echo "out_cm_mv = $out_cm_mv"
 .endc
 .end
