@@ -1,14 +1,14 @@
 * amp_phase: the MDAC amplify (p2) configuration shared by benches/ota_loop.sp and
 * benches/noise.sp: supplies and references, the stage's flip-around network at the drawn
-* feedback factor (Cs = Cf = 0.6 pF per side in 0.3 pF cap_cmim units), the real switches
+* feedback factor (Cs = Cf = 0.7 pF per side in 0.35 pF cap_cmim units), the real switches
 * block with its clocks static at p2 (Cf through the bootstrapped NMOS, D = 0), the next
-* stage's 0.6 pF per side as load, the OTA core with every R6 pair behind a break source
-* (0 V and 0 A: joined unless a deck drives one), the bench-side DC paths of R4 (1e15 H),
+* stage's 0.7 pF per side as load, the stage's wire loads on these nets, the OTA core with
+* every R6 pair behind a break source (0 V and 0 A: joined unless a deck drives one), the bench-side DC paths of R4 (1e15 H),
 * and a side instance of the switches block whose transient gives the bootstrapped gate
 * level (the decks' .control sections read it into vbst).
 * vin_ac: AC magnitude of the p-side input (1 in the noise deck, which needs an AC input).
 .param vin_ac=0
-.param cunit=14.09u
+.param cunit=15.22u
 .param fclk=25e6
 .include cells/ota_core.spice
 .include cells/switches.spice
@@ -35,7 +35,7 @@ vrph_b rph_b 0 {vddd}
 vrnh_a rnh_a 0 0
 vrnh_b rnh_b 0 {vddd}
 
-* ---- capacitor network (as in the stage: 0.3 pF units, w = l = 14.09 um) ----
+* ---- capacitor network (as in the stage: 0.35 pF units, w = l = 15.22 um) ----
 XCsap xp bsap cap_cmim w={cunit} l={cunit}
 XCsbp xp bsbp cap_cmim w={cunit} l={cunit}
 XCf1p xp bfp  cap_cmim w={cunit} l={cunit}
@@ -44,11 +44,24 @@ XCsan xn bsan cap_cmim w={cunit} l={cunit}
 XCsbn xn bsbn cap_cmim w={cunit} l={cunit}
 XCf1n xn bfn  cap_cmim w={cunit} l={cunit}
 XCf2n xn bfn  cap_cmim w={cunit} l={cunit}
-* next stage: half-size sampling network, 0.6 pF per side
+* next stage: half-size sampling network, two units per side
 XCl1p outp vss cap_cmim w={cunit} l={cunit}
 XCl2p outp vss cap_cmim w={cunit} l={cunit}
 XCl1n outn vss cap_cmim w={cunit} l={cunit}
 XCl2n outn vss cap_cmim w={cunit} l={cunit}
+
+* wire loads of the stage's nets that this configuration holds (values as in cells/stage.spice)
+.param cw_sum=8f cw_out=20f cw_bs=8.5f cw_bf=14f
+Cw_xp xp vss {cw_sum}
+Cw_xn xn vss {cw_sum}
+Cw_outp outp vss {cw_out}
+Cw_outn outn vss {cw_out}
+Cw_bsap bsap vss {cw_bs}
+Cw_bsbp bsbp vss {cw_bs}
+Cw_bsan bsan vss {cw_bs}
+Cw_bsbn bsbn vss {cw_bs}
+Cw_bfp bfp vss {cw_bf}
+Cw_bfn bfn vss {cw_bf}
 
 Xsw vinp vinn xp xn bsap bsbp bfp bsan bsbn bfn outp outn vcm vcmi vrefp vrefn
 + p1 p1b p1e p1eb p2 p2b rph_a rph_b rph_a rph_b rnh_a rnh_b rnh_a rnh_b vdda vddd vss switches
@@ -92,11 +105,11 @@ vsp2b sp2b 0 pwl(0 {vddd} 8n {vddd} 8.1n 0)
 vsout sout 0 0.55
 Xsws vinp vinn sxp sxn sbap sbbp sbfp sban sbbn sbfn sout sout vcm vcmi vrefp vrefn
 + p1 p1b p1e p1eb sp2 sp2b vddd vddd vddd vddd 0 0 0 0 vdda vddd vss switches
-Csfp sbfp 0 0.6p
-Csfn sbfn 0 0.6p
+Csfp sbfp 0 0.7p
+Csfn sbfn 0 0.7p
 Csx1 sxp 0 1p
 Csx2 sxn 0 1p
-Csa sbap 0 0.3p
-Csb sbbp 0 0.3p
-Csc sban 0 0.3p
-Csd sbbn 0 0.3p
+Csa sbap 0 0.35p
+Csb sbbp 0 0.35p
+Csc sban 0 0.35p
+Csd sbbn 0 0.35p

@@ -1,12 +1,14 @@
 * cm_loop: common-mode loop gain of the OTA core, broken at the R6 pair cmo/cmi (the SC
 * CMFB's control output and ota_main's CM-control input), in the two configurations of the
 * MDAC (R5), both built in this deck as separate copies:
-*   A (p2, amplify): Cs = Cf = 0.6 pF per side, Cf to the output through the bootstrapped p2
-*     switch, D = 0 on the DAC, next stage (0.6 pF of cap_cmim per side) as load; CMFB sense
+*   A (p2, amplify): Cs = Cf = 0.7 pF per side, Cf to the output through the bootstrapped p2
+*     switch, D = 0 on the DAC, next stage (0.7 pF of cap_cmim per side) as load; CMFB sense
 *     caps on the outputs, refresh switch open.
 *   B (p1, sample/reset): outputs reset to vcm by the switches block's reset switches, Cf and
 *     Cs on the input (bottom plates to vin, top plates to vcmi), no next stage; the CMFB's
 *     refresh switch holds cmo on vbn (the loop is cut there by design, so its gain is small).
+*   Both copies carry the stage's wire loads on the summing nodes, bottom plates and outputs
+*   (the output wire to the next stage stays in p1, when that stage's switch is open).
 * Method: Middlebrook's double injection at the break (a = cmo, b = cmi), two AC runs:
 *   T_v = -v(cmo)/v(cmi), T_i = i(a side)/i(b side), 1/(1+T) = 1/(1+T_v) + 1/(1+T_i).
 * Prints: pm_p2_deg, pm_p1_deg, pm_deg (the smaller), out_cm_mv (p2 operating point),
@@ -28,6 +30,7 @@
 * vdd and vddd come from signoff (the corner's supply); for a hand run add:
 * .param vdd=1.2 vddd=1.2
 .param fclk=25e6
+.param cunit=15.22u
 .include cells/ota_core.spice
 .include cells/switches.spice
 
@@ -49,18 +52,29 @@ vrnh_b rnh_b 0 {vddd}
 
 * ================= copy A: p2 =================
 iiba vdda a_ibias {10u*fclk/25e6}
-XCsapa a_xp a_bsap cap_cmim w=14.09u l=14.09u
-XCsbpa a_xp a_bsbp cap_cmim w=14.09u l=14.09u
-XCf1pa a_xp a_bfp  cap_cmim w=14.09u l=14.09u
-XCf2pa a_xp a_bfp  cap_cmim w=14.09u l=14.09u
-XCsana a_xn a_bsan cap_cmim w=14.09u l=14.09u
-XCsbna a_xn a_bsbn cap_cmim w=14.09u l=14.09u
-XCf1na a_xn a_bfn  cap_cmim w=14.09u l=14.09u
-XCf2na a_xn a_bfn  cap_cmim w=14.09u l=14.09u
-XCl1pa a_outp vss cap_cmim w=14.09u l=14.09u
-XCl2pa a_outp vss cap_cmim w=14.09u l=14.09u
-XCl1na a_outn vss cap_cmim w=14.09u l=14.09u
-XCl2na a_outn vss cap_cmim w=14.09u l=14.09u
+XCsapa a_xp a_bsap cap_cmim w={cunit} l={cunit}
+XCsbpa a_xp a_bsbp cap_cmim w={cunit} l={cunit}
+XCf1pa a_xp a_bfp  cap_cmim w={cunit} l={cunit}
+XCf2pa a_xp a_bfp  cap_cmim w={cunit} l={cunit}
+XCsana a_xn a_bsan cap_cmim w={cunit} l={cunit}
+XCsbna a_xn a_bsbn cap_cmim w={cunit} l={cunit}
+XCf1na a_xn a_bfn  cap_cmim w={cunit} l={cunit}
+XCf2na a_xn a_bfn  cap_cmim w={cunit} l={cunit}
+XCl1pa a_outp vss cap_cmim w={cunit} l={cunit}
+XCl2pa a_outp vss cap_cmim w={cunit} l={cunit}
+XCl1na a_outn vss cap_cmim w={cunit} l={cunit}
+XCl2na a_outn vss cap_cmim w={cunit} l={cunit}
+* wire loads as in cells/stage.spice
+Cw_xpa a_xp vss 8f
+Cw_xna a_xn vss 8f
+Cw_bsapa a_bsap vss 8.5f
+Cw_bsbpa a_bsbp vss 8.5f
+Cw_bsana a_bsan vss 8.5f
+Cw_bsbna a_bsbn vss 8.5f
+Cw_bfpa a_bfp vss 14f
+Cw_bfna a_bfn vss 14f
+Cw_outpa a_outp vss 20f
+Cw_outna a_outn vss 20f
 Xswa vinp vinn a_xp a_xn a_bsap a_bsbp a_bfp a_bsan a_bsbn a_bfn a_outp a_outn vcm a_vcmi vrefp vrefn
 + off on off on on off rph_a rph_b rph_a rph_b rnh_a rnh_b rnh_a rnh_b vdda vddd vss switches
 xduta a_xn a_xp a_outp a_outn a_ibias off a_vcmi a_cmo a_cmi a_bn_p a_bn_n a_bn_p a_bn_n
@@ -80,14 +94,25 @@ lbgn a_bgn xswa.xbsn.g 1e15
 
 * ================= copy B: p1 =================
 iibb vdda b_ibias {10u*fclk/25e6}
-XCsapb b_xp b_bsap cap_cmim w=14.09u l=14.09u
-XCsbpb b_xp b_bsbp cap_cmim w=14.09u l=14.09u
-XCf1pb b_xp b_bfp  cap_cmim w=14.09u l=14.09u
-XCf2pb b_xp b_bfp  cap_cmim w=14.09u l=14.09u
-XCsanb b_xn b_bsan cap_cmim w=14.09u l=14.09u
-XCsbnb b_xn b_bsbn cap_cmim w=14.09u l=14.09u
-XCf1nb b_xn b_bfn  cap_cmim w=14.09u l=14.09u
-XCf2nb b_xn b_bfn  cap_cmim w=14.09u l=14.09u
+XCsapb b_xp b_bsap cap_cmim w={cunit} l={cunit}
+XCsbpb b_xp b_bsbp cap_cmim w={cunit} l={cunit}
+XCf1pb b_xp b_bfp  cap_cmim w={cunit} l={cunit}
+XCf2pb b_xp b_bfp  cap_cmim w={cunit} l={cunit}
+XCsanb b_xn b_bsan cap_cmim w={cunit} l={cunit}
+XCsbnb b_xn b_bsbn cap_cmim w={cunit} l={cunit}
+XCf1nb b_xn b_bfn  cap_cmim w={cunit} l={cunit}
+XCf2nb b_xn b_bfn  cap_cmim w={cunit} l={cunit}
+* wire loads as in cells/stage.spice
+Cw_xpb b_xp vss 8f
+Cw_xnb b_xn vss 8f
+Cw_bsapb b_bsap vss 8.5f
+Cw_bsbpb b_bsbp vss 8.5f
+Cw_bsanb b_bsan vss 8.5f
+Cw_bsbnb b_bsbn vss 8.5f
+Cw_bfpb b_bfp vss 14f
+Cw_bfnb b_bfn vss 14f
+Cw_outpb b_outp vss 20f
+Cw_outnb b_outn vss 20f
 Xswb vinp vinn b_xp b_xn b_bsap b_bsbp b_bfp b_bsan b_bsbn b_bfn b_outp b_outn vcm b_vcmi vrefp vrefn
 + on off on off off on on on on on off off off off vdda vddd vss switches
 xdutb b_xn b_xp b_outp b_outn b_ibias on b_vcmi b_cmo b_cmi b_bn_p b_bn_n b_bn_p b_bn_n
@@ -105,14 +130,14 @@ vsp2b sp2b 0 pwl(0 {vddd} 8n {vddd} 8.1n 0)
 vsout sout 0 0.55
 Xsws vinp vinn sxp sxn sbap sbbp sbfp sban sbbn sbfn sout sout vcm a_vcmi vrefp vrefn
 + off on off on sp2 sp2b vddd vddd vddd vddd 0 0 0 0 vdda vddd vss switches
-Csfp sbfp 0 0.6p
-Csfn sbfn 0 0.6p
+Csfp sbfp 0 0.7p
+Csfn sbfn 0 0.7p
 Csx1 sxp 0 1p
 Csx2 sxn 0 1p
-Csa sbap 0 0.3p
-Csb sbbp 0 0.3p
-Csc sban 0 0.3p
-Csd sbbn 0 0.3p
+Csa sbap 0 0.35p
+Csb sbbp 0 0.35p
+Csc sban 0 0.35p
+Csd sbbn 0 0.35p
 
 .control
 set num_threads=1

@@ -11,12 +11,12 @@
 *       v_amp^2 = [int(10 kHz..100 GHz) + 4 int(10..100 kHz)] / 4.
 *     noise_lf_uv prints the extrapolated part alone.
 *   v_ktc: the sampled noise of the drawn capacitors, v_ktc^2 = 2kT/(Cs + Cf) per the
-*     differential input (Cs = Cf = 0.6 pF per side), at the run's temperature, read inside the
+*     differential input (Cs = Cf = 0.7 pF per side), at the run's temperature, read inside the
 *     deck from a B-source with `temper` (the deck sets no .temp; signoff does).
 * Prints noise_amp_uv, noise_lf_uv, noise_ktc_uv, input_noise_uv, out_cm_mv, temp_c.
-* Amplify configuration as in ota_loop: Cs = Cf = 0.6 pF per side (cap_cmim 0.3 pF units), the
+* Amplify configuration as in ota_loop: Cs = Cf = 0.7 pF per side (cap_cmim 0.35 pF units), the
 * real switches block static at p2 (Cf through the bootstrapped switch, D = 0), next stage's
-* 0.6 pF per side as load, every R6 pair joined (the break sources of ota_loop stay at 0 V).
+* 0.7 pF per side as load, the stage's wire loads, every R6 pair joined (the break sources of ota_loop stay at 0 V).
 * Bench-side DC paths are noiseless inductors of 1e15 H (corners ~5 mHz): summing nodes to
 * vcmi, the CMFB control node from a DC-only servo holding the output CM at vcm (R4), and the
 * bootstrapped gates (value read from a side transient, as in ota_loop). Sparse solver (KLU off).

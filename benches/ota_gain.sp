@@ -1,7 +1,7 @@
 * ota_gain: open-loop differential DC gain of the OTA core (boosters and CMFB in place, R6 pairs
 * joined), at output CM = vcm with the outputs balanced and at both ends of the swing
 * (vout = +-0.4 V differential, vcm +- 0.2 V per side, R2/R10); input capacitance per side,
-* feedback factor at the drawn Cs = Cf = 0.6 pF, the non-dominant pole, the operating point's
+* feedback factor at the drawn Cs = Cf = 0.7 pF, the non-dominant pole, the operating point's
 * output CM (R4).
 * Prints: gain_db, gain_pos_db, gain_neg_db, gain_end_db (smaller of the two ends), cpi_ff,
 *   beta, p2_mhz, ugf_mhz (open-loop, with the bench load), out_cm_mv.
@@ -9,8 +9,9 @@
 * 1 GH / 1 F, corner ~5 uHz) that sets the differential output to its target; the CMFB control
 * node (capacitor-only in p2) gets a DC-only servo through 1e15 H that holds the output CM at
 * vcm. Gain is read at 1 Hz, far above both servo corners and far below the dominant pole.
-* Clocks static at the amplify (p2) state. Load per side: 0.95 pF (next stage 0.6 pF +
-* Cf in series with Cs + Cpi).
+* Clocks static at the amplify (p2) state. Load per side: 1.13 pF (next stage 0.7 pF, Cf in
+* series with Cs + Cpi, the stage's wire loads on the output, Cf's bottom plate and the
+* summing node).
 * p2_mhz: where the open-loop phase has fallen 45 deg below -90 deg (the equivalent second pole).
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -31,8 +32,8 @@ xdut inp inn outp outn ibias p1 vcmi cmo cmo bno_p bno_n bno_p bno_n
 + bpo_p bpo_n bpo_p bpo_n vdda vss ota_core
 
 * load: next stage + feedback network seen from the output
-cldp outp 0 0.95p
-cldn outn 0 0.95p
+cldp outp 0 1.13p
+cldn outn 0 1.13p
 
 * inputs: vcmi + vid/2 (+ AC), vid from the DC-only differential servo
 vtgt tgt 0 0
@@ -72,7 +73,7 @@ meas ac fp2 when ph=-135
 let cin = imag(i(vacp))/(2*pi*frequency*0.5)
 meas ac cpi find cin at=10e6
 let cpi_ff = -1e15*cpi
-let beta = 0.6/(1.2 + cpi_ff*1e-3)
+let beta = 0.7/(1.408 + cpi_ff*1e-3)
 let p2_mhz = fp2/1e6
 let ugf_mhz = ugf/1e6
 set gain_db = $&g0

@@ -1,10 +1,10 @@
 * ota_loop: loop gains of the OTA core in the amplify (p2) configuration of the MDAC.
-* Circuit: the stage's flip-around network at the drawn feedback factor, Cs = Cf = 0.6 pF per
-* side (Cs = two 0.3 pF cap_cmim halves, Cf = two 0.3 pF units), the real `switches` block with
+* Circuit: the stage's flip-around network at the drawn feedback factor, Cs = Cf = 0.7 pF per
+* side (Cs = two 0.35 pF cap_cmim halves, Cf = two 0.35 pF units), the real `switches` block with
 * its clocks static at p2 (Cf to the output through the bootstrapped NMOS, D = 0: half a of Cs
 * on vrefp, half b on vrefn, reset and sampling switches open), the next stage's sampling
-* network as load (0.6 pF of cap_cmim per side), the R6 pairs joined except where a loop is
-* broken for its probe.
+* network as load (0.7 pF of cap_cmim per side), the stage's wire loads on the summing nodes,
+* bottom plates and outputs, the R6 pairs joined except where a loop is broken for its probe.
 * Method: Middlebrook's double injection (voltage and current, two AC runs per loop) at a
 * break, exact at high-impedance breaks and with the real loading on both sides:
 *   T_v = -v(a)/v(b) (voltage run), T_i = i(a side)/i(b side) (current run),

@@ -1,6 +1,6 @@
 * stage: 1.5-bit flip-around MDAC first stage (IHP SG13G2, 1.2 V), one level above the leaves.
 * Holds the split sampling capacitors Cs and the feedback capacitors Cf (cap_cmim, equal
-* 0.3 pF units), ota_core with its R6 loop-break pin pairs joined here, the switches, the two
+* 0.35 pF units), ota_core with its R6 loop-break pin pairs joined here, the switches, the two
 * comparators, the kit clock buffers and DAC gate drivers on vddd, and the decision logic
 * rtl/stage_logic.sv co-simulated through d_cosim (compiled to build/rtl/stage_logic.vvp).
 *
@@ -33,18 +33,18 @@
 
 .subckt stage vinp vinn voutp voutn vrefp vrefn vcm ibias p1 p1e p2 d1 d0 vdda vddd vss
 
-* ---- sampling and feedback capacitors: 0.3 pF cap_cmim units --------------------------
-* unit: w = l = 14.09 um: 1.5 fF/um2 * 198.5 um2 + 0.04 fF/um * 56.36 um = 300.0 fF (kit
+* ---- sampling and feedback capacitors: 0.35 pF cap_cmim units -------------------------
+* unit: w = l = 15.22 um: 1.5 fF/um2 * 231.65 um2 + 0.04 fF/um * 60.88 um = 349.9 fF (kit
 * cap_cmim area and perimeter terms). PLUS (top metal) on the summing node, the plate with
 * the least parasitic capacitance; every unit equal, so Cs/Cf is the unit count (2/2).
-XCsap xp bsap cap_cmim w=14.09u l=14.09u   ; Cs p side, half a: one unit
-XCsbp xp bsbp cap_cmim w=14.09u l=14.09u   ; Cs p side, half b: one unit
-XCf1p xp bfp  cap_cmim w=14.09u l=14.09u   ; Cf p side: two units in parallel
-XCf2p xp bfp  cap_cmim w=14.09u l=14.09u
-XCsan xn bsan cap_cmim w=14.09u l=14.09u   ; Cs n side, half a
-XCsbn xn bsbn cap_cmim w=14.09u l=14.09u   ; Cs n side, half b
-XCf1n xn bfn  cap_cmim w=14.09u l=14.09u   ; Cf n side: two units in parallel
-XCf2n xn bfn  cap_cmim w=14.09u l=14.09u
+XCsap xp bsap cap_cmim w=15.22u l=15.22u   ; Cs p side, half a: one unit
+XCsbp xp bsbp cap_cmim w=15.22u l=15.22u   ; Cs p side, half b: one unit
+XCf1p xp bfp  cap_cmim w=15.22u l=15.22u   ; Cf p side: two units in parallel
+XCf2p xp bfp  cap_cmim w=15.22u l=15.22u
+XCsan xn bsan cap_cmim w=15.22u l=15.22u   ; Cs n side, half a
+XCsbn xn bsbn cap_cmim w=15.22u l=15.22u   ; Cs n side, half b
+XCf1n xn bfn  cap_cmim w=15.22u l=15.22u   ; Cf n side: two units in parallel
+XCf2n xn bfn  cap_cmim w=15.22u l=15.22u
 
 * ---- OTA core: xp feeds inn, xn feeds inp; outp is voutp (flip-around, p half) ----------
 * R6 loop breaks joined here: cmo/cmi on net cmc; boost_n outputs bno_p/bno_n to the NMOS
@@ -108,6 +108,54 @@ Xg_rnh_an rnh_an sp    vddd vss sg13g2_buf_2
 * n side: half b to vrefp when sn, to vrefn when sz or sp
 Xg_rph_bn rph_bn sn    vddd vss sg13g2_inv_2
 Xg_rnh_bn rnh_bn sz sp vddd vss sg13g2_or2_2
+
+* wire loads
+* Estimated routing capacitance of every net that stays schematic, as plain capacitors to vss
+* (a parasitic, so no kit device); the core's inner nets get theirs from its extraction.
+* Figures from the kit's technology LEF: Metal2/Metal3 at 0.4 um carry 12 to 18 aF/um2
+* plus 45 aF/um per edge, about 0.095 fF/um over substrate; half again for neighbours gives
+* 0.14 fF/um. TopMetal1 at 1.64 um: 0.11 fF/um. The Metal5 bottom plate of a 0.35 pF unit
+* adds 231.7 um2 x 7.13 aF/um2 + 60.9 um x 43.7 aF/um = 4.3 fF, which cap_cmim leaves out.
+Cw_xp    xp     vss 8f     ; top-plate jumpers 9 um TopMetal1 + 50 um Metal3 to the gate and top switch
+Cw_xn    xn     vss 8f
+Cw_bsap  bsap   vss 8.5f   ; one bottom plate 4.3 fF + 30 um Metal2 to its three switches
+Cw_bsbp  bsbp   vss 8.5f
+Cw_bsan  bsan   vss 8.5f
+Cw_bsbn  bsbn   vss 8.5f
+Cw_bfp   bfp    vss 14f    ; two bottom plates 8.6 fF + 40 um Metal2 to the input and Cf switches
+Cw_bfn   bfn    vss 14f
+Cw_voutp voutp  vss 20f    ; 20 um to the Cf and reset switches + 120 um Metal3 to the next stage
+Cw_voutn voutn  vss 20f
+Cw_vinp  vinp   vss 14f    ; 100 um Metal3 from the pin to three bottom-plate switches and the comparators
+Cw_vinn  vinn   vss 14f
+Cw_vrefp vrefp  vss 26f    ; 150 um of 2 um Metal3 (0.17 fF/um) along eight DAC switches and the ladder
+Cw_vrefn vrefn  vss 26f
+Cw_vcm   vcm    vss 8f     ; 60 um to the two reset switches
+Cw_vcmi  vcmi   vss 6f     ; 40 um to the two top-plate switches
+Cw_ibias ibias  vss 7f     ; 50 um from the pin to the core
+Cw_p1i   p1i    vss 21f    ; 150 um Metal2 along six bottom-plate and two reset switches
+Cw_p1bi  p1bi   vss 21f
+Cw_p1ei  p1ei   vss 11f    ; 80 um to the top-plate switches and the strobe inverter
+Cw_p1ebi p1ebi  vss 3f     ; 20 um stub
+Cw_clk   clk    vss 6f     ; 40 um to both comparators
+Cw_p2i   p2i    vss 21f    ; 150 um to both Cf bootstraps, the logic and p2delay
+Cw_p2bi  p2bi   vss 14f    ; 100 um to both Cf bootstraps
+Cw_p2d   p2d    vss 3f     ; 20 um in the logic strip
+Cw_sp    sp     vss 3f     ; selects: 20 um in the logic strip
+Cw_sz    sz     vss 3f
+Cw_sn    sn     vss 3f
+Cw_rphap rph_ap vss 11f    ; DAC gates: 80 um from the driver strip to the array
+Cw_rphbp rph_bp vss 11f
+Cw_rphan rph_an vss 11f
+Cw_rphbn rph_bn vss 11f
+Cw_rnhap rnh_ap vss 11f
+Cw_rnhbp rnh_bp vss 11f
+Cw_rnhan rnh_an vss 11f
+Cw_rnhbn rnh_bn vss 11f
+Cw_outh  outh   vss 8f     ; 60 um from the comparators to the logic strip
+Cw_outl  outl   vss 8f
+Cw_d1    d1     vss 14f    ; 100 um to the correction logic
+Cw_d0    d0     vss 14f
 .ends stage
 
 * p2delay: the DAC select enable. p2d rises after p2i's rise has passed through the decision
