@@ -16,7 +16,7 @@ T = 1 / FCLK
 VDDD = 1.2
 ROOT = os.path.dirname(os.path.abspath(__file__))
 
-RUN_SP = """* stage_mc test case
+RUN_SP = """* stage_mc test case, written by tests/cases/make_stage_mc_cases.py
 .param fclk=25e6
 .param vddd=1.2
 .param mc_warmup=1 mc_levels=%(levels)d

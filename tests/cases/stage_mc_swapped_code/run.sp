@@ -1,4 +1,4 @@
-* stage_mc test case
+* stage_mc test case, written by tests/cases/make_stage_mc_cases.py
 .param fclk=25e6
 .param vddd=1.2
 .param mc_warmup=1 mc_levels=15

@@ -3,7 +3,7 @@
 wander-stage is hard IP: the first stage of a 10-bit, 25 MS/s pipeline ADC on IHP SG13G2 at
 1.2 V (1.08 to 1.32 V, 0 to 85 C), for the telemetry and equalizer-adaptation converter of an
 optical-link transceiver. It is a fully differential, flip-around 1.5-bit MDAC (Cs = Cf =
-0.6 pF a side, bottom-plate sampling, gain 2) around a gain-boosted folded-cascode OTA with a
+0.7 pF a side, bottom-plate sampling, gain 2) around a gain-boosted folded-cascode OTA with a
 PMOS input pair and a switched-capacitor CMFB, two StrongARM comparators at +-Vref/4 on an
 rppd ladder, and a small SystemVerilog decision latch that drives the three-level DAC through
 kit cells. Its headline figure is residue settling within a quarter of a 10-bit LSB (0.39 mV
@@ -14,7 +14,7 @@ and pipeline come later (`signoff/pending`).
 ```
  vinp/vinn ──┬──[switches: p1 bottom plates]──Cs (2 halves), Cf──┬── xp/xn ──[ota_core]──┬── voutp/voutn
   (50 ohm)   │   p2·sel: each Cs half to vrefp or vrefn          │   p1e: top plates      │   (next stage:
-             │   p2: Cf to the output (bootstrapped NMOS)        │   to vcmi              │    0.6 pF a side)
+             │   p2: Cf to the output (bootstrapped NMOS)        │   to vcmi              │    0.7 pF a side)
              │   p1: outputs reset to vcm                        │                        │
              └──[comparators: +-Vref/4, strobe at p1e fall]──> stage_logic.sv (d_cosim, latched at p2 rise)
                                             ──> sp/sz/sn, gated by p2d ──[kit gates]──> DAC switches

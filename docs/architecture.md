@@ -53,7 +53,7 @@ takes every figure over whole cycles after them (R8). The ramp's 64 levels are
 | `comparators` | two StrongARM latches with a signal pair and a reference pair, thresholds from an rppd ladder between vrefp and vrefn (taps at vcm +- Vref/8), each tap decoupled by >= 0.5 pF of cap_cmim against kickback (R3) | sigma(threshold) <= 10 mV random + <= 8 mV systematic; 10 mV overdrive resolved <= 0.5 ns after the strobe at slow_cold; ladder <= 25 uA |
 
 Levels above the leaves (included by the decks, never listed as cells): `cells/ota_core.spice`
-(ota_main + boost_n + boost_p + cmfb) and `cells/stage.spice` (switches, Cs as two 0.3 pF halves
+(ota_main + boost_n + boost_p + cmfb) and `cells/stage.spice` (switches, Cs as two 0.35 pF halves
 and Cf as cap_cmim, ota_core, comparators, kit inverters and buffers for clock phases and DAC
 selects, and the d_cosim instance of `rtl/stage_logic.sv`). Once the core is drawn, `ota_core`
 becomes the one listed leaf in its place. Its loops stay measurable after extraction because
@@ -81,7 +81,7 @@ Minimum-length LV devices have |Vth| near 0.55 V at 0 C (process spec: VTN10x013
 at mid-rail; long-channel devices sit far lower (VTN10x10 0.20 V, VTP10x10 -0.36 V). Switch
 lengths are chosen for overdrive, not minimum.
 
-Capacitors: Cs = Cf = 0.6 pF per side as cap_cmim (1.5 fF/um2, about 400 um2 each). The kit's
+Capacitors: Cs = Cf = 0.7 pF per side as cap_cmim (1.5 fF/um2, about 460 um2 each, change 6). The kit's
 mismatch model gives sigma(dC/C) = 1 %·um / sqrt(area), so about 0.07 % on Cs/Cf: about 0.18 LSB
 of first-stage DNL at one sigma, which the model carries.
 
@@ -94,7 +94,7 @@ of first-stage DNL at one sigma, which the model carries.
 | total (specification) | 0.39 mV |
 
 Settling: the read window (19.2 ns at 25 MS/s) less <= 0.5 ns select latency and <= 1.5 ns
-slewing leaves >= 17 ns, so tau <= 2 ns at slow and slow_cold. Load C_L = C_next (0.6 pF) +
+slewing leaves >= 17 ns, so tau <= 2 ns at slow and slow_cold. Load C_L = C_next (0.7 pF) +
 Cf(Cs + Cpi)/(Cs + Cf + Cpi) + Cpo + CMFB sense + in-loop switch capacitance, about 1.2 pF with
 wcs caps; beta = Cf/(Cs + Cf + Cpi), about 0.42; so gm >= 1.5 mS at slow, slew rate >= 0.4 V/tau.
 At 40 MS/s (11.7 ns window, ibias scaled to 16 uA) tau <= 1.1 ns at every corner, gm >= 2.6 mS
@@ -169,7 +169,7 @@ Net names used throughout:
   feeds `ota_core inp`; `ota_core outp` is the stage's `voutp` (flip-around: Cf of the p half
   closes from `xp` to `voutp`).
 - Bottom plates: `bsap`, `bsbp` (halves a and b of Cs, p side), `bfp` (Cf, p side); `bsan`,
-  `bsbn`, `bfn` on the n side. Cs halves and Cf are each built of equal 0.3 pF cap_cmim units
+  `bsbn`, `bfn` on the n side. Cs halves and Cf are each built of equal 0.35 pF cap_cmim units
   (Cs = 2 units, Cf = 2 units), so the drawn ratio is the unit count.
 - Clocks inside `stage`, from kit buffers and inverters on vddd: `p1`, `p1b`, `p1e`, `p1eb`,
   `p2`, `p2b`, and `p2d` (p2 delayed past the decision latch and decode, break-before-make).
@@ -232,3 +232,22 @@ is a subcircuit of kit cells there, which `benches/select_timing.sp` also instan
    extrapolation (noise_lf_uv, an overestimate). Below about 1 kHz a static `.noise` loses the
    feedback, since the input gates leak about 1 nS into the summing node, which the circuit
    resets every cycle; from 1 Hz the figure would read about 1 mV, which no conversion sees.
+6. **Cs = Cf = 0.7 pF a side** (0.35 pF cap_cmim units, w = l = 15.22 um), from 0.6 pF. With
+   the wire loads in place the input-referred noise at 85 C was 191.1 uV (amplifier 168.2,
+   kT/C 90.8) against the plan's 190 uV, which leaves room for the extracted core (R15). With
+   0.7 pF it is 178.7 uV (amplifier 157.7, kT/C 84.1) at typical and 85 C, and 162.5 uV at
+   27 C. The next stage's half-size sampling network grows with it to two 0.35 pF units a side
+   in `amp_phase.inc`, `cm_loop` and `stage_mc` (with 0.6 pF there the noise reads 183.6 uV).
+   The loop slows by about 10 %: closed-loop crossover 77.5 MHz at slow against 85.9 MHz, phase
+   margin 76.9 deg (74.6 deg worst, fast). The stage's residue error at slow is 0.085 mV with
+   the stage bench's 0.6 pF load and 0.090 mV with 0.7 pF. All figures are schematic, from
+   `signoff sim signoff/stage.toml noise --corner typical --at temp=85`, `ota_loop` at each
+   corner and `stage --corner slow` (the 0.7 pF load case: the same run's deck with the load
+   units changed, by hand in ngspice).
+7. **Estimated wire loads** on every net of `stage` that stays schematic, as plain capacitors
+   to vss at the end of the subcircuit, each with its length and layer (R15). The figures come
+   from the kit's technology LEF, about 0.095 fF/um for Metal2 and Metal3 over substrate and
+   0.14 fF/um with neighbours, plus the Metal5 bottom plate of each cap_cmim unit (4.3 fF),
+   which the kit's model leaves out. `amp_phase.inc`, `cm_loop` and `ota_gain` carry the same
+   loads on the summing nodes, bottom plates and outputs. The core's inner nets get none,
+   since its extraction will give them.

@@ -79,3 +79,24 @@ named, from the runs named in the README's table unless said otherwise.
   conversion, mostly at the clock edges of 225 transistors, over 230 conversions (case 1's pass
   B doubles the ramp). reltol = 1e-3 in the stage deck halves the points (residue errors within
   6 uV of reltol = 1e-4); still open, see the pending list.
+
+## Wire loads and loops
+
+- **Noise over the plan once the wire loads were in.** Symptom: 191.1 uV at typical and 85 C
+  against the plan's 190 uV (`noise`, schematic). Cause: the summing-node wire lowers beta; the
+  output wire lowers the amplifier part a little, which left the sum just over. Fix: Cs = Cf =
+  0.7 pF a side (0.35 pF units): 178.7 uV (architecture, change 6).
+- **Comparator thresholds moved 4.5 mV inward with the output wire.** Symptom: at slow the
+  stage chose code +1 at Vs = 95.2 mV (`code_errors` 2 in `stage --corner slow`, none before
+  the loads). Cause: 8 fF of wire on `outh` and `outl` loads each latch's output inverter while
+  its dummy inverter stays bare, so the latch nodes see unequal Miller loads; a hand run of the
+  comparator bench at slow with 8 fF on both outputs gave thresholds of +95.25 and -104.25 mV
+  (from +-99.75) and a resolution time of 0.39 ns (from 0.26). The same run with 8 fF also on
+  each dummy output gave +-99.75 mV again. Fix: open; the comparator cell needs a dummy load
+  matched to its output wire, and its bench the wire itself.
+- **DAC switches still on after p1 rises, with the wire loads.** Symptom: `dac_conflict_ns`
+  20.3 at slow (0 before), `sel_latency_ns` 1.28 (0.95 before). Cause: at slow the DAC gates
+  cross vddd/2 0.29 to 0.45 ns after the period starts while p1i crosses it at 0.38 ns; the
+  kit drivers (nor2_2, or2_2) now drive 11 fF of wire each on top of the switch gates, and p2i
+  carries 21 fF, so p2 to DAC off takes about 0.7 ns against 0.63 ns from p2 to p1i. Fix: open
+  (the select path).

@@ -20,3 +20,13 @@ commit's netlists on 2026-12-19 (the README names each run); "worst" is over the
 | R10 CMFB error and headroom | `stage` row `output_cm_error` (5 mV at the read instant); `ota_gain` gain at both swing ends | CM error 4.48 mV at typical; gain at the swing ends 81.9 dB worst | met at typical; other corners: README |
 | Case 1: ramp hides the worst step | `stage` pass B (each level after an unscored conversion at the opposite residue extreme); `residue_error_mv` is the larger of the two passes | typical: pass A 0.068 mV, pass B 0.074 mV | fixed |
 | Case 2: old code at p2 rise | `select_timing` (kit latch and decode on transistors): old-select pulse with p2 gating; rows `select_break_before_make` (p2d after the decode, all corners) and `select_latency` (0.5 ns); `stage` checks one select at a time and no DAC conflict | old-select pulse with p2 gating 207 ps (typical); p2d margin 88 ps worst (fast); latency 0.60 ns typical, 0.95 ns slow | break-before-make fixed; latency pending |
+
+Findings R13 to R15 of the review of the first cut, with Cs = Cf = 0.7 pF and the wire loads
+in place (schematic, `signoff sim signoff/stage.toml BENCH --corner ...` runs of this commit's
+netlists).
+
+| Finding | Test or run | Figure | Status |
+|---|---|---|---|
+| R13 booster CM loops | `ota_loop` injects in phase at each booster's break pins (Middlebrook double injection, as for the differential loops) and prints each CM margin and `boost_cm_pm_deg`, the smaller; a CM loop with no crossover, or a break taking under 10 % of the injected current, prints no margin, so the row fails | smaller CM margin 83.4 deg typical, 86.0 slow, 84.5 slow_cold, 81.2 fast (45); CM crossovers 43 to 96 MHz | met |
+| R14 mismatch in the amplifier path | `stage_mc` (3 warm-up, 21 levels: both swing ends, two levels each side of each threshold), 10 fixed-seed samples at slow_cold and fast, row `residue_error_mismatch` (0.39 mV): residue error less a least-squares line in each code region, worst region | worst 0.015 mV (slow_cold), 0.054 mV (fast); output CM error at the read instant up to 23.6 mV (slow_cold) and 14.7 mV (fast) | met; the CM error is over the plan's 5 mV (pending `output_cm_error`) |
+| R15 wire loads | estimated loads on every schematic net of `stage` (architecture, change 7), the same on the summing nodes, bottom plates and outputs of `amp_phase.inc`, `cm_loop` and `ota_gain`; row `input_noise_plan` (190 uV at 85 C) | noise at typical and 85 C 178.7 uV (Cs = Cf = 0.7 pF); closed-loop PM 74.6 deg worst (fast) | met; the loads moved the comparator thresholds and the DAC turn-off (pending `comparator_output_load`, `dac_break_before_make_wires`) |
