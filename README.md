@@ -76,6 +76,7 @@ outside the 5 mV band that defines the count.
     make stage CORNER=slow      # the same at another corner (slow, slow_cold, fast)
     make ota                    # ota_gain, ota_loop (with the booster loop margins), cm_loop
     make test                   # the tests, as CI runs them: signoff run, then the pending list
+    python3 -m unittest discover -s tests -p 'test_*.py'   # the tests of the project's own posts
 
 `.ci/run` installs what the tests use, checks each tool and runs `make test`.
 
