@@ -95,7 +95,8 @@ named, from the runs named in the README's table unless said otherwise.
   each dummy output gave +-99.75 mV again. Fix: open; the comparator cell needs a dummy load
   matched to its output wire, and its bench the wire itself.
 - **DAC switches still on after p1 rises, with the wire loads.** Symptom: `dac_conflict_ns`
-  20.3 at slow (0 before), `sel_latency_ns` 1.28 (0.95 before). Cause: at slow the DAC gates
+  20.3 at slow (0 before; 0 at typical and fast), `sel_latency_ns` 1.28 at slow (0.95 before)
+  and 0.86 at typical (0.60 before). Cause: at slow the DAC gates
   cross vddd/2 0.29 to 0.45 ns after the period starts while p1i crosses it at 0.38 ns; the
   kit drivers (nor2_2, or2_2) now drive 11 fF of wire each on top of the switch gates, and p2i
   carries 21 fF, so p2 to DAC off takes about 0.7 ns against 0.63 ns from p2 to p1i. Fix: open
