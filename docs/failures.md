@@ -101,3 +101,8 @@ named, from the runs named in the README's table unless said otherwise.
   kit drivers (nor2_2, or2_2) now drive 11 fF of wire each on top of the switch gates, and p2i
   carries 21 fF, so p2 to DAC off takes about 0.7 ns against 0.63 ns from p2 to p1i. Fix: open
   (the select path).
+- **Output CM error at slow_cold over the plan after Cs = Cf = 0.7 pF and the wire loads.**
+  Symptom: `cm_error_mv` 6.25 at slow_cold (4.50 in the first cut), at the swing ends of pass B
+  (a level after the opposite extreme); the median over the scored conversions is 0.1 mV.
+  Cause: not isolated between the larger capacitors and the loads; the error is a CM transient
+  of the largest steps left at the read instant. Fix: open (row `output_cm_error`).
