@@ -99,10 +99,12 @@ named, from the runs named in the README's table unless said otherwise.
   and 0.86 at typical (0.60 before). Cause: at slow the DAC gates
   cross vddd/2 0.29 to 0.45 ns after the period starts while p1i crosses it at 0.38 ns; the
   kit drivers (nor2_2, or2_2) now drive 11 fF of wire each on top of the switch gates, and p2i
-  carries 21 fF, so p2 to DAC off takes about 0.7 ns against 0.63 ns from p2 to p1i. Fix: open
-  (the select path).
+  carries 21 fF, so p2 to DAC off takes about 0.7 ns against 0.63 ns from p2 to p1i. The same
+  slow_cold deck without the wire loads reads 0 (and no code errors). Fix: open (the select
+  path).
 - **Output CM error at slow_cold over the plan after Cs = Cf = 0.7 pF and the wire loads.**
   Symptom: `cm_error_mv` 6.25 at slow_cold (4.50 in the first cut), at the swing ends of pass B
   (a level after the opposite extreme); the median over the scored conversions is 0.1 mV.
-  Cause: not isolated between the larger capacitors and the loads; the error is a CM transient
-  of the largest steps left at the read instant. Fix: open (row `output_cm_error`).
+  Cause: both changes add to a CM transient of the largest steps that is left at the read
+  instant. Hand runs of the same slow_cold stage deck gave 5.39 mV with 0.7 pF and no wire
+  loads, and 5.38 mV with the loads and 0.6 pF. Fix: open (row `output_cm_error`).
