@@ -129,12 +129,13 @@ supplies from `{vdd}` and `{vddd}`, `set num_threads=1`, fixed seeds, saved node
 | Bench | Prints | Rows |
 |---|---|---|
 | `ota_gain` | gain_db (at vcm), gain at both swing ends, cpi_ff, beta, second pole | ota_dc_gain |
-| `ota_loop` | pm_deg with the p2 switches and real load, crossover, booster loop margins | closed_loop_pm |
+| `ota_loop` | pm_deg with the p2 switches and real load, crossover, each booster's differential and CM loop margin, boost_cm_pm_deg | closed_loop_pm, boost_n_pm, boost_p_pm, boost_cm_pm |
 | `cm_loop` | pm_deg, the smaller of the p1 and p2 configurations | cmfb_pm |
 | `stage` | residue_error_mv (ramp) and its part per code region, power_mw, output CM error, warm-up conversions, sine figures | residue_error, power, residue_error_40ms |
 | `comparator` | threshold_error_mv, both thresholds, with the real ladder and both latches strobing | comparator_threshold |
 | `switches` | worst Ron of each switch position over the swing | (budget of R1) |
-| `noise` | input_noise_uv, its two parts | input_noise |
+| `noise` | input_noise_uv, its two parts | input_noise, input_noise_plan |
+| `stage_mc` | residue_error_fit_mv (residue error less a line in each code region, 10 seeds at slow_cold and fast), cm_error_mv, the fitted lines | residue_error_mismatch |
 | `model` (command) | agreement_mv, codes that differ, threshold fit error | model_agreement |
 | `pipeline` (command) | sndr_db, dnl_lsb, inl_lsb | pipeline_sndr |
 
