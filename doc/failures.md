@@ -146,3 +146,32 @@ named, from the runs named in the README's table unless said otherwise.
   each row were mirrored about the supply track, since the nets of one side always sat farther
   from the devices. Fix: rows 2, 4 and 7 reverse the order, and supply trunks stand between the
   signal pairs' trunks: outp 68 fF, outn 72 fF; fnp 107 fF, fnn 98 fF.
+
+## Wire loads and loops
+
+- **Noise over the plan once the wire loads were in.** Symptom: 191.1 uV at typical and 85 C
+  against the plan's 190 uV (`noise`, schematic). Cause: the summing-node wire lowers beta; the
+  output wire lowers the amplifier part a little, which left the sum just over. Fix: Cs = Cf =
+  0.7 pF a side (0.35 pF units): 178.7 uV (architecture, change 6).
+- **Comparator thresholds moved 4.5 mV inward with the output wire.** Symptom: at slow the
+  stage chose code +1 at Vs = 95.2 mV (`code_errors` 2 in `stage --corner slow`, none before
+  the loads). Cause: 8 fF of wire on `outh` and `outl` loads each latch's output inverter while
+  its dummy inverter stays bare, so the latch nodes see unequal Miller loads; a hand run of the
+  comparator bench at slow with 8 fF on both outputs gave thresholds of +95.25 and -104.25 mV
+  (from +-99.75) and a resolution time of 0.39 ns (from 0.26). The same run with 8 fF also on
+  each dummy output gave +-99.75 mV again. Fix: open; the comparator cell needs a dummy load
+  matched to its output wire, and its bench the wire itself.
+- **DAC switches still on after p1 rises, with the wire loads.** Symptom: `dac_conflict_ns`
+  20.3 at slow (0 before; 0 at typical and fast), `sel_latency_ns` 1.28 at slow (0.95 before)
+  and 0.86 at typical (0.60 before). Cause: at slow the DAC gates
+  cross vddd/2 0.29 to 0.45 ns after the period starts while p1i crosses it at 0.38 ns; the
+  kit drivers (nor2_2, or2_2) now drive 11 fF of wire each on top of the switch gates, and p2i
+  carries 21 fF, so p2 to DAC off takes about 0.7 ns against 0.63 ns from p2 to p1i. The same
+  slow_cold deck without the wire loads reads 0 (and no code errors). Fix: open (the select
+  path).
+- **Output CM error at slow_cold over the plan after Cs = Cf = 0.7 pF and the wire loads.**
+  Symptom: `cm_error_mv` 6.25 at slow_cold (4.50 in the first cut), at the swing ends of pass B
+  (a level after the opposite extreme); the median over the scored conversions is 0.1 mV.
+  Cause: both changes add to a CM transient of the largest steps that is left at the read
+  instant. Hand runs of the same slow_cold stage deck gave 5.39 mV with 0.7 pF and no wire
+  loads, and 5.38 mV with the loads and 0.6 pF. Fix: open (row `output_cm_error`).
