@@ -106,12 +106,12 @@ rsrcn stn s_vinn 50
 XS s_vinp s_vinn s_x s_x s_bsap s_bsbp s_bfp s_bsan s_bsbn s_bfn s_voutp s_voutn vcm vcmi vrefp vrefn
 + p1 p1b p1e p1eb p2 p2b p2b on p2b on off p2 off p2 vdda vddd vss switches
 vs_x s_x 0 {vcmi}
-cs_a s_bsap s_x 0.3p
-cs_b s_bsbp s_x 0.3p
-cs_f s_bfp  s_x 0.6p
-cs_an s_bsan s_x 0.3p
-cs_bn s_bsbn s_x 0.3p
-cs_fn s_bfn  s_x 0.6p
+cs_a s_bsap s_x 0.35p
+cs_b s_bsbp s_x 0.35p
+cs_f s_bfp  s_x 0.7p
+cs_an s_bsan s_x 0.35p
+cs_bn s_bsbn s_x 0.35p
+cs_fn s_bfn  s_x 0.7p
 vs_vop s_voutp 0 0.75
 vs_von s_voutn 0 0.35
 
