@@ -1,16 +1,16 @@
-"""Summed wall time of every simulation run that signoff left in the given folders: each run
-folder holds the deck it ran (run.sp, written at the start) and the logs written up to its end."""
+"""Summed wall time of the simulation runs that signoff left in the given folders. A run's
+folder holds the command line it ran (run.log.cmd for a deck, command.log.cmd for a command),
+written at its start, and the logs and records written up to its end."""
 import os
 import sys
 
 total, runs = 0.0, 0
 for top in sys.argv[1:]:
     for folder, _, files in os.walk(top):
-        if 'run.sp' not in files:
+        if 'run.log.cmd' not in files and 'command.log.cmd' not in files:
             continue
-        start = os.path.getmtime(os.path.join(folder, 'run.sp'))
-        end = max(os.path.getmtime(os.path.join(folder, f)) for f in files)
-        total += end - start
+        times = [os.lstat(os.path.join(folder, f)).st_mtime for f in files]
+        total += max(times) - min(times)
         runs += 1
 if runs == 0:
     sys.exit('bench_time: no simulation runs under %s' % ' '.join(sys.argv[1:]))

@@ -1,42 +1,211 @@
-Design review: cases from the second reading of the plan
-=========================================================
+Design review
+=============
 
-Cases that a simulation showed to hold for the plan, in the project's words. The first review
-(R1 to R10) and the test that covers each finding are in ``docs/review.md``.
+The findings of the plan's review (R1 to R10), of the second reading of the plan (cases 1 and
+2), of the review of the first cut (R11 to R16), of the revised plan (R17 to R20) and of the
+crossed corners, each with its failing case, severity, fix and the test or run that covers it.
+Figures come from the run named in the last column. "CI" is the CI run of the commit named in
+the README (``make test`` in a clean clone: ``signoff run`` on ``signoff/ota_core.toml`` and
+``signoff/stage.toml``), in which the OTA core is extracted (capacitance) and everything else
+is schematic. "Worst" is over the corners of the row.
 
-Case 1: the plain ramp hides the worst settling step
------------------------------------------------------
+Severity: *high* breaks a row of the specification at some corner; *medium* takes a budget of
+the plan or a margin that a row relies on; *low* costs a figure but no limit.
 
-The next stage's sampling network keeps the previous residue through our p1, so each amplify
-phase starts from the charge shared with it. Along the plain ramp the residue moves by about
-25 mV a step, except at the two code changes, so the ramp never asks the amplifier for the
-largest step: a residue of one sign straight after the extreme of the other sign (for example
-Vs = +0.4 V after Vs = -0.4 V).
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 22 22
 
-*Shown by*: ``benches/stage.sp`` runs the plain ramp (pass A) and a second pass (pass B) that
-precedes each level with an unscored conversion at the opposite residue extreme;
-``benches/stage_post.py`` prints both (``residue_err_passa_mv``, ``residue_err_passb_mv``).
-Pass B's error is the larger at typical (figures in the README), so the case holds, though with
-this core's settling margin the difference is small.
-
-*Rule kept*: ``residue_error_mv`` is the larger error of the two passes, per code region.
-
-Case 2: each p2 rise first applies the previous code to the DAC
-----------------------------------------------------------------
-
-With the selects gated by p2 itself, real gates enable the old select at p2's rise and change it
-only after the latch and decode delay, so Cs is first driven to the wrong references and
-vrefp can meet vrefn through the DAC switches. The co-simulation can't show it, since the latch
-and the gating update in one evaluation.
-
-*Shown by*: ``benches/select_timing.sp`` builds the latch and decode of kit cells on
-transistors: gated by p2, the old select stays on for about 0.2 ns after p2 rises
-(``old_select_pulse_ps``).
-
-*Rule kept*: the selects are gated by p2d, p2 delayed past the latch and decode by kit delay
-cells and ANDed with p2 (``p2delay`` in ``cells/stage.spice``); the row
-``select_break_before_make`` holds p2d's rise after the decode's settling at every corner. The
-co-simulated select follows p2d through the last AND's slow-corner delay, and the code bits
-follow p2 through the latch and decode's slow-corner delay. The 0.5 ns select latency of the
-plan is not met (row ``select_latency``, pending): waiting out the latch and decode costs
-0.32 ns at typical and 0.51 ns at slow before the AND and the drivers.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure and status
+   * - R1
+     - ss, 1.08 V, 0 C, output near vcm: signal switches at mid-rail have almost no overdrive,
+       so the Cf switch and a D = 0 bottom-plate short are kilohms and add a feedback pole.
+     - high
+     - Cf-to-output NMOS with a bootstrapped gate; D = 0 splits Cs into halves on vrefp and
+       vrefn; p1 bottom plates bootstrapped (R11); in-loop capacitance counted in C_L.
+     - ``switches`` (rows ``switch_ron_*``, every corner); ``ota_loop`` with the closed p2
+       switches in the loop.
+     - CI: @R1@. Met.
+   * - R2
+     - Every residue item at budget at slow sums past 0.39 mV.
+     - high
+     - Budget of 0.10 mV static (G >= 80 dB at both swing ends), 0.15 linear settling, 0.05
+       doublet, 0.09 other.
+     - ``ota_gain`` gain at both swing ends (row ``ota_gain_swing_ends``); ``stage`` error per
+       code region.
+     - CI: @R2@. Met.
+   * - R3
+     - slow_cold, input near +Vref/4: the other latch kicks the shared bare ladder taps.
+     - medium
+     - Each tap decoupled by 1 pF of cap_cmim.
+     - ``comparator``: real ladder, both latches strobed together, 50 seeds at slow,
+       slow_cold and fast (row ``comparator_threshold``).
+     - CI: @R3@. Met.
+   * - R4
+     - AC and noise decks had no valid operating point; a resistor across Cf added kT/Cf.
+     - high
+     - Noiseless bench-side DC paths (1e15 H) and a DC-only CM servo; each deck prints its
+       output CM.
+     - Every AC and noise deck (``out_cm_mv``); ``noise`` prints its two parts.
+     - CI: @R4@. Met.
+   * - R5
+     - fast, p1: the CM loop's load falls to about 0.2 pF and its margin to about 15 deg.
+     - high
+     - Outputs reset to vcm in p1 and the CMFB's refresh switch holds the control node.
+     - ``cm_loop`` in p1 and p2 (rows ``cmfb_pm``, ``cmfb_pm_plan``).
+     - CI: @R5@. Met.
+   * - R6
+     - The extracted core has no split net for the CM and booster loop probes.
+     - high
+     - Each loop's break is a pin pair of ``ota_core``, joined in ``stage.spice`` and labelled
+       on metal in the layout.
+     - ``cm_loop`` and ``ota_loop`` on the extracted core (``signoff/stage.toml`` lists
+       ``ota_core`` with its layout).
+     - CI, extracted core: @R6@. Met.
+   * - R7
+     - slow, 40 MS/s: tau about 1.8 ns in an 8.7 ns linear window.
+     - low (stretch row)
+     - ibias = 10 uA·fclk/25 MHz, so every current scales with the rate.
+     - ``residue_error_40ms`` (stretch) at all four corners.
+     - CI: @R7@.
+   * - R8
+     - Clocks start with every switch open; an SC CMFB needs tens of cycles.
+     - medium
+     - Direct refresh of the sense caps in p1 (architecture, change 1); decks start in p1 with
+       warm-up conversions.
+     - ``stage`` row ``warmup_conversions``; the power-up bench of R12.
+     - CI: @R8@.
+   * - R9
+     - Ramp levels exactly on +-Vref/4 make the model and the transistors pick different codes.
+     - high
+     - Levels -0.4 + k·0.8/63, none nearer than 4.8 mV to a threshold.
+     - ``stage`` (``code_errors``); the model half is the next issue's (pending
+       ``review_R9_model``).
+     - CI: @R9@. Stage half met; model half pending.
+   * - R10
+     - slow_cold with +-20 mV of CM error leaves 0.31 V for two PMOS saturation voltages.
+     - medium
+     - Output CM within vcm +- 5 mV at the read instant; output-stack Vdsat <= 0.11 V.
+     - ``stage`` row ``output_cm_error``; ``ota_gain`` gain at both swing ends.
+     - CI: @R10@. The CM budget is unmet at some corners (pending ``output_cm_error``); the
+       gain at the swing ends holds.
+   * - Case 1
+     - The plain ramp never asks the amplifier for the largest step (a residue of one sign
+       straight after the extreme of the other).
+     - medium
+     - Every ramp level follows a conversion at the opposite residue extreme, and both are
+       scored (architecture, change 4).
+     - ``stage``: ``residue_err_prestep_mv`` and ``residue_err_passb_mv``.
+     - CI: @C1@. Fixed.
+   * - Case 2
+     - Gated by p2 itself, each p2 rise first applies the previous code to the DAC.
+     - high
+     - Selects gated by p2d, p2 delayed past the latch and decode by kit delay cells.
+     - ``select_timing`` (row ``select_break_before_make``); ``stage`` (``sel_overlap_ns``,
+       ``dac_conflict_ns``).
+     - CI: @C2@. Break-before-make met; the 0.5 ns latency is pending (``select_latency``).
+   * - R11
+     - slow_cold, full-scale sine near Nyquist: transmission gates track with a delay that
+       follows the signal, a third harmonic near -45 dBc.
+     - high
+     - Every p1 bottom-plate switch has a bootstrapped gate (one boosted gate a side drives
+       the three bottom-plate NMOS).
+     - ``stage``: continuous coherent sine of 13 cycles in 32 conversions from the 50 ohm
+       source, -0.1 dBFS; own row ``sine_sfdr`` (66 dB, every corner). The same deck with the
+       first cut's gates gave an SFDR of 46.3 dB at slow_cold (schematic, hand run).
+     - CI: @R11@. Met.
+   * - R12
+     - Every stage deck started from the intended operating point; the boosted cascode has a
+       second stable state.
+     - high
+     - Power-up bench from zero charge (``uic``), supplies, references and bias ramped from 0,
+       clocks running, an input over all three code regions and both swing ends.
+     - ``startup`` (locked row ``startup``, every corner), a 200 ns and a 1 us ramp, the worse
+       count.
+     - CI: @R12@. Met.
+   * - R13
+     - The boosters' CM loops were never measured; a poorly damped one rings at each p2 edge.
+     - medium
+     - ``ota_loop`` also injects in phase at each booster's break pins.
+     - Locked row ``boost_cm_pm`` (45 deg), each booster's CM margin printed.
+     - CI: @R13@. Met.
+   * - R14
+     - Mismatch never reached the amplifier path (CMFB and booster references).
+     - medium
+     - ``stage_mc``: 3 warm-up conversions and 23 levels under fixed-seed mismatch, 10
+       samples at slow_cold and at fast; residue error less a line fitted in each code region.
+     - Own row ``residue_error_mismatch`` (0.39 mV, every sample).
+     - CI: @R14@. Met; the output CM under mismatch is over the plan's 5 mV (pending
+       ``output_cm_error``).
+   * - R15
+     - The schematic carried no wire loads; the noise margin at 85 C was 4 %.
+     - medium
+     - Estimated wire loads on every schematic net of ``stage`` (architecture, change 7), the
+       same in the loop and noise decks; Cs = Cf = 0.7 pF (change 6); the core's own come from
+       its extraction.
+     - Own row ``input_noise_plan`` (190 uV at 85 C) on the extracted core; every stage row
+       with the loads in place.
+     - CI: @R15@. Met. The loads moved the comparator thresholds and the DAC turn-off, both
+       mended (doc/failures.md).
+   * - R16
+     - The stage deck took 5 to 11 minutes a corner at eight conditions; a 2-core machine
+       must end within 120 minutes.
+     - medium
+     - The plain ramp pass dropped (230 to 165 conversions); ``.ci/run`` prints the whole time
+       and the summed bench time.
+     - CI time and summed bench time (README).
+     - CI: @R16@.
+   * - R17
+     - fast, 1.32 V: a boosted gate near 2.07 V over a bulk at vss, and a single discharge
+       NMOS across 2.07 V.
+     - high
+     - Every switch and bootstrap terminal pair within 1.65 V, gate-to-bulk above it only
+       while the channel is on; the discharge keeps its cascode, in an isolated p-well.
+     - ``switches`` post reads every terminal pair of every device; own row
+       ``switch_terminal_vmax`` (1.65 V, every corner).
+     - CI: @R17@. Met. The bootstrap PMOS's n-well sits on the boosted node and reaches
+       @WELL@ to the substrate at fast (``well_vmax_v``); it is printed, left out of the row
+       as a well junction, and listed as pending ``switch_well_junction``.
+   * - R18
+     - The model's noise and capacitor draws would fail its agreement row.
+     - high
+     - The agreement run switches them off; the pipeline keeps them.
+     - The next issue's ``model`` command.
+     - Pending (``model``, ``stage:spec:model_agreement``).
+   * - R19
+     - A ramp level can fall between the fitted and the real threshold.
+     - high
+     - Thresholds fitted in the stage's own context to 0.5 mV.
+     - The next issue's ``model`` command.
+     - Pending (``review_R9_model``).
+   * - R20
+     - A core stuck at one rail reads a residue of 0 for Vs = 0, D = 0.
+     - high
+     - The power-up input visits all three code regions and both swing ends from the first
+       clock; the count starts at the end of the ramp.
+     - ``tests/test_startup_post.py``: a stuck output and a stuck core at zero input give no
+       count and a non-zero exit.
+     - 2 cases, both refused. Met.
+   * - Crossed corners
+     - Crossings of the specification's ranges that the locked corners leave out: ss at
+       1.32 V and 0 C; ff at 1.08 V and 85 C; ff with wcs passives; ss with bcs passives; sf
+       and fs at both supply and temperature ends.
+     - low
+     - None needed: no block stops working or misses a row there (doc/crossed_corners.md).
+     - Each block's short bench once at each crossing, outside CI, schematic.
+     - Thinnest: DAC switch to vrefp 287.7 ohm (300) at ss, 1.32 V, 0 C; gain at the swing
+       ends 80.28 dB (80) and noise 198.8 uV (200, binding at typical only) at ff, 1.08 V,
+       85 C; select latency 0.52 to 0.95 ns, pending as at the locked corners.
+   * - Fast residue
+     - Residue error at fast three times that at typical and growing with abs(Vs) (first cut's
+       CI: 0.183 mV).
+     - low
+     - None in the circuit: the post read Vs from the pins on a 1 ns grid across the p1e
+       edge's feedthrough (doc/failures.md). It now takes Vs from the source behind the 50 ohm.
+     - ``tests/test_stage_post.py``: a record with a kicked pin after the sampling instant.
+     - Same outputs at the swing ends as pass A (0.055 mV); CI: @FAST@.

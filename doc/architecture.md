@@ -1,163 +1,148 @@
 # Architecture: 1.5-bit MDAC first stage, IHP SG13G2, 1.2 V
 
-The plan of record for the IP in `specification.md`. Numbers here are budgets for the designers
-to meet or beat, not results. A change to a port, a block boundary or a budget is recorded in this
-file's project copy (`docs/architecture.md`) with its reason.
+The plan of record, as revised at the review of the first cut, with the project's record of
+ports (section 7) and every change made to it, with its reason (section 8). Numbers in
+sections 1 to 6 are budgets, not results; where section 8 changes one, section 8 holds.
 
-## 1. What it is
+## 1. The design
 
-A fully differential, flip-around 1.5-bit MDAC (Cs = Cf, gain 2, bottom-plate sampling), with a
-gain-boosted folded-cascode OTA, a switched-capacitor CMFB, two StrongARM comparators at +-Vref/4
-and a small SystemVerilog decision latch that drives the three-level DAC through kit cells.
+A fully differential, flip-around 1.5-bit MDAC (Cs = Cf = 0.6 pF a side as 0.3 pF cap_cmim
+units, Cs split in two halves, gain 2, bottom-plate sampling) around a gain-boosted folded-cascode
+OTA with a PMOS input pair and a switched-capacitor CMFB. Two StrongARM comparators on an rppd
+ladder decide at +-Vref/4. A SystemVerilog decision latch drives the three-level DAC select
+through kit cells, and a second SystemVerilog block corrects the redundant codes of the whole
+converter.
 
 ```
- vinp/vinn ──┬──[switches: p1 bottom plates]──Cs,Cf──┬── x (summing) ──[ota_core]──┬── voutp/voutn
-  (50 ohm)   │   ^ p2·sel: Cs halves to vrefp/vrefn  │  ^ p1e: top plate to vcmi  │   (next stage:
-             │   ^ p2: Cf bottom plate to output     │                            │    Cs/2+Cf/2)
-             └──[comparators: +-Vref/4, strobe at p1e fall]──> stage_logic.sv (d_cosim)
-                                                   ──> sel p/z/n ──[kit drivers]──> switches
- ota_core = ota_main (+bias, vcmi) + boost_n + boost_p + cmfb (SC)          d1,d0 ──> pipeline
+ vinp/vinn ──┬──[switches: bootstrapped p1 bottom-plate switches]──Cs a/b, Cf──┬── xp/xn ──[ota_core]──┬── voutp/voutn
+  (50 ohm)   │   p2·sel: each Cs half to vrefp or vrefn                        │  p1e: top plates      │  (next stage:
+             │   p2: Cf to the output (bootstrapped NMOS); p1: output reset    │  to vcmi              │   0.6 pF a side)
+             └──[comparators: +-Vref/4, strobe after p1e falls]──> stage_logic.sv (d_cosim, reset rstb)
+                                          ──> sp/sz/sn gated by p2d ──[kit gates]──> DAC switches; d1, d0
+ ota_core = ota_main (+ all bias from ibias, vcmi) + boost_n + boost_p + cmfb      (the drawn core)
+ pipeline (model): stage model x 8 + 2-bit flash ──> correction.sv ──> 10-bit code
 ```
 
-## 2. Interface of `stage` (top level, `cells/stage.spice`)
+## 2. Interface of `stage` (`cells/stage.spice`)
 
 | Port | Dir | Level | Notes |
 |---|---|---|---|
 | vinp, vinn | in | vcm +- 0.2 V | bench: each side from 50 ohm |
-| voutp, voutn | out | vcm +- 0.2 V | residue; load = next stage's half-size sampling network |
+| voutp, voutn | out | vcm +- 0.2 V | residue; load is the next stage's half-size sampling network |
 | vrefp, vrefn | in | 0.75 V, 0.35 V | Vref = 0.4 V differential |
-| vcm | in | 0.55 V | signal and output common mode (fixed, from the reference) |
-| ibias | in | 10 uA·fclk/25 MHz into the pin | the only bias input; every current is mirrored from it, so power and speed scale with the sample rate (R7) |
+| vcm | in | 0.55 V | output reset level |
+| ibias | in | 10 uA·fclk/25 MHz | the only bias input, so power and speed scale with the rate |
 | p1, p1e, p2 | in | 0/vddd, 100 ps edges | non-overlapping; p1e falls 0.3 ns before p1 |
-| d1, d0 | out | 0/vddd | code D: 10 = +1, 01 = 0, 00 = -1, valid from p2 rise for one period |
+| rstb | in | 0/vddd | active-low reset of the decision logic; the selects are off and the code is 0 while it is low |
+| d1, d0 | out | 0/vddd | code D: 10 = +1, 01 = 0, 00 = -1, valid from p2 for one period |
 | vdda, vddd, vss | supply | 1.08 to 1.32 V | vddd feeds the logic, kit drivers and clock buffers |
 
-Clock plan, all from one deck parameter `fclk` (T = 1/fclk): p1 high 0.25 ns to T/2 - 0.25 ns;
-p1e high with p1 but falls 0.3 ns earlier (the sampling instant); p2 high T/2 + 0.25 ns to
-T - 0.25 ns. The residue is read 0.3 ns before p2 falls, the instant the next stage samples it:
-the read window is T/2 - 0.8 ns (19.2 ns at 25 MS/s, 11.7 ns at 40 MS/s). A deck starts with
-p1 and p1e high at t = 0, runs warm-up conversions at Vin = 0 until the output common mode has
-settled within 5 mV of vcm (budget: <= 16 conversions from zero charge at every corner), and
-takes every figure over whole cycles after them (R8). The ramp's 64 levels are
--0.4 V + k·0.8 V/63, k = 0..63: both ends at +-Vref, none closer than 4.8 mV to +-Vref/4 (R9).
+Clock plan from one deck parameter `fclk` (T = 1/fclk): p1 high 0.25 ns to T/2 - 0.25 ns, p1e
+falls 0.3 ns earlier (the sampling instant), p2 high T/2 + 0.25 ns to T - 0.25 ns. The residue is
+read 0.3 ns before p2 falls, the instant the next stage samples it.
 
-## 3. Blocks: one leaf a file in `cells/`
+## 3. Blocks, one leaf a file in `cells/`
 
-| Leaf | Contents | Budget (typical unless said) |
+| Leaf | Contents | Budget (every corner unless said) |
 |---|---|---|
-| `switches` | all MDAC switches, both halves: p1 bottom-plate TGs (long L), p1e top-plate NMOS to vcmi, p2 Cf-to-output NMOS with a bootstrapped gate (Vgs = vddd <= 1.32 V, under the 1.65 V oxide limit), p2·sel DAC switches: each half of the split Cs to vrefp (PMOS) or vrefn (NMOS), p1 output reset to vcm (R1, R5) | at slow_cold, worst point of the swing: bottom plate <= 1.5 kohm, top plate <= 300 ohm, Cf-to-output and DAC <= 300 ohm, their capacitance counted in C_L |
-| `ota_main` | input pair, folded cascode, SC-CMFB control input, bias from ibias (mirrors, cascode and booster biases, vcmi) | 0.55 mA; gm >= 1.5 mS at slow; G >= 80 dB at both ends of the swing vcm +- 0.2 V |
-| `boost_n` | NMOS-side booster: PMOS-input folded cascode (it senses the low folding node), fully differential, own CM control | 50 uA; loop UGF between the closed-loop bandwidth and the main second pole |
-| `boost_p` | PMOS-side booster: NMOS-input folded cascode, fully differential, own CM control | 50 uA; same placement |
-| `cmfb` | switched-capacitor CMFB: sense and refresh cap_cmim, p1/p2 switches | loop PM >= 55 deg in both phases (p1 load is far lighter, R5); output CM within vcm +- 5 mV at the read instant (R10) |
-| `comparators` | two StrongARM latches with a signal pair and a reference pair, thresholds from an rppd ladder between vrefp and vrefn (taps at vcm +- Vref/8), each tap decoupled by >= 0.5 pF of cap_cmim against kickback (R3) | sigma(threshold) <= 10 mV random + <= 8 mV systematic; 10 mV overdrive resolved <= 0.5 ns after the strobe at slow_cold; ladder <= 25 uA |
+| `switches` | bootstrapped p1 bottom-plate switches (R11), p1e top-plate NMOS to vcmi, bootstrapped p2 Cf-to-output NMOS, DAC switches (PMOS to vrefp, NMOS to vrefn), p1 output reset | stage SFDR >= 66 dB with a near-Nyquist sine; gate-source, gate-drain, drain-source and junctions within 1.65 V, gate-to-bulk above it only while the channel is on (R17) |
+| `ota_main` | input pair, folded cascode, CM-control sinks, whole bias from ibias | G >= 80 dB at both swing ends |
+| `boost_n`, `boost_p` | fully differential folded-cascode boosters with their own CM control | differential loop PM >= 60 deg, CM loop PM >= 45 deg (R13) |
+| `cmfb` | switched-capacitor CMFB with direct refresh in p1 | CM loop PM >= 55 deg in p1 and p2; output CM within 5 mV at the read instant |
+| `comparators` | two StrongARM latches, rppd ladder with decoupled taps | threshold within 50 mV under mismatch; 10 mV resolved within 0.5 ns at slow_cold |
 
-Levels above the leaves (included by the decks, never listed as cells): `cells/ota_core.spice`
-(ota_main + boost_n + boost_p + cmfb) and `cells/stage.spice` (switches, Cs as two 0.35 pF halves
-and Cf as cap_cmim, ota_core, comparators, kit inverters and buffers for clock phases and DAC
-selects, and the d_cosim instance of `rtl/stage_logic.sv`). Once the core is drawn, `ota_core`
-becomes the one listed leaf in its place. Its loops stay measurable after extraction because
-each loop's break point is a pair of core pins joined in `stage.spice` and labelled in the
-layout: the CMFB's control output and ota_main's CM-control input, and each booster output and
-the cascode gates it drives (R6). D = 0 puts one half of each side's Cs on vrefp and the other
-on vrefn, so no DAC switch sits at mid-rail (R1).
+`cells/ota_core.spice` (ota_main, boost_n, boost_p, cmfb) is the block that gets drawn. Its loop
+breaks (cmo/cmi, bno/cgn, bpo/cgp) stay pin pairs, labelled in the layout and joined in
+`cells/stage.spice` (R6). Once drawn, `ota_core` is the listed leaf in place of its four parts.
+`cells/stage.spice` holds the capacitors, switches, comparators, kit clock buffers and DAC
+drivers, the d_cosim instance of the logic, and the estimated wire loads of every net that stays
+schematic (R15).
 
-`rtl/stage_logic.sv`: latches both decisions at p2's rising edge, maps the thermometer pair to a
-one-hot select (sp, sz, sn, each gated by p2) and to d1, d0. One input vector and one output
-vector for d_cosim. Bridges and gates get explicit delays of 50 ps or less (the default is 1 ns).
-
-Input-pair polarity, first cut: PMOS. Its low input common mode (vcmi near 0.25 V) lets the
-top-plate switch be a strong NMOS at 1.08 V and 0 C, and puts NMOS cascodes at the folding node
-(higher second pole). It costs about twice the input capacitance of an NMOS pair of equal gm
-(feedback factor about 0.42 against 0.46). The OTA benches print Cpi, beta and the second pole so
-that the datasheet can weigh the two.
+Logic in `rtl/`: `stage_logic.sv` latches both decisions, decodes the one-hot select gated by
+p2d and the code d1, d0, and clears to code 0 with every select off under rstb. `correction.sv`
+aligns the codes of eight 1.5-bit stages and a 2-bit flash with registers on the conversion
+clock and adds them with the one-bit overlap into the 10-bit output. Both are synthesisable, go
+through the kit's stock OpenROAD flow by one short script, and are checked by one self-checking
+bench around the stage model, with a reset test that fails on any unknown output.
 
 ## 4. Budgets
 
-Voltage plan at the worst corner (slow_cold, vdd = 1.08 V): output 0.35 to 0.75 V per side, so
-0.33 V above for two PMOS saturation voltages and 0.35 V below for the NMOS cascode and sink.
-Minimum-length LV devices have |Vth| near 0.55 V at 0 C (process spec: VTN10x013 0.50 V, max
-0.55 V; VTP10x013 -0.47 V, max -0.53 V, at 27 C), so a minimum-length TG has almost no overdrive
-at mid-rail; long-channel devices sit far lower (VTN10x10 0.20 V, VTP10x10 -0.36 V). Switch
-lengths are chosen for overdrive, not minimum.
+Voltage plan at slow_cold (1.08 V): output 0.35 to 0.75 V per side. Minimum-length LV devices
+have |Vth| near 0.55 V at 0 C, so a transmission gate at mid-rail has almost no overdrive. Its
+on-resistance then follows the signal, and a moving input is sampled with a signal-dependent
+delay (R11). Every switch that carries the signal in track mode has a bootstrapped gate.
 
-Capacitors: Cs = Cf = 0.7 pF per side as cap_cmim (1.5 fF/um2, about 460 um2 each, change 6). The kit's
-mismatch model gives sigma(dC/C) = 1 %·um / sqrt(area), so about 0.07 % on Cs/Cf: about 0.18 LSB
-of first-stage DNL at one sigma, which the model carries.
-
-| Error at the output, every corner (R2) | Budget |
+| Residue error at the output, every corner (R2) | Budget |
 |---|---|
-| static: Vout·(1 + Cs/Cf + Cpi/Cf)/G at +-0.4 V: G >= 80 dB at both swing ends (the row's 76 dB would spend 0.15 mV alone) | 0.10 mV |
-| linear settling of a 0.4 V step: >= 7.9 tau after slewing | 0.15 mV |
+| static: G >= 80 dB at both swing ends | 0.10 mV |
+| linear settling after slewing | 0.15 mV |
 | booster doublet tail at the read instant | 0.05 mV |
-| injection, feedthrough, Ron nonlinearity, CM-to-differential, offset | 0.09 mV |
+| injection, feedthrough, CM-to-differential, offset drift | 0.09 mV |
 | total (specification) | 0.39 mV |
 
-Settling: the read window (19.2 ns at 25 MS/s) less <= 0.5 ns select latency and <= 1.5 ns
-slewing leaves >= 17 ns, so tau <= 2 ns at slow and slow_cold. Load C_L = C_next (0.7 pF) +
-Cf(Cs + Cpi)/(Cs + Cf + Cpi) + Cpo + CMFB sense + in-loop switch capacitance, about 1.2 pF with
-wcs caps; beta = Cf/(Cs + Cf + Cpi), about 0.42; so gm >= 1.5 mS at slow, slew rate >= 0.4 V/tau.
-At 40 MS/s (11.7 ns window, ibias scaled to 16 uA) tau <= 1.1 ns at every corner, gm >= 2.6 mS
-at slow (R7). Sampling network: 50 ohm + both switches into 1.2 pF, tau <= 1.5 ns, since the
-bottom plates step by up to 0.4 V at each p1 rise. Output stack devices: Vdsat <= 0.11 V at
-slow_cold, so the gain holds at 0.35 and 0.75 V with the CM error included (R10).
-
-Noise (85 C, input-referred): sampled 2kT/(Cs + Cf) about 90 uV; amplify phase
-gamma·n·kT/(beta·C_L) per half, doubled for the two halves and divided by the gain squared (4),
-about 150 uV with n = 4 noisy devices per half, 163 uV with n = 5; total 172 to 187 uV
-against 200 uV. The margin is thin: where the folding sources' gm can't be held down within
-the headroom of R10, Cs and Cf grow to 0.7 pF each (noise about 165 uV, gm and power +10 %).
+Noise at 85 C, input-referred: sampled 2kT/(Cs + Cf) about 91 uV and the amplify phase about
+170 uV give 192 uV on the schematic against 200 uV. Extraction lowers beta and raises it, so the
+extracted core must hold 190 uV or less. Cs and Cf may grow to 0.7 pF each, or the folding
+sources and sinks lose gm within the headroom.
 
 | Power at typical, 25 MS/s | Budget |
 |---|---|
-| ota_main with bias | 0.66 mW |
-| boost_n + boost_p | 0.12 mW |
-| comparators + ladder | 0.04 mW |
-| logic, kit drivers, clock buffers, switch gates and bootstrap | 0.10 mW |
-| total (specification 1.2 mW) | 0.92 mW |
+| ota_core with bias | 0.78 mW |
+| comparators and ladder | 0.04 mW |
+| logic, drivers, clock buffers, switch gates and bootstraps | 0.12 mW |
+| total (specification 1.2 mW) | 0.94 mW |
 
-Stability: closed-loop PM >= 65 deg at the drawn beta with the real load and the closed p2
-switches in the loop (R1); each boost loop PM >= 60 deg, its unity-gain frequency between the
-closed-loop bandwidth and the main second pole, and no doublet tail above 0.05 mV at the read
-instant; CM loop PM >= 55 deg in the p1 and the p2 configuration (R5).
+Stability: closed-loop PM >= 65 deg at the drawn beta with the closed p2 switches; each booster
+>= 60 deg differential and >= 45 deg common mode; CM loop >= 55 deg in p1 and p2. Start-up:
+from zero charge with the supplies ramped from 0 V, every residue within 0.39 mV after at most
+16 conversions, counted from the end of the supply ramp, with an input that visits all three
+code regions and both swing ends, for a fast ramp and one of at least 1 us (R12, R20). Select
+latency, p2 to the new DAC select: 0.5 ns. CI: at most 30 minutes on 8 cores, and at most 150
+minutes of summed bench time, so that a 2-core machine ends within its 120 minutes.
 
-## 5. Benches and targets
+## 5. Benches, targets and the drawn core
 
-Plain ngspice decks in `benches/`, one row each where they can be, all clocks from `fclk`,
-supplies from `{vdd}` and `{vddd}`, `set num_threads=1`, fixed seeds, saved nodes limited.
+Plain ngspice decks in `benches/`, one row each where they can be, clocks from `fclk`, supplies
+from `{vdd}` and `{vddd}`, one thread, fixed seeds, only the needed nodes saved.
 
 | Bench | Prints | Rows |
 |---|---|---|
-| `ota_gain` | gain_db (at vcm), gain at both swing ends, cpi_ff, beta, second pole | ota_dc_gain |
-| `ota_loop` | pm_deg with the p2 switches and real load, crossover, each booster's differential and CM loop margin, boost_cm_pm_deg | closed_loop_pm, boost_n_pm, boost_p_pm, boost_cm_pm |
-| `cm_loop` | pm_deg, the smaller of the p1 and p2 configurations | cmfb_pm |
-| `stage` | residue_error_mv (ramp) and its part per code region, power_mw, output CM error, warm-up conversions, sine figures | residue_error, power, residue_error_40ms |
-| `comparator` | threshold_error_mv, both thresholds, with the real ladder and both latches strobing | comparator_threshold |
-| `switches` | worst Ron of each switch position over the swing | (budget of R1) |
-| `noise` | input_noise_uv, its two parts | input_noise, input_noise_plan |
-| `stage_mc` | residue_error_fit_mv (residue error less a line in each code region, 10 seeds at slow_cold and fast), cm_error_mv, the fitted lines | residue_error_mismatch |
-| `model` (command) | agreement_mv, codes that differ, threshold fit error | model_agreement |
+| `ota_gain` | gain_db, gain at both swing ends, cpi_ff, beta, second pole | ota_dc_gain |
+| `ota_loop` | pm_deg, each booster's differential and CM margin | closed_loop_pm, boost_* |
+| `cm_loop` | pm_deg, smaller of p1 and p2 | cmfb_pm |
+| `stage` | residue_error_mv per code region over the ramp (passes A and B), power_mw, output CM error; a continuous coherent sine near Nyquist: the stage's SNDR and SFDR from its reconstructed output (R11) | residue_error, residue_error_typical, power, residue_error_40ms |
+| `startup` | startup_conversions after a power-up from zero charge (R12) | startup |
+| `stage_mc` | a short stage run under mismatch: residue error less a line fitted in each code region, output CM error (R14) | own |
+| `comparator` | threshold_error_mv with the real ladder, both latches strobing | comparator_threshold |
+| `noise` | input_noise_uv and its two parts | input_noise |
+| `model` (command) | agreement_mv, differing codes, threshold fit error (R9) | model_agreement |
 | `pipeline` (command) | sndr_db, dnl_lsb, inl_lsb | pipeline_sndr |
+| `logic_bench` (command, one run) | failures, reset_unknowns | logic_bench, logic_reset |
+| `logic_flow` (command, one run) | setup_slack_ns, hold_slack_ns at slow and fast with 5 % derate, route_violations | logic_setup_slack, logic_hold_slack, logic_route |
 
-Capacitor-only nodes (summing nodes, the CMFB's control node) have no DC path, and ngspice
-solves a fresh operating point before `.ac` and `.noise`. An AC or noise deck therefore gives
-them noiseless bench-side DC paths (inductors of >= 1 GH, or resistors of >= 1 TOhm with
-`noisy=0`) whose corners lie at or below 0.1 Hz, below the lowest frequency it reads; the CMFB
-control node gets a bench-side servo, through such an inductor, that holds the output common
-mode at vcm at DC only. Every such deck prints its operating point's output CM (R4).
+The drawn core comes from `layout/ota_core.py`, a short klayout.db script with the kit's PCells.
+It places the input pair in a common-centroid quad, interdigitates each mirror, sink and source
+array with end dummies, matches the booster pairs, the CMFB sense capacitors and the loop-break
+pins across the axis of symmetry, and ties every body by metal to its supply. `make layout`
+draws it, and `signoff/ota_core.toml` (kind analog, the locked `ota_core.limits.toml`) checks
+DRC, LVS and the gain row on the extracted netlist. The models configuration then lists
+`ota_core` with its layout, so every bench that holds the core runs on its extraction
+(capacitance only).
 
-Make targets: `stage` (CORNER=typical by default), `ota`, `layout`, `model`, `pipeline`, `test`
-(the CI command: `signoff run` on every configuration, then the pending list).
+The model (`model/`) is a real-number SystemVerilog stage with the specification's residue
+equation, single-pole settling from the loop bench, the two thresholds, the stage's noise and
+Daito-style capacitor draws. Its parameters are fitted by the model command from that corner's
+block runs only, the thresholds in the stage's own context to 0.5 mV (R19). The agreement run
+switches the noise and the draws off, since the transient is noiseless (R18); the pipeline keeps
+both and cascades the model into a 10-bit converter through `correction.sv`.
 
 ## 6. Order of work
 
-1. The whole stage as first-cut transistors doing its job at typical, every transistor row with
-   its bench, README with diagram and results. The review findings R1 to R10
-   (`design-review.md`) each get their test or run with the part they guard.
-2. Corners and mismatch closed with margin, then the OTA core drawn (klayout.db script with the
-   matching it needs), checked, extracted and back in the stage (kind analog configuration).
-3. The fitted real-number model, the redundancy-correction logic with its OpenROAD flow, the
-   pipeline figures and the datasheet.
+1. First cut on transistors, every row measured (done).
+2. Corners and mismatch closed, findings R11 to R17 and R20 repaired, then the OTA core drawn,
+   checked, extracted and back in the stage.
+3. The fitted model (R18, R19), the pipeline, the logic with reset and correction, its OpenROAD
+   flow, the datasheet.
 
 ## 7. Project record: ports of the leaves and levels (fixed at the first cut)
 
@@ -225,9 +210,16 @@ is a subcircuit of kit cells there, which `benches/select_timing.sp` also instan
    budget still closes because the closed-loop tau is about 1.1 ns at slow, not the 2 ns the
    plan allowed. A latch that is transparent while p2 is low (so the decode settles before p2
    rises) is the next issue's candidate; the row `select_latency` stays pending until then.
-4. **The stage bench runs 230 conversions** (6 warm-up, 64 of pass A, 128 of pass B, 32 of the
-   sine; second review, case 1) at reltol = 1e-3, which the deck checks against 1e-4. Its run
-   time is over the plan's 5 minutes a corner (README gives the figure); pending.
+4. **The stage bench runs 165 conversions** (R16): 4 warm-up conversions at Vs = 0, the 64
+   ramp levels each after a conversion at the opposite residue extreme, all 128 scored, and a
+   continuous coherent sine of 13 cycles in 32 conversions (fin = 13/32 fclk, -0.1 dBFS) from
+   the 50 ohm source after one lead-in conversion (R11). The plain ramp that ran ahead of the
+   pre-stepped one in the first cut (230 conversions) was dropped: its 64 levels are the same
+   levels after a smaller step, and its two end levels are the pre-steps, which are now scored.
+   The deck runs at reltol = 1e-3 with forced time points every 0.01 T through the sine (a
+   1 ns step alone left a numerical floor near -80 dBc a bin). The post takes Vs from the
+   bench's source behind the 50 ohm, the applied input (doc/failures.md, the fast corner's
+   residue).
 5. **Noise integration band** (`benches/noise.sp`): the amplify-phase output noise is integrated
    from 10 kHz to 100 GHz, and the part from 1 Hz to 10 kHz is added back as a 1/f
    extrapolation (noise_lf_uv, an overestimate). Below about 1 kHz a static `.noise` loses the

@@ -117,7 +117,14 @@ named, from the runs named in the README's table unless said otherwise.
   18 and 19.45 ns into p2) showed no slow tail (0.057, 0.049, 0.048, 0.047 mV), so there is no
   doublet behind it. Fix: the post reads Vs from the bench's source behind the 50 ohm, which
   is the applied input, and the post's tests hold a record with a spike just after the
-  sampling instant.
+  sampling instant. What remains at fast is a settled error, not a tail: in the stage run with
+  the extracted core, the bootstrapped sampling switches and the source-read Vs
+  (`signoff sim signoff/stage.toml stage --corner fast`, Cs = Cf = 0.6 pF, no wire loads),
+  the error at the swing ends read 0.06 mV 14 ns into p2 and 0.098 mV from 18 ns to the read
+  instant, and over the 128 scored levels it follows the output with one slope in all three
+  code regions (-0.23 mV per V, 0.109 mV worst). That is a static gain error, as from an
+  effective gain near 80 dB in the stage against 89 dB from ota_gain at the swing ends. Its
+  cause is not found yet; it holds 28 % of the 0.39 mV limit.
 
 ## OTA core layout (layout/ota_core.py, `signoff run signoff/ota_core.toml`)
 
