@@ -6,10 +6,10 @@
 * conversion 2 (while outl regenerates with ~200 mV of overdrive) and the outl threshold in
 * conversion 3 (while outh regenerates with ~200 mV), so each sees the other's kickback (R3) and
 * a previous decision of the other sign. Then two transients at 10 mV overdrive on each side of
-* each threshold give t_resolve_ns (clk crossing vdd/2 to the deciding side's inverter output
-* crossing vdd/2: out for a 1 decision, the matched inverter on the other latch node (dmy) for a
-* 0 decision; worst of both latches), and the power of the comparators and ladder over whole
-* cycles.
+* each threshold give t_resolve_ns (clk crossing vdd/2 to the deciding side's buffer output
+* crossing vdd/2: out for a 1 decision, the end of the matched dummy chain on the other latch
+* node (dmy) for a 0 decision; worst of both latches), and the power of the comparators and
+* ladder over whole cycles.
 * Hand run (from a folder with the kit's .spiceinit): ngspice -b comparator.sp
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -37,8 +37,9 @@ bn sn 0 v = {vcm} - 0.5*v(vd)
 rsp sp inp 50
 rsn sn inn 50
 XDUT inp inn vrefp vrefn clk outh outl vdda 0 comparators
-* no load on outh/outl: in stage.spice they feed the d_cosim input bridge only (as the latch's
-* dummy inverter outputs, so the latch nodes x, y see equal loads)
+* wire to the logic strip, as in stage.spice (its d_cosim bridge adds no load)
+Cw_outh outh 0 8f
+Cw_outl outl 0 8f
 
 .control
 set num_threads=1
@@ -91,8 +92,8 @@ repeat 9
     let lol = dl
   end
 * both outputs must be clean logic levels, else the run is void
-  let okh = abs(oh - $vmid_s) > 0.8*$vmid_s
-  let okl = abs(ol - $vmid_s) > 0.8*$vmid_s
+  let okh = abs(oh - $vmid_s) gt 0.8*$vmid_s
+  let okl = abs(ol - $vmid_s) gt 0.8*$vmid_s
   if okh
     if okl
       let dummy = 0

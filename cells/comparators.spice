@@ -50,17 +50,21 @@ XR1 x clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 XR2 y clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 XR3 p clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 XR4 q clk vdd vdd sg13_lv_pmos w=1u l=0.13u
-* output: x drives one inverter (out = not x, high when the p side wins), y a dummy of the same
-* size, so both nodes see equal, state-independent loads (an SR latch hung on x, y gave ~17 mV of
-* hysteresis through its state-dependent Miller load, and a latch behind inverters cost
-* ~0.3 ns at slow_cold). The StrongARM itself holds its decision while clk is high, so out is
-* valid from the decision until clk falls, and low (reset) while clk is low.
-XI1 out x vdd vss cmp_inv
-XI2 dmy y vdd vss cmp_inv
+* output: x drives out through three inverters and y a dummy chain of the same sizes. The wire
+* on out loads only the last stage, two gain stages away from x, so x and y keep equal loads
+* whatever the output drives (one inverter on x let 8 fF of wire move the thresholds 4.5 mV
+* inward; an SR latch on x, y gave ~17 mV of hysteresis through its state-dependent load). The
+* StrongARM holds its decision while clk is high, so out is valid from the decision until clk
+* falls, and low while clk is low.
+XI1 o1 x vdd vss cmp_inv wp=2u wn=0.5u     ; high switching point, rises early in regeneration
+XI2 o2 o1 vdd vss cmp_inv wp=0.3u wn=1u    ; low switching point, falls early
+XI3 out o2 vdd vss cmp_inv wp=1.5u wn=0.3u ; 8 fF of wire in ~50 ps at slow_cold
+XD1 d1 y vdd vss cmp_inv wp=2u wn=0.5u
+XD2 d2 d1 vdd vss cmp_inv wp=0.3u wn=1u
+XD3 dmy d2 vdd vss cmp_inv wp=1.5u wn=0.3u
 .ends cmp_sa
 
-.subckt cmp_inv y a vdd vss
-XP1 y a vdd vdd sg13_lv_pmos w=2u l=0.13u   ; fast rise (the decision edge)
-XN1 y a vss vss sg13_lv_nmos w=0.5u l=0.13u ; weak pull-down (reset edge only); keeps the switching
-*                                              point high so the output rises early in regeneration
+.subckt cmp_inv y a vdd vss wp=2u wn=0.5u
+XP1 y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+XN1 y a vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends cmp_inv
