@@ -8,10 +8,11 @@
 * NMOS input pairs: at vcm = 0.55 V and 1.08 V, 0 C the PMOS (|Vth| ~0.5 V, Vsg <= 0.53 V) has
 * almost no overdrive; the NMOS at L = 0.35 um (reverse short-channel effect) has more.
 * clk high = evaluate (the strobe, the inverse of p1e); clk low = reset (outputs low). Each latch
-* holds its decision while clk is high; outputs are full logic levels (vdda) through an inverter.
+* holds its decision while clk is high; outputs are full logic levels (vdda) through three
+* inverters.
 .subckt comparators inp inn vrefp vrefn clk outh outl vdda vss
-* ---- reference ladder: 8 equal rppd units (1 um x 12 um, ~3.2 kohm each, ~16 uA at typical,
-*      <= 18 uA at bcs); separate instances so each unit draws its own mismatch ----
+* reference ladder: 8 equal rppd units (1 um x 12 um, ~3.2 kohm each, ~16 uA at typical,
+* <= 18 uA at bcs); separate instances so each unit draws its own mismatch
 XR1 vrefp r1 vss rppd w=1u l=12u
 XR2 r1 r2 vss rppd w=1u l=12u
 XR3 r2 tap_hi vss rppd w=1u l=12u
@@ -23,7 +24,7 @@ XR8 r7 vrefn vss rppd w=1u l=12u
 * tap decoupling against kickback (R3): 1 pF each (>= 0.5 pF); tau = 5.9 kohm x 1 pF ~6 ns
 XCh tap_hi vss cap_cmim w=26u l=26u
 XCl tap_lo vss cap_cmim w=26u l=26u
-* ---- the two latches ----
+* latches
 Xh inp inn tap_lo tap_hi clk outh vdda vss cmp_sa
 Xl inp inn tap_hi tap_lo clk outl vdda vss cmp_sa
 .ends comparators
@@ -37,7 +38,7 @@ XM1 p ip s vss sg13_lv_nmos w=6u l=0.35u ng=2
 XM2 q in s vss sg13_lv_nmos w=6u l=0.35u ng=2
 XM3 p rp s vss sg13_lv_nmos w=6u l=0.35u ng=2
 XM4 q rn s vss sg13_lv_nmos w=6u l=0.35u ng=2
-* tail switch: 10u, so the 10 mV decision takes <= 0.4 ns at slow_cold
+* tail switch: 10u, so the 10 mV decision reaches out within 0.5 ns at slow_cold
 XMt s clk vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 * cross-coupled pair (x falls when the p side draws more): 4u/0.2u, so their offset (sigma(Vth)
 * ~4.4 mV NMOS, ~2.5 mV PMOS, divided by the gain of the integration phase) stays small

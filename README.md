@@ -41,7 +41,7 @@ unmet (each is on the pending list).
 | residue_error (<= 0.39 mV, 25 MS/s) | residue_error_mv (stage) | 0.070 | 0.085 | 0.051 | 0.109 |
 | closed_loop_pm (>= 60 deg) | pm_deg (ota_loop) | 75.9 | 76.9 | 77.1 | 74.6 |
 | cmfb_pm (>= 45 deg) | pm_deg (cm_loop) | 88.3 | 88.8 | 88.7 | 88.3 |
-| comparator_threshold (<= 50 mV, 50 seeds) | threshold_error_mv (comparator) | (not a row corner) | 23.75 | 21.25 | 21.75 |
+| comparator_threshold (<= 50 mV, 50 seeds) | threshold_error_mv (comparator) | (not a row corner) | 23.75 | 21.75 | 21.75 |
 | input_noise (<= 200 uV) | input_noise_uv (noise) | 162.5 (27 C), 178.7 (85 C) | | | |
 | power (<= 1.2 mW, 25 MS/s) | power_mw (stage) | 0.763 | (0.638) | (0.626) | (0.910) |
 | model_agreement (<= 0.23 mV) | agreement_mv (model) | **not built** | | | |
@@ -67,7 +67,7 @@ Other figures of the same runs: residue error per code region at typical -1: 0.0
 +1: 0.074 mV; pass A 0.068, pass B 0.074 mV (the second review's case 1); input gm 2.24 mS at
 typical and 1.88 mS at slow; Cpi 213 fF, beta 0.425 and second pole 404 MHz at typical;
 closed-loop crossover 108 MHz (typical), 86 MHz (slow); comparator resolution at 10 mV
-overdrive 0.31 ns at slow_cold; bootstrap Vgs 0.91 V (slow_cold) to 1.07 V (fast), its devices
+overdrive with 8 fF of output wire 0.46 ns at slow_cold; bootstrap Vgs 0.91 V (slow_cold) to 1.07 V (fast), its devices
 at most 1.48 V (fast); sampling tau 0.77 ns at slow_cold; the stage bench takes 9 to 12 minutes
 a corner (CI: mean 649 s, longest 739 s, whole CI 1091 s on 8 cores). With the wire loads the
 stage's own p2-to-DAC latency is 0.86 ns at typical and 1.28 ns at slow, and `dac_conflict_ns`

@@ -159,8 +159,18 @@ named, from the runs named in the README's table unless said otherwise.
   its dummy inverter stays bare, so the latch nodes see unequal Miller loads; a hand run of the
   comparator bench at slow with 8 fF on both outputs gave thresholds of +95.25 and -104.25 mV
   (from +-99.75) and a resolution time of 0.39 ns (from 0.26). The same run with 8 fF also on
-  each dummy output gave +-99.75 mV again. Fix: open; the comparator cell needs a dummy load
-  matched to its output wire, and its bench the wire itself.
+  each dummy output gave +-99.75 mV again. Fix: node x now reaches the output through three
+  inverters (2/0.5, 0.3/1 and 1.5/0.3 um P/N) and node y drives a dummy chain of the same
+  sizes, so the wire loads only the last stage and x and y keep equal loads whatever the output
+  drives. The comparator bench carries the 8 fF of wire on each output. With the wire
+  (`comparator`, schematic, nominal) the thresholds are +-99.75 mV at typical, slow and fast
+  and +-99.25 mV at slow_cold. Hand runs of the bench at slow with 0 and 30 fF on each output gave +-99.75 mV
+  both. The two added stages cost about 40 ps, so the 10 mV decision takes 0.46 ns at
+  slow_cold (0.42 ns with one loaded inverter), and at most 0.47 ns over 50 mismatch samples.
+- **The comparator bench's clean-level check never ran.** Symptom: each run left an empty file
+  named `0.8*0.54` in its folder. Cause: in `let okh = abs(oh - $vmid_s) > 0.8*$vmid_s` ngspice
+  took `>` as an output redirection, so `okh` held the distance itself and was always true.
+  Fix: the comparison is written `gt`. No run since has reported an output off a clean level.
 - **DAC switches still on after p1 rises, with the wire loads.** Symptom: `dac_conflict_ns`
   20.3 at slow (0 before; 0 at typical and fast), `sel_latency_ns` 1.28 at slow (0.95 before)
   and 0.86 at typical (0.60 before). Cause: at slow the DAC gates

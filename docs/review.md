@@ -29,4 +29,4 @@ netlists).
 |---|---|---|---|
 | R13 booster CM loops | `ota_loop` injects in phase at each booster's break pins (Middlebrook double injection, as for the differential loops) and prints each CM margin and `boost_cm_pm_deg`, the smaller; a CM loop with no crossover, or a break taking under 10 % of the injected current, prints no margin, so the row fails | smaller CM margin 83.4 deg typical, 86.0 slow, 84.5 slow_cold, 81.2 fast (45); CM crossovers 43 to 96 MHz | met |
 | R14 mismatch in the amplifier path | `stage_mc` (3 warm-up, 23 levels: both swing ends and a level 30 mV inside each, two levels each side of each threshold), 10 fixed-seed samples at slow_cold and fast, row `residue_error_mismatch` (0.39 mV): residue error less a least-squares line in each code region, worst region | worst 0.014 mV (slow_cold), 0.073 mV (fast, at the positive swing end); output CM error at the read instant up to 23.6 mV (slow_cold) and 14.7 mV (fast) | met; the CM error is over the plan's 5 mV (pending `output_cm_error`) |
-| R15 wire loads | estimated loads on every schematic net of `stage` (architecture, change 7), the same on the summing nodes, bottom plates and outputs of `amp_phase.inc`, `cm_loop` and `ota_gain`; row `input_noise_plan` (190 uV at 85 C) | noise at typical and 85 C 178.7 uV (Cs = Cf = 0.7 pF); closed-loop PM 74.6 deg worst (fast) | met; the loads moved the comparator thresholds and the DAC turn-off (pending `comparator_output_load`, `dac_break_before_make_wires`) |
+| R15 wire loads | estimated loads on every schematic net of `stage` (architecture, change 7), the same on the summing nodes, bottom plates and outputs of `amp_phase.inc`, `cm_loop` and `ota_gain`; row `input_noise_plan` (190 uV at 85 C) | noise at typical and 85 C 178.7 uV (Cs = Cf = 0.7 pF); closed-loop PM 74.6 deg worst (fast) | met; the loads moved the DAC turn-off (pending `dac_break_before_make_wires`); the comparator thresholds they moved are back at +-99.75 mV (slow) behind the three-inverter output buffers |
