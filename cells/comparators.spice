@@ -8,10 +8,11 @@
 * NMOS input pairs: at vcm = 0.55 V and 1.08 V, 0 C the PMOS (|Vth| ~0.5 V, Vsg <= 0.53 V) has
 * almost no overdrive; the NMOS at L = 0.35 um (reverse short-channel effect) has more.
 * clk high = evaluate (the strobe, the inverse of p1e); clk low = reset (outputs low). Each latch
-* holds its decision while clk is high; outputs are full logic levels (vdda) through an inverter.
+* holds its decision while clk is high; outputs are full logic levels (vdda) through three
+* inverters.
 .subckt comparators inp inn vrefp vrefn clk outh outl vdda vss
-* ---- reference ladder: 8 equal rppd units (1 um x 12 um, ~3.2 kohm each, ~16 uA at typical,
-*      <= 18 uA at bcs); separate instances so each unit draws its own mismatch ----
+* reference ladder: 8 equal rppd units (1 um x 12 um, ~3.2 kohm each, ~16 uA at typical,
+* <= 18 uA at bcs); separate instances so each unit draws its own mismatch
 XR1 vrefp r1 vss rppd w=1u l=12u
 XR2 r1 r2 vss rppd w=1u l=12u
 XR3 r2 tap_hi vss rppd w=1u l=12u
@@ -23,7 +24,7 @@ XR8 r7 vrefn vss rppd w=1u l=12u
 * tap decoupling against kickback (R3): 1 pF each (>= 0.5 pF); tau = 5.9 kohm x 1 pF ~6 ns
 XCh tap_hi vss cap_cmim w=26u l=26u
 XCl tap_lo vss cap_cmim w=26u l=26u
-* ---- the two latches ----
+* latches
 Xh inp inn tap_lo tap_hi clk outh vdda vss cmp_sa
 Xl inp inn tap_hi tap_lo clk outl vdda vss cmp_sa
 .ends comparators
@@ -37,7 +38,7 @@ XM1 p ip s vss sg13_lv_nmos w=6u l=0.35u ng=2
 XM2 q in s vss sg13_lv_nmos w=6u l=0.35u ng=2
 XM3 p rp s vss sg13_lv_nmos w=6u l=0.35u ng=2
 XM4 q rn s vss sg13_lv_nmos w=6u l=0.35u ng=2
-* tail switch: 10u, so the 10 mV decision takes <= 0.4 ns at slow_cold
+* tail switch: 10u, so the 10 mV decision reaches out within 0.5 ns at slow_cold
 XMt s clk vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 * cross-coupled pair (x falls when the p side draws more): 4u/0.2u, so their offset (sigma(Vth)
 * ~4.4 mV NMOS, ~2.5 mV PMOS, divided by the gain of the integration phase) stays small
@@ -50,17 +51,21 @@ XR1 x clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 XR2 y clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 XR3 p clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 XR4 q clk vdd vdd sg13_lv_pmos w=1u l=0.13u
-* output: x drives one inverter (out = not x, high when the p side wins), y a dummy of the same
-* size, so both nodes see equal, state-independent loads (an SR latch hung on x, y gave ~17 mV of
-* hysteresis through its state-dependent Miller load, and a latch behind inverters cost
-* ~0.3 ns at slow_cold). The StrongARM itself holds its decision while clk is high, so out is
-* valid from the decision until clk falls, and low (reset) while clk is low.
-XI1 out x vdd vss cmp_inv
-XI2 dmy y vdd vss cmp_inv
+* output: x drives out through three inverters and y a dummy chain of the same sizes. The wire
+* on out loads only the last stage, two gain stages away from x, so x and y keep equal loads
+* whatever the output drives (one inverter on x let 8 fF of wire move the thresholds 4.5 mV
+* inward; an SR latch on x, y gave ~17 mV of hysteresis through its state-dependent load). The
+* StrongARM holds its decision while clk is high, so out is valid from the decision until clk
+* falls, and low while clk is low.
+XI1 o1 x vdd vss cmp_inv wp=2u wn=0.5u     ; high switching point, rises early in regeneration
+XI2 o2 o1 vdd vss cmp_inv wp=0.3u wn=1u    ; low switching point, falls early
+XI3 out o2 vdd vss cmp_inv wp=1.5u wn=0.3u ; 8 fF of wire in ~50 ps at slow_cold
+XD1 d1 y vdd vss cmp_inv wp=2u wn=0.5u
+XD2 d2 d1 vdd vss cmp_inv wp=0.3u wn=1u
+XD3 dmy d2 vdd vss cmp_inv wp=1.5u wn=0.3u
 .ends cmp_sa
 
-.subckt cmp_inv y a vdd vss
-XP1 y a vdd vdd sg13_lv_pmos w=2u l=0.13u   ; fast rise (the decision edge)
-XN1 y a vss vss sg13_lv_nmos w=0.5u l=0.13u ; weak pull-down (reset edge only); keeps the switching
-*                                              point high so the output rises early in regeneration
+.subckt cmp_inv y a vdd vss wp=2u wn=0.5u
+XP1 y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+XN1 y a vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends cmp_inv
