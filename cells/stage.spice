@@ -25,7 +25,10 @@
 *    select's own delay after p2d is the last AND's; the code outputs d1, d0 get the latch +
 *    decode delay from p2 on both edges (0.49 ns: dfrbp_1 CLK->Q 0.337 ns + xor2_1 0.153 ns
 *    at 1 fF);
-*  - every other bridge: 10 ps (input), 20 ps ramps (output).
+*  - every other bridge: 10 ps (input), 20 ps ramps (output);
+*  - the DAC switches open on p2dac, the p2 pin through its own buf_8, one cell (PMOS) or two
+*    (NMOS) ahead of each gate: with the wire loads the select's fall came about 0.7 ns after
+*    p2 at slow, after p1i had risen.
 .include cells/ota_core.spice
 .include cells/switches.spice
 .include cells/comparators.spice
@@ -72,6 +75,9 @@ Xi_p1eb p1ebi p1e vddd vss sg13g2_inv_1   ; port of switches (unused there)
 Xi_clk  clk   p1ei vddd vss sg13g2_inv_4
 Xb_p2   p2i   p2  vddd vss sg13g2_buf_4   ; bootstrap control, logic clock, p2delay
 Xi_p2b  p2bi  p2  vddd vss sg13g2_inv_4
+* DAC enable from the p2 pin, apart from p2i: the DAC switches open one or two cells after it
+* falls, not after p2d and the co-simulated select (~0.7 ns at slow with the wire loads)
+Xb_p2dac p2dac p2 vddd vss sg13g2_buf_8   ; eleven nand2_2 inputs (~50 fF) and 60 um of wire
 * p2d: p2i delayed past the latch and decode (see the header and p2delay below)
 Xp2d    p2i   p2d vddd vss p2delay
 
@@ -93,21 +99,28 @@ Abr_out [lsp lsz lsn dd1 dd0] [sp sz sn d1 d0] stage_br_out
 
 * ---- DAC gate drivers (kit cells on vddd), from the one-hot select --------------------
 * PMOS to vrefp (36 um, ~70 fF gate) is on when rph_h is low; NMOS to vrefn (12 um, ~25 fF)
-* is on when rnh_h is high. Each half gets one cell, so every switch turns on one gate after
-* its select. Exactly one select is high in p2 and none outside it, so a half never has both
-* switches on, and none is on outside p2d.
-* p side: half a to vrefp when sp or sz, to vrefn when sn
-Xg_rph_ap rph_ap sp sz vddd vss sg13g2_nor2_2
-Xg_rnh_ap rnh_ap sn    vddd vss sg13g2_buf_2
-* p side: half b to vrefp when sp, to vrefn when sz or sn
-Xg_rph_bp rph_bp sp    vddd vss sg13g2_inv_2
-Xg_rnh_bp rnh_bp sz sn vddd vss sg13g2_or2_2
-* n side: half a to vrefp when sn or sz, to vrefn when sp
-Xg_rph_an rph_an sn sz vddd vss sg13g2_nor2_2
-Xg_rnh_an rnh_an sp    vddd vss sg13g2_buf_2
-* n side: half b to vrefp when sn, to vrefn when sz or sp
-Xg_rph_bn rph_bn sn    vddd vss sg13g2_inv_2
-Xg_rnh_bn rnh_bn sz sp vddd vss sg13g2_or2_2
+* is on when rnh_h is high. The select turns a switch on; p2dac turns it off, in the last
+* cell of each PMOS gate and the first of each NMOS gate. Exactly one select is high in p2
+* and none outside p2d, so a half never has both switches on.
+* PMOS gates: a nand2 with p2dac, two nand2_2 in parallel (4.5 um pull-up like an inv_4)
+Xo_ap    or_ap  sp sz        vddd vss sg13g2_or2_2    ; drives four nand2_2 inputs (~18 fF)
+Xg_rph_ap1 rph_ap p2dac or_ap vddd vss sg13g2_nand2_2   ; p side, half a to vrefp: sp or sz
+Xg_rph_ap2 rph_ap p2dac or_ap vddd vss sg13g2_nand2_2
+Xg_rph_bp1 rph_bp p2dac sp    vddd vss sg13g2_nand2_2   ; p side, half b to vrefp: sp
+Xg_rph_bp2 rph_bp p2dac sp    vddd vss sg13g2_nand2_2
+Xo_an    or_an  sn sz        vddd vss sg13g2_or2_2
+Xg_rph_an1 rph_an p2dac or_an vddd vss sg13g2_nand2_2   ; n side, half a to vrefp: sn or sz
+Xg_rph_an2 rph_an p2dac or_an vddd vss sg13g2_nand2_2
+Xg_rph_bn1 rph_bn p2dac sn    vddd vss sg13g2_nand2_2   ; n side, half b to vrefp: sn
+Xg_rph_bn2 rph_bn p2dac sn    vddd vss sg13g2_nand2_2
+* NMOS gates: each select gated by p2dac (gp, gz, gn low while it is high in p2), then one cell
+Xe_p     gp     p2dac sp     vddd vss sg13g2_nand2_2  ; an inv_4 and a nand2_2 (~15 fF)
+Xe_z     gz     p2dac sz     vddd vss sg13g2_nand2_2
+Xe_n     gn     p2dac sn     vddd vss sg13g2_nand2_2
+Xg_rnh_ap rnh_ap gn          vddd vss sg13g2_inv_4     ; p side, half a to vrefn: sn
+Xg_rnh_bp rnh_bp gz gn       vddd vss sg13g2_nand2_2   ; p side, half b to vrefn: sz or sn; 36 fF
+Xg_rnh_an rnh_an gp          vddd vss sg13g2_inv_4     ; n side, half a to vrefn: sp
+Xg_rnh_bn rnh_bn gz gp       vddd vss sg13g2_nand2_2   ; n side, half b to vrefn: sz or sp
 
 * wire loads
 * Estimated routing capacitance of every net that stays schematic, as plain capacitors to vss
@@ -141,6 +154,12 @@ Cw_clk   clk    vss 6f     ; 40 um to both comparators
 Cw_p2i   p2i    vss 21f    ; 150 um to both Cf bootstraps, the logic and p2delay
 Cw_p2bi  p2bi   vss 14f    ; 100 um to both Cf bootstraps
 Cw_p2d   p2d    vss 3f     ; 20 um in the logic strip
+Cw_p2dac p2dac  vss 8.5f   ; 60 um from the clock buffers to the driver strip
+Cw_orap  or_ap  vss 1.5f   ; 10 um between neighbouring cells
+Cw_oran  or_an  vss 1.5f
+Cw_gp    gp     vss 3f     ; gated selects: 20 um in the driver strip
+Cw_gz    gz     vss 3f
+Cw_gn    gn     vss 3f
 Cw_sp    sp     vss 3f     ; selects: 20 um in the logic strip
 Cw_sz    sz     vss 3f
 Cw_sn    sn     vss 3f

@@ -167,8 +167,18 @@ named, from the runs named in the README's table unless said otherwise.
   cross vddd/2 0.29 to 0.45 ns after the period starts while p1i crosses it at 0.38 ns; the
   kit drivers (nor2_2, or2_2) now drive 11 fF of wire each on top of the switch gates, and p2i
   carries 21 fF, so p2 to DAC off takes about 0.7 ns against 0.63 ns from p2 to p1i. The same
-  slow_cold deck without the wire loads reads 0 (and no code errors). Fix: open (the select
-  path).
+  slow_cold deck without the wire loads reads 0 (and no code errors). The switches' off edge
+  waited for p2d, the co-simulated select (0.13 ns) and a weak pull-up (a nor2_2's PMOS stack
+  into 81 fF took 0.26 ns at slow). Fix: a DAC enable `p2dac`, the p2 pin through its own
+  buf_8, enters the last cell of each PMOS gate (two nand2_2 in parallel) and the first cell
+  of each NMOS gate (a nand2_2 for each select), so the switches open one or two cells after
+  p2 falls. Hand runs of the stage deck (six conversions through all three codes, 10 ps
+  steps) put the last DAC gate's vddd/2 crossing 0.24 ns before p1i's at slow and slow_cold
+  and 0.38 ns before it at fast. `stage --corner slow` and `--corner slow_cold` then read
+  `dac_conflict_ns` 0 and `sel_overlap_ns` 0. The extra cell on the turn-on path costs
+  about 0.1 ns of select latency at slow (the stage's `sel_latency_ns` 1.38 ns at slow and
+  1.39 ns at slow_cold; the same hand runs give 1.15 ns before and 1.27 ns after for code 0),
+  which stays open with row `select_latency`.
 - **Output CM error at slow_cold over the plan after Cs = Cf = 0.7 pF and the wire loads.**
   Symptom: `cm_error_mv` 6.25 at slow_cold (4.50 in the first cut), at the swing ends of pass B
   (a level after the opposite extreme); the median over the scored conversions is 0.1 mV.
