@@ -71,8 +71,8 @@ overdrive 0.31 ns at slow_cold; bootstrap Vgs 0.91 V (slow_cold) to 1.07 V (fast
 at most 1.48 V (fast); sampling tau 0.77 ns at slow_cold; the stage bench takes 9 to 12 minutes
 a corner (CI: mean 649 s, longest 739 s, whole CI 1091 s on 8 cores). With the wire loads and the
 DAC turned off from the p2 pin (`p2dac`), the stage's own p2-to-DAC latency is 0.92 ns at
-typical, 1.38 ns at slow and 1.39 ns at slow_cold, and `dac_conflict_ns` and `sel_overlap_ns`
-read 0 at all three (`stage` runs of 2026-12-20 with the 0.7 pF load, fast not run). Hand runs of
+typical, 1.38 ns at slow, 1.39 ns at slow_cold and 0.68 ns at fast, and `dac_conflict_ns` and
+`sel_overlap_ns` read 0 at all four (`stage` runs of 2026-12-20 with the 0.7 pF load). Hand runs of
 the stage deck put the last DAC gate's turn-off 0.24 ns (slow, slow_cold), 0.33 ns (typical)
 and 0.38 ns (fast) ahead of p1i. Under mismatch
 (stage_mc, 10 seeds) the output CM error reaches 23.6 mV at slow_cold and 14.7 mV at fast. Power is a typical-only
