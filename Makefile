@@ -7,9 +7,10 @@ CORNER ?= typical
 CONFIG := signoff/stage.toml
 VVP    := build/rtl/stage_logic.vvp
 GDS    := build/layout/ota_core.gds
+EXTRACTED := build/extracted/ota_core_merged.spice
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: stage ota test logic layout gds png clean
+.PHONY: stage ota test logic layout gds extract png clean
 
 logic: $(VVP)
 
@@ -29,6 +30,17 @@ gds:
 	rm -f $(GDS)
 	$(MAKE) $(GDS)
 
+# The extraction that the stage's benches simulate: Magic's netlist with each transistor's
+# fingers merged into one device.
+$(EXTRACTED): $(GDS) layout/merge_fingers.py cells/ota_core.spice cells/ota_main.spice cells/boost_n.spice cells/boost_p.spice cells/cmfb.spice
+	mkdir -p $(dir $@)
+	signoff extract signoff/ota_core.toml ota_core
+	python3 layout/merge_fingers.py build/extracted/ota_core.spice $@
+
+extract:
+	rm -f $(EXTRACTED)
+	$(MAKE) $(EXTRACTED)
+
 layout: $(GDS)
 	signoff run signoff/ota_core.toml
 
@@ -36,14 +48,14 @@ layout: $(GDS)
 png: $(GDS)
 	GDS=$(GDS) PNG=doc/ota_core_layout.png $(KLAYOUT) -r layout/png.py
 
-stage: $(VVP) $(GDS)
+stage: $(VVP) $(EXTRACTED)
 	signoff sim $(CONFIG) stage --corner $(CORNER)
 
-ota: $(GDS)
+ota: $(EXTRACTED)
 	signoff sim $(CONFIG) ota_gain ota_loop cm_loop --corner $(CORNER)
 
 # The run's time is printed before the pending list (CI_START is set by .ci/run).
-test: $(VVP) $(GDS)
+test: $(VVP) $(EXTRACTED)
 	python3 -m unittest discover -s tests -p 'test_*.py'; units=$$?; \
 	signoff run signoff/ota_core.toml; core=$$?; \
 	signoff run $(CONFIG); status=$$?; \

@@ -2,15 +2,16 @@
 """Generator of benches/stage_mc.sp, the short stage bench that runs under mismatch (the deck is
 committed; edit this file, then run `python3 benches/stage_mc_deck.py` from the project root).
 
-Three warm-up conversions at Vs = 0, then 23 held levels: both swing ends (Vs = +-0.4 V, the
+Three warm-up conversions at Vs = 0, then 17 held levels: both swing ends (Vs = +-0.4 V, the
 residue at +-0.4 V) with a second level 30 mV inside each, two levels on each side of each
 threshold within 25 mV of it (so a comparator offset of up to about 25 mV still leaves each
-code region five or more levels), and levels spread over each region. They are ordered so that
+code region four or more levels, the post's least), and one more level in each region. They are ordered so that
 each residue follows one of the other sign. The plan travels to benches/stage_mc_post.py as
 .param mc_* lines.
 
 The line fit sees a deviation at a single level only in part: at the swing end, the level with
-the most leverage, about 60 % of it with these levels (46 % without the second level there).
+the most leverage, about 46 % of it with these levels (62 % with the 23 levels of an earlier
+plan, which cost 30 % more run time).
 """
 import argparse
 
@@ -19,8 +20,8 @@ parser.add_argument("--out", default="benches/stage_mc.sp")
 args = parser.parse_args()
 
 WARMUP = 3
-LEVELS = [-0.4, -0.37, -0.34, -0.27, -0.2, -0.15, -0.125, -0.112, -0.088, -0.075, -0.04, 0.0,
-          0.04, 0.075, 0.088, 0.112, 0.125, 0.15, 0.2, 0.27, 0.34, 0.37, 0.4]
+LEVELS = [-0.4, -0.37, -0.2, -0.125, -0.112, -0.088, -0.075, -0.04, 0.0,
+          0.04, 0.075, 0.088, 0.112, 0.125, 0.2, 0.37, 0.4]
 
 
 def ideal_residue(v):

@@ -44,7 +44,9 @@ def spice_num(s):
 
 def read_deck(path):
     lines = []
-    for raw in open(path):
+    with open(path) as f:
+        text = f.read().splitlines()
+    for raw in text:
         line = raw.rstrip('\n')
         if line.startswith('+') and lines:
             lines[-1] += ' ' + line[1:]
@@ -77,7 +79,8 @@ def kit_cap_coeffs(lines):
     if libdir is None:
         libdir = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'),
                               'ihp-sg13g2/libs.tech/ngspice/models')
-    corner = open(os.path.join(libdir, 'cornerCAP.lib')).read()
+    with open(os.path.join(libdir, 'cornerCAP.lib')) as f:
+        corner = f.read()
     m = re.search(r'\.LIB\s+%s\s*\n(.*?)\.ENDL' % re.escape(section), corner, re.I | re.S)
     if not m:
         fail('no section %s in cornerCAP.lib' % section)
@@ -86,7 +89,8 @@ def kit_cap_coeffs(lines):
     carea = 1.0
     for f in txt.split('*'):
         carea *= float(f)
-    mod = open(os.path.join(libdir, 'capacitors_mod.lib')).read()
+    with open(os.path.join(libdir, 'capacitors_mod.lib')) as f:
+        mod = f.read()
     cjsw = float(re.search(r'model\s+cmim_core\s+C\s*\(.*?CJSW\s*=\s*([0-9.eE+-]+)', mod,
                            re.I | re.S).group(1))
     return carea, cjsw, section
