@@ -102,7 +102,9 @@ XCl1n ln lb cap_cmim w=15.22u l=15.22u
 XCl2n ln lb cap_cmim w=15.22u l=15.22u
 
 * the stage bench's step settings (checked there against reltol 1e-4 and xtrtol 1)
-.option xtrtol=7 reltol=1e-3
+* gshunt: one mismatch sample at slow_cold found no operating point (gmin and source stepping
+* failed); 1 pS to ground at every node lets it converge and moves the summing node by nV
+.option xtrtol=7 reltol=1e-3 gshunt=1e-12
 .tran 1n {nconv*tc}
 .control
 save v(vinp) v(vinn) v(voutp) v(voutn) v(d1) v(d0)

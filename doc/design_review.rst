@@ -30,7 +30,7 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
        vrefn; p1 bottom plates bootstrapped (R11); in-loop capacitance counted in C_L.
      - ``switches`` (rows ``switch_ron_*``, every corner); ``ota_loop`` with the closed p2
        switches in the loop.
-     - CI: @R1@. Met.
+     - CI: slow_cold, bottom plate 197 ohm (1500), top plate 220, Cf switch 126, DAC to vrefp 234, to vrefn 241 (300); closed-loop PM 74.1 deg worst (fast). Met.
    * - R2
      - Every residue item at budget at slow sums past 0.39 mV.
      - high
@@ -38,27 +38,27 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
        doublet, 0.09 other.
      - ``ota_gain`` gain at both swing ends (row ``ota_gain_swing_ends``); ``stage`` error per
        code region.
-     - CI: @R2@. Met.
+     - CI: gain at the swing ends 81.9 dB worst (slow); residue per region at typical -1: 0.073, 0: 0.032, +1: 0.076 mV. Met.
    * - R3
      - slow_cold, input near +Vref/4: the other latch kicks the shared bare ladder taps.
      - medium
      - Each tap decoupled by 1 pF of cap_cmim.
      - ``comparator``: real ladder, both latches strobed together, 50 seeds at slow,
        slow_cold and fast (row ``comparator_threshold``).
-     - CI: @R3@. Met.
+     - CI: worst threshold error 23.75 mV of 150 samples (50), with the 8 fF output wire in the bench. Met.
    * - R4
      - AC and noise decks had no valid operating point; a resistor across Cf added kT/Cf.
      - high
      - Noiseless bench-side DC paths (1e15 H) and a DC-only CM servo; each deck prints its
        output CM.
      - Every AC and noise deck (``out_cm_mv``); ``noise`` prints its two parts.
-     - CI: @R4@. Met.
+     - CI: output CM of the AC operating points 548.2 to 551.2 mV; noise at 85 C: amplifier 152.5 uV, 1/f extension 34.8 uV, kT/C 84.1 uV. Met.
    * - R5
      - fast, p1: the CM loop's load falls to about 0.2 pF and its margin to about 15 deg.
      - high
      - Outputs reset to vcm in p1 and the CMFB's refresh switch holds the control node.
      - ``cm_loop`` in p1 and p2 (rows ``cmfb_pm``, ``cmfb_pm_plan``).
-     - CI: @R5@. Met.
+     - CI: p2 margin 88.5 deg worst (typical and fast); p1 peak loop gain -9.3 dB worst (slow_cold). Met.
    * - R6
      - The extracted core has no split net for the CM and booster loop probes.
      - high
@@ -66,33 +66,33 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
        on metal in the layout.
      - ``cm_loop`` and ``ota_loop`` on the extracted core (``signoff/stage.toml`` lists
        ``ota_core`` with its layout).
-     - CI, extracted core: @R6@. Met.
+     - CI, extracted core: CM loop 88.5 deg, boost_n 65.2 deg, boost_p 64.4 deg worst (fast), all through the labelled break pins of the extraction. Met.
    * - R7
      - slow, 40 MS/s: tau about 1.8 ns in an 8.7 ns linear window.
      - low (stretch row)
      - ibias = 10 uA·fclk/25 MHz, so every current scales with the rate.
      - ``residue_error_40ms`` (stretch) at all four corners.
-     - CI: @R7@.
+     - CI: 0.353 mV worst (slow); typical 0.075, slow_cold 0.121, fast 0.080 mV. Met.
    * - R8
      - Clocks start with every switch open; an SC CMFB needs tens of cycles.
      - medium
      - Direct refresh of the sense caps in p1 (architecture, change 1); decks start in p1 with
        warm-up conversions.
      - ``stage`` row ``warmup_conversions``; the power-up bench of R12.
-     - CI: @R8@.
+     - CI: output CM within 5 mV after 1 to 3 conversions from zero charge at every corner (row ``warmup_conversions``). Met.
    * - R9
      - Ramp levels exactly on +-Vref/4 make the model and the transistors pick different codes.
      - high
      - Levels -0.4 + k·0.8/63, none nearer than 4.8 mV to a threshold.
      - ``stage`` (``code_errors``); the model half is the next issue's (pending
        ``review_R9_model``).
-     - CI: @R9@. Stage half met; model half pending.
+     - CI: ``code_errors`` 0 at every corner; no ramp level nearer than 4.8 mV to +-100 mV. Stage half met; model half pending.
    * - R10
      - slow_cold with +-20 mV of CM error leaves 0.31 V for two PMOS saturation voltages.
      - medium
      - Output CM within vcm +- 5 mV at the read instant; output-stack Vdsat <= 0.11 V.
      - ``stage`` row ``output_cm_error``; ``ota_gain`` gain at both swing ends.
-     - CI: @R10@. The CM budget is unmet at some corners (pending ``output_cm_error``); the
+     - CI: CM error at the read instant 3.31, 5.99, 2.24, 4.99 mV (typical, slow, slow_cold, fast); gain at the swing ends 81.9 dB worst. The CM budget is unmet at some corners (pending ``output_cm_error``); the
        gain at the swing ends holds.
    * - Case 1
      - The plain ramp never asks the amplifier for the largest step (a residue of one sign
@@ -101,14 +101,14 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
      - Every ramp level follows a conversion at the opposite residue extreme, and both are
        scored (architecture, change 4).
      - ``stage``: ``residue_err_prestep_mv`` and ``residue_err_passb_mv``.
-     - CI: @C1@. Fixed.
+     - CI: typical, pre-steps 0.076 mV, levels 0.069 mV; slow 0.083 and 0.090 mV. Fixed.
    * - Case 2
      - Gated by p2 itself, each p2 rise first applies the previous code to the DAC.
      - high
      - Selects gated by p2d, p2 delayed past the latch and decode by kit delay cells.
      - ``select_timing`` (row ``select_break_before_make``); ``stage`` (``sel_overlap_ns``,
        ``dac_conflict_ns``).
-     - CI: @C2@. Break-before-make met; the 0.5 ns latency is pending (``select_latency``).
+     - CI: p2d after the decode by 88 ps worst (fast); the old select with p2 gating 207 ps (typical); no select overlap or DAC conflict in the stage. Break-before-make met; the 0.5 ns latency is pending (``select_latency``).
    * - R11
      - slow_cold, full-scale sine near Nyquist: transmission gates track with a delay that
        follows the signal, a third harmonic near -45 dBc.
@@ -118,7 +118,7 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
      - ``stage``: continuous coherent sine of 13 cycles in 32 conversions from the 50 ohm
        source, -0.1 dBFS; own row ``sine_sfdr`` (66 dB, every corner). The same deck with the
        first cut's gates gave an SFDR of 46.3 dB at slow_cold (schematic, hand run).
-     - CI: @R11@. Met.
+     - CI: sine SFDR 91.4, 88.7, 91.0, 89.0 dB and SNDR 89.2, 85.4, 84.3, 84.1 dB (typical, slow, slow_cold, fast). Met.
    * - R12
      - Every stage deck started from the intended operating point; the boosted cascode has a
        second stable state.
@@ -127,20 +127,20 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
        clocks running, an input over all three code regions and both swing ends.
      - ``startup`` (locked row ``startup``, every corner), a 200 ns and a 1 us ramp, the worse
        count.
-     - CI: @R12@. Met.
+     - CI: 1, 2, 3 and 0 conversions (typical, slow, slow_cold, fast), set by the 200 ns ramp; 0 after the 1 us ramp. Met.
    * - R13
      - The boosters' CM loops were never measured; a poorly damped one rings at each p2 edge.
      - medium
      - ``ota_loop`` also injects in phase at each booster's break pins.
      - Locked row ``boost_cm_pm`` (45 deg), each booster's CM margin printed.
-     - CI: @R13@. Met.
+     - CI: smaller CM margin 78.6, 81.6, 79.7, 76.5 deg (typical, slow, slow_cold, fast); CM crossovers 35 to 90 MHz. Met.
    * - R14
      - Mismatch never reached the amplifier path (CMFB and booster references).
      - medium
      - ``stage_mc``: 3 warm-up conversions and 23 levels under fixed-seed mismatch, 10
        samples at slow_cold and at fast; residue error less a line fitted in each code region.
      - Own row ``residue_error_mismatch`` (0.39 mV, every sample).
-     - CI: @R14@. Met; the output CM under mismatch is over the plan's 5 mV (pending
+     - CI: 0.0052 mV worst at slow_cold (sample 2 run again by hand, doc/failures.md), 0.0197 mV at fast; output CM error up to 22.2 mV (slow_cold) and 24.0 mV (fast). Met; the output CM under mismatch is over the plan's 5 mV (pending
        ``output_cm_error``).
    * - R15
      - The schematic carried no wire loads; the noise margin at 85 C was 4 %.
@@ -150,7 +150,7 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
        its extraction.
      - Own row ``input_noise_plan`` (190 uV at 85 C) on the extracted core; every stage row
        with the loads in place.
-     - CI: @R15@. Met. The loads moved the comparator thresholds and the DAC turn-off, both
+     - CI: noise at typical and 85 C 174.2 uV on the extracted core (190); every stage row holds with the loads. Met. The loads moved the comparator thresholds and the DAC turn-off, both
        mended (doc/failures.md).
    * - R16
      - The stage deck took 5 to 11 minutes a corner at eight conditions; a 2-core machine
@@ -159,7 +159,7 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
      - The plain ramp pass dropped (230 to 165 conversions); ``.ci/run`` prints the whole time
        and the summed bench time.
      - CI time and summed bench time (README).
-     - CI: @R16@.
+     - CI: whole run 905 s on 8 cores (30 minutes), summed bench time 105 min (150). Met.
    * - R17
      - fast, 1.32 V: a boosted gate near 2.07 V over a bulk at vss, and a single discharge
        NMOS across 2.07 V.
@@ -168,8 +168,8 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
        while the channel is on; the discharge keeps its cascode, in an isolated p-well.
      - ``switches`` post reads every terminal pair of every device; own row
        ``switch_terminal_vmax`` (1.65 V, every corner).
-     - CI: @R17@. Met. The bootstrap PMOS's n-well sits on the boosted node and reaches
-       @WELL@ to the substrate at fast (``well_vmax_v``); it is printed, left out of the row
+     - CI: largest terminal pair 1.523 V at fast (1.65); gate to bulk while off 1.248 V. Met. The bootstrap PMOS's n-well sits on the boosted node and reaches
+       1.91 V to the substrate at fast (``well_vmax_v``); it is printed, left out of the row
        as a well junction, and listed as pending ``switch_well_junction``.
    * - R18
      - The model's noise and capacitor draws would fail its agreement row.
@@ -208,4 +208,4 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
      - None in the circuit: the post read Vs from the pins on a 1 ns grid across the p1e
        edge's feedthrough (doc/failures.md). It now takes Vs from the source behind the 50 ohm.
      - ``tests/test_stage_post.py``: a record with a kicked pin after the sampling instant.
-     - Same outputs at the swing ends as pass A (0.055 mV); CI: @FAST@.
+     - Same outputs at the swing ends as pass A (0.055 mV); CI: fast 0.095 mV against typical 0.076 mV, a settled gain error (doc/failures.md).

@@ -244,3 +244,12 @@ is a subcircuit of kit cells there, which `benches/select_timing.sp` also instan
    which the kit's model leaves out. `amp_phase.inc`, `cm_loop` and `ota_gain` carry the same
    loads on the summing nodes, bottom plates and outputs. The core's inner nets get none,
    since its extraction will give them.
+8. **The stage's benches run the core's extraction with its fingers merged.** Magic writes
+   every finger as its own device, 325 transistors where the schematic has 56, and the stage
+   bench took 12 to 17 minutes a corner on it (summed bench time of CI 222 minutes against the
+   plan's 150). `layout/merge_fingers.py` adds the fingers of each transistor into one device
+   with the summed width and junction areas and drops the dummies whose terminals are all on
+   one net, and `signoff/stage.toml` names that netlist as the core's extraction; signoff holds
+   it to the schematic and to Magic's capacitance. The core's own configuration still
+   simulates Magic's netlist. ota_dc_gain agrees to 0.01 dB at typical, and CI took 105
+   minutes of bench time (CI of commit 2f3af71).

@@ -202,3 +202,10 @@ named, from the runs named in the README's table unless said otherwise.
   Cause: both changes add to a CM transient of the largest steps that is left at the read
   instant. Hand runs of the same slow_cold stage deck gave 5.39 mV with 0.7 pF and no wire
   loads, and 5.38 mV with the loads and 0.6 pF. Fix: open (row `output_cm_error`).
+- **A mismatch sample found no operating point.** Symptom: `stage_mc` at slow_cold, sample 2,
+  stopped with "Transient op failed, timestep too small" after gmin and source stepping failed
+  (CI run of commit 2f3af71, the first with the core's fingers merged, which gives each
+  transistor one mismatch draw in place of one a finger). Cause: convergence of the initial
+  operating point with that draw, reported at the isolated p-well's diode of a bootstrap.
+  Fix: `gshunt=1e-12` in the mismatch deck (1 pS to ground at every node; on the summing
+  node that is 0.24 pA, a few nV over an amplify phase). The same sample then ran through.
