@@ -249,7 +249,8 @@ is a subcircuit of kit cells there, which `benches/select_timing.sp` also instan
    bench took 12 to 17 minutes a corner on it (summed bench time of CI 222 minutes against the
    plan's 150). `layout/merge_fingers.py` adds the fingers of each transistor into one device
    with the summed width and junction areas and drops the dummies whose terminals are all on
-   one net, and `signoff/stage.toml` names that netlist as the core's extraction; signoff holds
-   it to the schematic and to Magic's capacitance. The core's own configuration still
+   one net, and `signoff/stage.toml` names that netlist as the core's extraction. It is made
+   from the netlist that `signoff extract` writes after its match against the schematic, and
+   every capacitor passes unchanged (tests/test_merge_fingers.py). The core's own configuration still
    simulates Magic's netlist. ota_dc_gain agrees to 0.01 dB at typical, and CI took 105
    minutes of bench time (CI of commit 2f3af71).
