@@ -33,7 +33,7 @@ wire loads. The real-number model, the pipeline and the logic's flow are not bui
 
 ## Results
 
-Every figure comes from the run CI run of commit 2f3af71 (`bash .ci/run` in a clean clone on 2026-12-20, 8 cores: whole run 905 s, summed bench time 105 min). The OTA core is extracted in every bench that holds
+Every figure comes from the run CI run of commit d2d8b39 (`bash .ci/run` in a clean clone on 2026-12-20, 8 cores: whole run 820 s, summed bench time 95 min). The OTA core is extracted in every bench that holds
 it; everything else is schematic with estimated wire loads. Limits in brackets; **bold** is
 unmet and stands in `signoff/pending`.
 
@@ -72,15 +72,15 @@ Other figures of the same run. Residue error per code region at typical -1: 0.07
 89.2, 85.4, 84.3 and 84.1 dB (typical, slow, slow_cold, fast). In the stage, `dac_conflict_ns`
 and `sel_overlap_ns` read 0 and `code_errors` 0 at every corner, and p2 to the last DAC switch
 on takes 0.92 ns at typical and 1.39 ns at slow_cold (`sel_latency_ns` of the stage bench).
-Cpi 161 fF, beta 0.446 and second pole 478 MHz at typical; closed-loop crossover 99 MHz
+Operating point of the extracted core at typical (ota_gain's deck): outputs 0.549 V, booster
+outputs 0.538 V (boost_n) and 0.524 V (boost_p), CMFB control 0.280 V against vbn 0.279 V, vcmi
+0.241 V, folding nodes 0.198 and 1.001 V, tail 0.744 V. Cpi 161 fF, beta 0.446 and second pole 478 MHz at typical; closed-loop crossover 99 MHz
 (typical) and 78 MHz (slow). Booster CM margins, boost_n / boost_p: 85.5 / 78.6 deg at typical,
 85.5 / 76.5 deg at fast. Noise at 85 C: amplifier 152.5 uV, its 1/f extension 34.8 uV, kT/C
 84.1 uV. Sampling tau 0.14 ns at slow_cold. The bootstrap PMOS's n-well reaches 1.91 V to the
 substrate at fast (`well_vmax_v`, pending `switch_well_junction`). Under mismatch the output CM
 error reaches 22.2 mV at slow_cold and 24.0 mV at fast (`stage_mc`). Power is a typical-only row;
-the other corners' power is printed for information. The mismatch figure at slow_cold includes
-sample 2, which found no operating point in that run and was run again by hand with the
-convergence option that the deck now carries (0.0052 mV; doc/failures.md).
+the other corners' power is printed for information.
 
 ## OTA core layout
 
