@@ -72,7 +72,7 @@ Other figures of the same run. Residue error per code region at typical -1: 0.07
 89.2, 85.4, 84.3 and 84.1 dB (typical, slow, slow_cold, fast). In the stage, `dac_conflict_ns`
 and `sel_overlap_ns` read 0 and `code_errors` 0 at every corner, and p2 to the last DAC switch
 on takes 0.92 ns at typical and 1.39 ns at slow_cold (`sel_latency_ns` of the stage bench).
-Operating point of the extracted core at typical (ota_gain's deck): outputs 0.549 V, booster
+Operating point of the extracted core at typical (an `op` of that run's ota_gain deck): outputs 0.549 V, booster
 outputs 0.538 V (boost_n) and 0.524 V (boost_p), CMFB control 0.280 V against vbn 0.279 V, vcmi
 0.241 V, folding nodes 0.198 and 1.001 V, tail 0.744 V. Cpi 161 fF, beta 0.446 and second pole 478 MHz at typical; closed-loop crossover 99 MHz
 (typical) and 78 MHz (slow). Booster CM margins, boost_n / boost_p: 85.5 / 78.6 deg at typical,
