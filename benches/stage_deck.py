@@ -80,6 +80,7 @@ deck = r"""* stage bench: the whole first stage on transistors (cells/stage.spic
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include cells/stage.spice
+.include benches/next_stage.inc
 .param tc={1/fclk}
 .param nconv=%(N)d
 * conversion plan, read by benches/stage_post.py: warm-up, ramp (pre-step and level pairs),
@@ -119,21 +120,11 @@ Rsn sn vinn 50
 * ---- device under test ----
 Xdut vinp vinn voutp voutn vrefp vrefn vcm ibias p1 p1e p2 d1 d0 vdda vddd 0 stage
 
-* ---- load: next stage's half-size sampling network per side: 0.7 pF cap_cmim (two
-* 0.35 pF units) through a kit transmission gate closed in our p2 (it keeps the previous
-* residue through our p1); other plate at 0.25 V. Its gate drive and plate source belong to
-* the next stage and are not counted in power.
+* ---- load: the next stage's half-size sampling network, closed in our p2 ----
 Vlg  lg  0 PULSE(0 {vddd} {tc/2+0.2n} 100p 100p {tc/2-0.6n} {tc})
 Vlgb lgb 0 PULSE({vddd} 0 {tc/2+0.2n} 100p 100p {tc/2-0.6n} {tc})
 Vlb  lb  0 0.25
-XMlnp voutp lg  lp 0    sg13_lv_nmos w=20u l=0.3u ng=4
-XMlpp voutp lgb lp vdda sg13_lv_pmos w=40u l=0.13u ng=8
-XCl1p lp lb cap_cmim w=15.22u l=15.22u
-XCl2p lp lb cap_cmim w=15.22u l=15.22u
-XMlnn voutn lg  ln 0    sg13_lv_nmos w=20u l=0.3u ng=4
-XMlpn voutn lgb ln vdda sg13_lv_pmos w=40u l=0.13u ng=8
-XCl1n ln lb cap_cmim w=15.22u l=15.22u
-XCl2n ln lb cap_cmim w=15.22u l=15.22u
+Xload voutp voutn lg lgb lb vdda 0 next_stage
 
 * ---- bench-side probes (one saved vector each) ----
 * power delivered by every supply, reference, bias and clock source of the stage

@@ -57,6 +57,7 @@ deck = r"""* stage_mc: short stage run under mismatch, residue error less a line
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include cells/stage.spice
+.include benches/next_stage.inc
 .param tc={1/fclk}
 .param nconv=%(N)d
 * conversion plan, read by benches/stage_mc_post.py: conversion n samples at n*T + T/2 - 0.55 ns
@@ -87,19 +88,11 @@ Rsn sn vinn 50
 
 Xdut vinp vinn voutp voutn vrefp vrefn vcm ibias p1 p1e p2 d1 d0 vdda vddd 0 stage
 
-* next stage: half-size sampling network, two 0.35 pF units a side behind a transmission gate
-* closed in our p2
+* load: the next stage's half-size sampling network, closed in our p2
 Vlg  lg  0 PULSE(0 {vddd} {tc/2+0.2n} 100p 100p {tc/2-0.6n} {tc})
 Vlgb lgb 0 PULSE({vddd} 0 {tc/2+0.2n} 100p 100p {tc/2-0.6n} {tc})
 Vlb  lb  0 0.25
-XMlnp voutp lg  lp 0    sg13_lv_nmos w=20u l=0.3u ng=4
-XMlpp voutp lgb lp vdda sg13_lv_pmos w=40u l=0.13u ng=8
-XCl1p lp lb cap_cmim w=15.22u l=15.22u
-XCl2p lp lb cap_cmim w=15.22u l=15.22u
-XMlnn voutn lg  ln 0    sg13_lv_nmos w=20u l=0.3u ng=4
-XMlpn voutn lgb ln vdda sg13_lv_pmos w=40u l=0.13u ng=8
-XCl1n ln lb cap_cmim w=15.22u l=15.22u
-XCl2n ln lb cap_cmim w=15.22u l=15.22u
+Xload voutp voutn lg lgb lb vdda 0 next_stage
 
 * the stage bench's step settings (checked there against reltol 1e-4 and xtrtol 1)
 * gshunt: one mismatch sample at slow_cold found no operating point (gmin and source stepping

@@ -37,6 +37,7 @@ deck = r"""* startup bench: the whole first stage powered up from zero charge.
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include cells/stage.spice
+.include benches/next_stage.inc
 .param tc={1/fclk}
 .param tramp=%(slow)g tail=%(tail)d
 
@@ -71,14 +72,7 @@ Rsn sn vinn 50
 Xdut vinp vinn voutp voutn vrefp vrefn vcm ibias p1 p1e p2 d1 d0 vdda vddd 0 stage
 
 * load: the next stage's half-size sampling network, closed in our p2
-XMlnp voutp p2  lp 0    sg13_lv_nmos w=20u l=0.3u ng=4
-XMlpp voutp p2b lp vdda sg13_lv_pmos w=40u l=0.13u ng=8
-XCl1p lp lb cap_cmim w=15.22u l=15.22u
-XCl2p lp lb cap_cmim w=15.22u l=15.22u
-XMlnn voutn p2  ln 0    sg13_lv_nmos w=20u l=0.3u ng=4
-XMlpn voutn p2b ln vdda sg13_lv_pmos w=40u l=0.13u ng=8
-XCl1n ln lb cap_cmim w=15.22u l=15.22u
-XCl2n ln lb cap_cmim w=15.22u l=15.22u
+Xload voutp voutn p2 p2b lb vdda 0 next_stage
 
 .option xtrtol=7 reltol=1e-3
 .tran 1n {tramp+tail*tc} uic
