@@ -159,7 +159,7 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
      - The plain ramp pass dropped (230 to 165 conversions); ``.ci/run`` prints the whole time
        and the summed bench time.
      - CI time and summed bench time (README).
-     - CI: whole run 820 s on 8 cores (30 minutes), summed bench time 95 min (150). Met.
+     - CI: whole run 1013 s on 8 cores (30 minutes), summed bench time 118 min (150; 95 min in the run of commit d2d8b39 with the same figures). Met.
    * - R17
      - fast, 1.32 V: a boosted gate near 2.07 V over a bulk at vss, and a single discharge
        NMOS across 2.07 V.

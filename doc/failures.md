@@ -209,3 +209,8 @@ named, from the runs named in the README's table unless said otherwise.
   operating point with that draw, reported at the isolated p-well's diode of a bootstrap.
   Fix: `gshunt=1e-12` in the mismatch deck (1 pS to ground at every node; on the summing
   node that is 0.24 pA, a few nV over an amplify phase). The same sample then ran through.
+- **The mismatch figure was refused as lacking its unit's prefix.** Symptom: a two-sample run of
+  `stage_mc` at fast reported `residue_error_mismatch` not measured, since 0.0033 mV against a
+  0.39 mV limit looked like a figure printed in V. Cause: with the fingers merged the fitted
+  residue came to a few uV, two decades under its limit; CI passed only because one sample of
+  ten at each corner was larger. Fix: the bench lists the figure in `as_printed`.
