@@ -33,7 +33,7 @@ wire loads. The real-number model, the pipeline and the logic's flow are not bui
 
 ## Results
 
-Every figure comes from the run CI run of commit 45e2ea9 (`bash .ci/run` in a clean clone on 2026-12-20, 8 cores: whole run 1013 s, summed bench time 118 min; the run of commit d2d8b39 before it gave the same figures in 820 s and 95 min). The OTA core is extracted in every bench that holds
+Every figure comes from the CI run of commit 45e2ea9 (`bash .ci/run` in a clean clone on 2026-12-20, 8 cores: whole run 1013 s, summed bench time 118 min; the run of commit d2d8b39 before it gave the same figures in 820 s and 95 min). The OTA core is extracted in every bench that holds
 it; everything else is schematic with estimated wire loads. Limits in brackets; **bold** is
 unmet and stands in `signoff/pending`.
 
