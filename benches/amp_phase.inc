@@ -1,11 +1,11 @@
 * amp_phase: the amplify configuration shared by ota_loop and noise
 * Every loop-break pair sits behind a 0 V source, joined unless a deck drives it. A side
-* instance of the switches block gives the bootstrapped gate level (vbst) from a transient.
+* instance of the mdac gives the bootstrapped gate level (vbst) from a transient.
 .param vin_ac=0
 .param cunit=15.22u
 .param fclk=25e6
 .include cells/ota_core.spice
-.include cells/switches.spice
+.include cells/mdac.spice
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -20,7 +20,6 @@ vin_n vinn 0 0.55
 vp1 p1 0 0
 vp1b p1b 0 {vddd}
 vp1e p1e 0 0
-vp1eb p1eb 0 {vddd}
 vp2 p2 0 {vddd}
 vp2b p2b 0 0
 * DAC gates, D = 0: half a to vrefp (PMOS on), half b to vrefn (NMOS on)
@@ -29,36 +28,22 @@ vrph_b rph_b 0 {vddd}
 vrnh_a rnh_a 0 0
 vrnh_b rnh_b 0 {vddd}
 
-* capacitor network (as in the stage: 0.35 pF units, w = l = 15.22 um)
-XCsap xp bsap cap_cmim w={cunit} l={cunit}
-XCsbp xp bsbp cap_cmim w={cunit} l={cunit}
-XCf1p xp bfp  cap_cmim w={cunit} l={cunit}
-XCf2p xp bfp  cap_cmim w={cunit} l={cunit}
-XCsan xn bsan cap_cmim w={cunit} l={cunit}
-XCsbn xn bsbn cap_cmim w={cunit} l={cunit}
-XCf1n xn bfn  cap_cmim w={cunit} l={cunit}
-XCf2n xn bfn  cap_cmim w={cunit} l={cunit}
+* capacitor array and switches
+Xmdac vinp vinn xp xn outp outn vcm vcmi vrefp vrefn p1 p1b p1e p2 p2b
++ rph_a rph_b rph_a rph_b rnh_a rnh_b rnh_a rnh_b vdda vddd vss mdac
+
 * next stage: half-size sampling network, two units per side
 XCl1p outp vss cap_cmim w={cunit} l={cunit}
 XCl2p outp vss cap_cmim w={cunit} l={cunit}
 XCl1n outn vss cap_cmim w={cunit} l={cunit}
 XCl2n outn vss cap_cmim w={cunit} l={cunit}
 
-* wire loads of the stage's nets that this configuration holds (values as in cells/stage.spice)
-.param cw_sum=8f cw_out=20f cw_bs=8.5f cw_bf=14f
+* wire loads of the nets between leaves (values as in cells/stage.spice)
+.param cw_sum=8f cw_out=20f
 Cw_xp xp vss {cw_sum}
 Cw_xn xn vss {cw_sum}
 Cw_outp outp vss {cw_out}
 Cw_outn outn vss {cw_out}
-Cw_bsap bsap vss {cw_bs}
-Cw_bsbp bsbp vss {cw_bs}
-Cw_bsan bsan vss {cw_bs}
-Cw_bsbn bsbn vss {cw_bs}
-Cw_bfp bfp vss {cw_bf}
-Cw_bfn bfn vss {cw_bf}
-
-Xsw vinp vinn xp xn bsap bsbp bfp bsan bsbn bfn outp outn vcm vcmi vrefp vrefn
-+ p1 p1b p1e p1eb p2 p2b rph_a rph_b rph_a rph_b rnh_a rnh_b rnh_a rnh_b vdda vddd vss switches
 
 * OTA core: xp -> inn (gate gp), xn -> inp (gate gn)
 xdut gn gp outp outn ibias p1 vcmi cmo cmo bno_p bno_n cgn_p cgn_n
@@ -89,21 +74,15 @@ lsc sc cmo 1e15
 vbst vbst 0 {0.88*vddd}
 bbgp bgp 0 v=v(outp) + v(vbst)
 bbgn bgn 0 v=v(outn) + v(vbst)
-lbgp bgp xsw.xbsp.g 1e15
-lbgn bgn xsw.xbsn.g 1e15
+lbgp bgp xmdac.xsw.xbsp.g 1e15
+lbgn bgn xmdac.xsw.xbsn.g 1e15
 .nodeset v(cmo)=0.28 v(outp)=0.55 v(outn)=0.55 v(bno_p)=0.52 v(bno_n)=0.52 v(bpo_p)=0.48 v(bpo_n)=0.48
 
 * side instance: reads the bootstrapped gate voltage (p2 low 0..8 ns, then high)
 vsp2 sp2 0 pwl(0 0 8n 0 8.1n {vddd})
 vsp2b sp2b 0 pwl(0 {vddd} 8n {vddd} 8.1n 0)
 vsout sout 0 0.55
-Xsws vinp vinn sxp sxn sbap sbbp sbfp sban sbbn sbfn sout sout vcm vcmi vrefp vrefn
-+ p1 p1b p1e p1eb sp2 sp2b vddd vddd vddd vddd 0 0 0 0 vdda vddd vss switches
-Csfp sbfp 0 0.7p
-Csfn sbfn 0 0.7p
+Xsws vinp vinn sxp sxn sout sout vcm vcmi vrefp vrefn p1 p1b p1e sp2 sp2b
++ vddd vddd vddd vddd 0 0 0 0 vdda vddd vss mdac
 Csx1 sxp 0 1p
 Csx2 sxn 0 1p
-Csa sbap 0 0.35p
-Csb sbbp 0 0.35p
-Csc sban 0 0.35p
-Csd sbbn 0 0.35p

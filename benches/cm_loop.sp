@@ -10,7 +10,7 @@
 .param fclk=25e6
 .param cunit=15.22u
 .include cells/ota_core.spice
-.include cells/switches.spice
+.include cells/mdac.spice
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -30,31 +30,17 @@ vrnh_b rnh_b 0 {vddd}
 
 * ================= copy A: p2 =================
 iiba vdda a_ibias {10u*fclk/25e6}
-XCsapa a_xp a_bsap cap_cmim w={cunit} l={cunit}
-XCsbpa a_xp a_bsbp cap_cmim w={cunit} l={cunit}
-XCf1pa a_xp a_bfp  cap_cmim w={cunit} l={cunit}
-XCf2pa a_xp a_bfp  cap_cmim w={cunit} l={cunit}
-XCsana a_xn a_bsan cap_cmim w={cunit} l={cunit}
-XCsbna a_xn a_bsbn cap_cmim w={cunit} l={cunit}
-XCf1na a_xn a_bfn  cap_cmim w={cunit} l={cunit}
-XCf2na a_xn a_bfn  cap_cmim w={cunit} l={cunit}
 XCl1pa a_outp vss cap_cmim w={cunit} l={cunit}
 XCl2pa a_outp vss cap_cmim w={cunit} l={cunit}
 XCl1na a_outn vss cap_cmim w={cunit} l={cunit}
 XCl2na a_outn vss cap_cmim w={cunit} l={cunit}
-* wire loads as in cells/stage.spice
+* wire loads of the nets between leaves, as in cells/stage.spice
 Cw_xpa a_xp vss 8f
 Cw_xna a_xn vss 8f
-Cw_bsapa a_bsap vss 8.5f
-Cw_bsbpa a_bsbp vss 8.5f
-Cw_bsana a_bsan vss 8.5f
-Cw_bsbna a_bsbn vss 8.5f
-Cw_bfpa a_bfp vss 14f
-Cw_bfna a_bfn vss 14f
 Cw_outpa a_outp vss 20f
 Cw_outna a_outn vss 20f
-Xswa vinp vinn a_xp a_xn a_bsap a_bsbp a_bfp a_bsan a_bsbn a_bfn a_outp a_outn vcm a_vcmi vrefp vrefn
-+ off on off on on off rph_a rph_b rph_a rph_b rnh_a rnh_b rnh_a rnh_b vdda vddd vss switches
+Xmdaca vinp vinn a_xp a_xn a_outp a_outn vcm a_vcmi vrefp vrefn off on off on off
++ rph_a rph_b rph_a rph_b rnh_a rnh_b rnh_a rnh_b vdda vddd vss mdac
 xduta a_xn a_xp a_outp a_outn a_ibias off a_vcmi a_cmo a_cmi a_bn_p a_bn_n a_bn_p a_bn_n
 + a_bp_p a_bp_n a_bp_p a_bp_n vdda vss ota_core
 * break: a = cmo, b = cmi
@@ -67,32 +53,18 @@ lsca a_sc a_cmo 1e15
 vbst vbst 0 {0.88*vddd}
 bbgp a_bgp 0 v=v(a_outp) + v(vbst)
 bbgn a_bgn 0 v=v(a_outn) + v(vbst)
-lbgp a_bgp xswa.xbsp.g 1e15
-lbgn a_bgn xswa.xbsn.g 1e15
+lbgp a_bgp xmdaca.xsw.xbsp.g 1e15
+lbgn a_bgn xmdaca.xsw.xbsn.g 1e15
 
 * ================= copy B: p1 =================
 iibb vdda b_ibias {10u*fclk/25e6}
-XCsapb b_xp b_bsap cap_cmim w={cunit} l={cunit}
-XCsbpb b_xp b_bsbp cap_cmim w={cunit} l={cunit}
-XCf1pb b_xp b_bfp  cap_cmim w={cunit} l={cunit}
-XCf2pb b_xp b_bfp  cap_cmim w={cunit} l={cunit}
-XCsanb b_xn b_bsan cap_cmim w={cunit} l={cunit}
-XCsbnb b_xn b_bsbn cap_cmim w={cunit} l={cunit}
-XCf1nb b_xn b_bfn  cap_cmim w={cunit} l={cunit}
-XCf2nb b_xn b_bfn  cap_cmim w={cunit} l={cunit}
-* wire loads as in cells/stage.spice
+* wire loads of the nets between leaves, as in cells/stage.spice
 Cw_xpb b_xp vss 8f
 Cw_xnb b_xn vss 8f
-Cw_bsapb b_bsap vss 8.5f
-Cw_bsbpb b_bsbp vss 8.5f
-Cw_bsanb b_bsan vss 8.5f
-Cw_bsbnb b_bsbn vss 8.5f
-Cw_bfpb b_bfp vss 14f
-Cw_bfnb b_bfn vss 14f
 Cw_outpb b_outp vss 20f
 Cw_outnb b_outn vss 20f
-Xswb vinp vinn b_xp b_xn b_bsap b_bsbp b_bfp b_bsan b_bsbn b_bfn b_outp b_outn vcm b_vcmi vrefp vrefn
-+ on off on off off on on on on on off off off off vdda vddd vss switches
+Xmdacb vinp vinn b_xp b_xn b_outp b_outn vcm b_vcmi vrefp vrefn on off on off on
++ on on on on off off off off vdda vddd vss mdac
 xdutb b_xn b_xp b_outp b_outn b_ibias on b_vcmi b_cmo b_cmi b_bn_p b_bn_n b_bn_p b_bn_n
 + b_bp_p b_bp_n b_bp_p b_bp_n vdda vss ota_core
 vtb b_cmi b_cmo dc 0 ac 0
@@ -106,16 +78,10 @@ itb 0 b_cmo dc 0 ac 0
 vsp2 sp2 0 pwl(0 0 8n 0 8.1n {vddd})
 vsp2b sp2b 0 pwl(0 {vddd} 8n {vddd} 8.1n 0)
 vsout sout 0 0.55
-Xsws vinp vinn sxp sxn sbap sbbp sbfp sban sbbn sbfn sout sout vcm a_vcmi vrefp vrefn
-+ off on off on sp2 sp2b vddd vddd vddd vddd 0 0 0 0 vdda vddd vss switches
-Csfp sbfp 0 0.7p
-Csfn sbfn 0 0.7p
+Xsws vinp vinn sxp sxn sout sout vcm a_vcmi vrefp vrefn off on off sp2 sp2b
++ vddd vddd vddd vddd 0 0 0 0 vdda vddd vss mdac
 Csx1 sxp 0 1p
 Csx2 sxn 0 1p
-Csa sbap 0 0.35p
-Csb sbbp 0 0.35p
-Csc sban 0 0.35p
-Csd sbbn 0 0.35p
 
 .control
 set num_threads=1
@@ -127,7 +93,7 @@ tran 20p 20n
 foreach l lxpa lxna lsca lbgp lbgn
   alter $l = 1e15
 end
-meas tran vboot find v(xsws.xbsp.g) at=19n
+meas tran vboot find v(xsws.xsw.xbsp.g) at=19n
 let vb = vboot - 0.55
 alter vbst dc = vb
 echo "bootstrap: gate - output = $&vb V"

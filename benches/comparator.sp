@@ -1,7 +1,14 @@
 * comparator: both thresholds with the real ladder and 50 ohm source, both latches strobing
-* A 9-step binary search (0.5 mV) runs three conversions a step (dl, dh, dl), so each threshold is
-* judged while the other latch regenerates with about 200 mV, and sees its kickback. t_resolve_ns
-* takes 10 mV of overdrive on each side of each threshold.
+* An 8-step binary search (0.4 mV) runs three conversions a step (dl, dh, dl), so each threshold
+* is judged after a conversion of the other code while the other latch regenerates with about
+* 200 mV, and sees its kickback. The search
+* spans 51.2 mV about each nominal threshold: a threshold further out reads at the bracket's end,
+* which is past the 50 mV row all the same. t_resolve_ns takes 10 mV of overdrive on each side
+* of each threshold.
+* A 2 ns largest step (the latches step finer while they decide): against 0.5 ns at slow, the
+* thresholds agreed to the search's last step and t_resolve_ns within 0.2 ps, in 12 % less time.
+* A conversion from the operating point, with no conversion before it, put a threshold 1.35 mV
+* off, so every judged conversion follows one of the other code.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -51,15 +58,15 @@ let ts2 = 1.5*tper - 0.6e-9
 let ts3 = 2.5*tper - 0.6e-9
 set ts2_s = $&ts2
 set ts3_s = $&ts3
-* search bounds (V): outh threshold in [0.1 - 0.128, 0.1 + 0.128], outl in [-0.228, 0.028]
-set loh = -0.028
-set hih = 0.228
-set lol = -0.228
-set hil = 0.028
+* search bounds (V): outh threshold in [0.1 - 0.0512, 0.1 + 0.0512], outl in [-0.1512, -0.0488]
+set loh = 0.0488
+set hih = 0.1512
+set lol = -0.1512
+set hil = -0.0488
 set nok = 0
 let it = 0
 set it_s = 0
-repeat 9
+repeat 8
   destroy all
   let loh = $loh
   let hih = $hih
@@ -69,7 +76,7 @@ repeat 9
   let dl = (lol + hil)/2
   alter vdh dc = $&dh
   alter vdl dc = $&dl
-  tran 10p $tstop_s 0 0.5n
+  tran 10p $tstop_s 0 2n
   meas tran oh find v(outh) at=$t2_s
   meas tran ol find v(outl) at=$t3_s
   if oh > $vmid_s
@@ -117,7 +124,7 @@ let a = $th_hi_s - 0.01
 let b = $th_hi_s + 0.01
 alter vdl dc = $&a
 alter vdh dc = $&b
-tran 10p $tstop_s 0 0.5n
+tran 10p $tstop_s 0 2n
 meas tran trh trig v(clk) val=$vmid_s rise=2 targ v(outh) val=$vmid_s rise=1 td=$ts2_s
 meas tran tfh trig v(clk) val=$vmid_s rise=3 targ v(xdut.xh.dmy) val=$vmid_s rise=1 td=$ts3_s
 * power over conversions 2 and 3 (whole cycles): supply and both references
@@ -134,7 +141,7 @@ let a = $th_lo_s - 0.01
 let b = $th_lo_s + 0.01
 alter vdl dc = $&a
 alter vdh dc = $&b
-tran 10p $tstop_s 0 0.5n
+tran 10p $tstop_s 0 2n
 meas tran trl trig v(clk) val=$vmid_s rise=2 targ v(outl) val=$vmid_s rise=1 td=$ts2_s
 meas tran tfl trig v(clk) val=$vmid_s rise=3 targ v(xdut.xl.dmy) val=$vmid_s rise=1 td=$ts3_s
 let trh = $trh_s

@@ -98,7 +98,7 @@ def run_blocks(folder, header, netlist):
 
 
 def drawn_capacitors(lines, header_lines):
-    """Cs halves and Cf of each side of `.subckt stage` with the corner's area and edge terms:
+    """Cs halves and Cf of each side of `.subckt mdac` with the corner's area and edge terms:
     {name: (farads, area in um2)}."""
     carea, cjsw, _ = stage_post.kit_cap_coeffs(header_lines)
     try:
@@ -110,7 +110,7 @@ def drawn_capacitors(lines, header_lines):
     drawn = {}
     for name, key in names.items():
         if key not in caps:
-            raise FitError('no cap_cmim from %s to %s in the stage netlist' % key)
+            raise FitError('no cap_cmim from %s to %s in the mdac netlist' % key)
         drawn[name] = caps[key]
     return drawn
 

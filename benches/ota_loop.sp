@@ -23,7 +23,7 @@ tran 20p 20n
 foreach l lxp lxn lsc lbgp lbgn
   alter $l = 1e15
 end
-meas tran vboot find v(xsws.xbsp.g) at=19n
+meas tran vboot find v(xsws.xsw.xbsp.g) at=19n
 let vb = vboot - 0.55
 alter vbst dc = vb
 echo "bootstrap: gate - output = $&vb V"

@@ -41,22 +41,20 @@ Xdn  seln outh outl vddd 0 sg13g2_nor2_1
 Xsp  selp_en p2i selp vddd 0 sg13g2_and2_1
 Xsz  selz_en p2i selz vddd 0 sg13g2_and2_1
 Xsn  seln_en p2i seln vddd 0 sg13g2_and2_1
-* loads: the stage's select wires and its driver inputs (an or2_2 and three nand2_2 a select)
+* loads: the stage's select wires and its driver inputs (cells/dac_drivers.spice: an o21ai_1,
+* an and2_2 or a second o21ai_1, and a nand2_2 a select)
 Cw_sp selp_en 0 3f
 Cw_sz selz_en 0 3f
 Cw_sn seln_en 0 3f
-Xlp  lp  selp_en 0 vddd 0 sg13g2_or2_2
-Xlz  lz  selz_en 0 vddd 0 sg13g2_or2_2
-Xln  ln  seln_en 0 vddd 0 sg13g2_or2_2
-Xlp1 lp1 selp_en vddd vddd 0 sg13g2_nand2_2
-Xlp2 lp2 selp_en vddd vddd 0 sg13g2_nand2_2
-Xlp3 lp3 selp_en vddd vddd 0 sg13g2_nand2_2
-Xlz1 lz1 selz_en vddd vddd 0 sg13g2_nand2_2
-Xlz2 lz2 selz_en vddd vddd 0 sg13g2_nand2_2
-Xlz3 lz3 selz_en vddd vddd 0 sg13g2_nand2_2
-Xln1 ln1 seln_en vddd vddd 0 sg13g2_nand2_2
-Xln2 ln2 seln_en vddd vddd 0 sg13g2_nand2_2
-Xln3 ln3 seln_en vddd vddd 0 sg13g2_nand2_2
+Xlp1 lp1 selp_en 0 vddd vddd 0 sg13g2_o21ai_1
+Xlp2 lp2 selp_en vddd vddd 0 sg13g2_and2_2
+Xlp3 lp3 vddd selp_en vddd 0 sg13g2_nand2_2
+Xlz1 lz1 0 selz_en vddd vddd 0 sg13g2_o21ai_1
+Xlz2 lz2 0 selz_en vddd vddd 0 sg13g2_o21ai_1
+Xlz3 lz3 vddd selz_en vddd 0 sg13g2_nand2_2
+Xln1 ln1 seln_en 0 vddd vddd 0 sg13g2_o21ai_1
+Xln2 ln2 seln_en vddd vddd 0 sg13g2_and2_2
+Xln3 ln3 vddd seln_en vddd 0 sg13g2_nand2_2
 
 .tran 20p {4*tc}
 .save v(p2) v(p2i) v(selp) v(selz) v(seln) v(selp_en) v(selz_en) v(seln_en)

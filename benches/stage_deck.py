@@ -15,11 +15,17 @@ parser.add_argument("--warmup", type=int, default=4, help="warm-up conversions a
 parser.add_argument("--limit", type=int, default=0, help="keep only the first N conversions")
 parser.add_argument("--plain-ramp", action="store_true",
                     help="the 64 levels in order, without pre-steps or sine (the model command's run)")
+parser.add_argument("--levels", help="comma-separated differential levels (V) in place of the ramp, "
+                    "plain, without pre-steps or sine")
+parser.add_argument("--decisions", action="store_true", help="record the comparator outputs too")
 parser.add_argument("--out", default="benches/stage.sp")
 args = parser.parse_args()
 NW, out = args.warmup, args.out
 
 ramp = [-0.4 + k*0.8/63 for k in range(64)]
+if args.levels:
+    ramp = [float(v) for v in args.levels.split(',')]
+    args.plain_ramp = True
 def ideal_res(v):
     d = 1 if v > 0.1 else (-1 if v < -0.1 else 0)
     return 2*v - d*0.4
@@ -60,10 +66,12 @@ bp = ['{%.2f*tc} %s' % (n_lead - 0.25 + k * 0.01, '0' if k % 2 == 0 else '1m')
 bplines = ['+ ' + ' '.join(bp[i:i + 8]) for i in range(0, len(bp), 8)] or ['+ 0 0']
 
 deck = (deck_front.front('* stage bench: the whole first stage on transistors, ramp and sine', 'stage_deck.py') + r"""
-.param nconv=%(N)d
 * conversion plan, read by benches/stage_post.py: warm-up, ramp (pre-step and level pairs),
 * sine lead-in, sine; conversion n samples at n*T + T/2 - 0.55 ns and is read at n*T + T - 0.55 ns
 .param seq_nw=%(nw)d seq_nb=%(nb)d seq_nl=%(nl)d seq_ns=%(ns)d seq_sine_cycles=%(MS)d
+* The sine runs only up to seq_sine_fmax, the rate of its row; faster runs end with the ramp.
+.param seq_sine_fmax=30e6
+.param nconv={fclk > seq_sine_fmax ? %(nlead)d : %(N)d}
 
 * supplies, references, bias (all counted in power_mw)
 Vdda  vdda  0 {vdd}
@@ -140,17 +148,18 @@ Rbp bp 0 1meg
 .option xtrtol=7 reltol=1e-3
 .tran 1n {nconv*tc}
 .control
-save v(vs) v(vinp) v(vinn) v(voutp) v(voutn) v(d1) v(d0) v(ptot) v(nsel) v(dov) v(don) v(p2)
+save v(vs) v(vinp) v(vinn) v(voutp) v(voutn) v(d1) v(d0) v(ptot) v(nsel) v(dov) v(don) v(p2)%(extra)s
 run
 let vid = v(vinp) - v(vinn)
 let vod = v(voutp) - v(voutn)
 let voc = (v(voutp) + v(voutn))/2
 set wr_singlescale
 set wr_vecnames
-wrdata stage_wave.txt v(vs) vid vod voc v(d1) v(d0) v(ptot) v(nsel) v(dov) v(don) v(p2)
+wrdata stage_wave.txt v(vs) vid vod voc v(d1) v(d0) v(ptot) v(nsel) v(dov) v(don) v(p2)%(extra)s
 echo "stage deck done"
 .endc
 .end
-""") % dict(NS=NS, NSF=max(NS, 1), MS=MS, N=N, AMP=AMP, PHASE=PHASE, nlead=n_lead, nw=tags.count('W'), nb=tags.count('B')+tags.count('P'), nl=tags.count('L'), ns=tags.count('S'), tags=tags, pwl='\n'.join(pwl), bp='\n'.join(bplines))
+""") % dict(NS=NS, NSF=max(NS, 1), MS=MS, N=N, AMP=AMP, PHASE=PHASE, nlead=n_lead, nw=tags.count('W'), nb=tags.count('B')+tags.count('P'), nl=tags.count('L'), ns=tags.count('S'), tags=tags, pwl='\n'.join(pwl), bp='\n'.join(bplines),
+   extra=' v(xdut.outh) v(xdut.outl)' if args.decisions else '')
 open(out, 'w').write(deck)
 print(out, N, 'conversions')

@@ -33,12 +33,18 @@ def spice_num(s):
 
 
 def read_deck(path):
+    """Lines of a deck with continuations joined and the run folder's own includes (the
+    listed cells signoff writes beside the deck) written in."""
     lines = []
     with open(path) as f:
         text = f.read().splitlines()
     for raw in text:
         line = raw.rstrip('\n')
-        if line.startswith('+') and lines:
+        m = re.match(r'\s*\.include\s+"?([^"\s/]+)"?\s*$', line, re.I)
+        beside = m and os.path.join(os.path.dirname(path), m.group(1))
+        if beside and os.path.isfile(beside):
+            lines.extend(read_deck(beside))
+        elif line.startswith('+') and lines:
             lines[-1] += ' ' + line[1:]
         else:
             lines.append(line)
@@ -87,11 +93,11 @@ def kit_cap_coeffs(lines):
 
 
 def stage_capacitors(lines, carea, cjsw):
-    """The cap_cmim instances of `.subckt stage` as run (w, l in metres), summed per plate pair:
-    {(top, bottom): (farads, area in um2)}. ValueError when there is no stage."""
+    """The cap_cmim instances of `.subckt mdac` as run (w, l in metres), summed per plate pair:
+    {(top, bottom): (farads, area in um2)}. ValueError when there is no mdac."""
     inside, found, caps = False, False, {}
     for line in lines:
-        if re.match(r'\s*\.subckt\s+stage\s', line, re.I):
+        if re.match(r'\s*\.subckt\s+mdac\s', line, re.I):
             inside = found = True
             continue
         if inside and re.match(r'\s*\.ends', line, re.I):
@@ -106,12 +112,12 @@ def stage_capacitors(lines, carea, cjsw):
         c, area = caps.get(key, (0.0, 0.0))
         caps[key] = (c + carea * w * l + cjsw * 2 * (w + l), area + w * l)
     if not found:
-        raise ValueError('no .subckt stage in the netlist')
+        raise ValueError('no .subckt mdac in the netlist')
     return caps
 
 
 def drawn_ratio(lines, carea, cjsw):
-    """Cs and Cf per side from the stage's cap_cmim instances as run."""
+    """Cs and Cf per side from the mdac's cap_cmim instances as run."""
     try:
         caps = stage_capacitors(lines, carea, cjsw)
     except ValueError as e:
@@ -121,7 +127,7 @@ def drawn_ratio(lines, carea, cjsw):
     csp, cfp = total('xp', ['bsap', 'bsbp']), total('xp', ['bfp'])
     csn, cfn = total('xn', ['bsan', 'bsbn']), total('xn', ['bfn'])
     if min(csp, cfp, csn, cfn) <= 0:
-        fail('could not find Cs and Cf (bsap/bsbp/bfp, bsan/bsbn/bfn) in the stage')
+        fail('could not find Cs and Cf (bsap/bsbp/bfp, bsan/bsbn/bfn) in the mdac')
     return csp, cfp, csn, cfn
 
 
@@ -176,6 +182,18 @@ def sine_figures(y, cycles):
     return 10 * np.log10(sig / np.sum(rest)), 10 * np.log10(sig / max(np.max(rest), 1e-300))
 
 
+def select_checks(t, nsel, dov):
+    """DAC select checks over a whole transient: the most selects high at once, and the time
+    (ns) with two selects high or with a DAC switch in conflict (a half's two switches on, or
+    any DAC switch on in p1), each counted over every step that touches it."""
+    if len(t) < 2 or len(nsel) != len(t) or len(dov) != len(t):
+        fail('select records missing or of unequal length')
+    dt = np.diff(t)
+    return {'sel_max_high': int(round(np.max(nsel))),
+            'sel_overlap_ns': np.sum(dt[(nsel[:-1] > 1.5) | (nsel[1:] > 1.5)]) * 1e9,
+            'dac_conflict_ns': np.sum(dt[(dov[:-1] > 0.5) | (dov[1:] > 0.5)]) * 1e9}
+
+
 def main():
     rdir = os.environ.get('SIGNOFF_DIR', '.')
     deck = os.path.join(rdir, 'run.sp')
@@ -188,6 +206,8 @@ def main():
         fclk, vddd = par['fclk'], par['vddd']
         nw, nb, nl, ns, cycles = (int(par[k]) for k in ('seq_nw', 'seq_nb', 'seq_nl', 'seq_ns',
                                                          'seq_sine_cycles'))
+        if fclk > par['seq_sine_fmax']:
+            nl = ns = 0
     except KeyError as e:
         fail('parameter %s missing in run.sp' % e)
     T = 1.0 / fclk
@@ -278,12 +298,7 @@ def main():
     pp = np.concatenate(([at('v(ptot)', t0)], d[m, col['v(ptot)']], [at('v(ptot)', t1)]))
     fig['power_mw'] = np.trapezoid(pp, tt) / (t1 - t0) * 1e3
 
-    # DAC select checks over the whole transient: selects high together, DAC switch conflicts
-    dt = np.diff(t)
-    nsel, dov = d[:, col['v(nsel)']], d[:, col['v(dov)']]
-    fig['sel_max_high'] = int(round(np.max(nsel)))
-    fig['sel_overlap_ns'] = np.sum(dt[(nsel[:-1] > 1.5) | (nsel[1:] > 1.5)]) * 1e9
-    fig['dac_conflict_ns'] = np.sum(dt[(dov[:-1] > 0.5) | (dov[1:] > 0.5)]) * 1e9
+    fig.update(select_checks(t, d[:, col['v(nsel)']], d[:, col['v(dov)']]))
 
     # select latency: bench p2 rise (vddd/2) to the last Cs half connected to a reference
     p2, don = d[:, col['v(p2)']], d[:, col['v(don)']]

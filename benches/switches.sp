@@ -26,7 +26,7 @@ vsig sig 0 0.55
 * A: p1e on (top plates), p1 on for the output reset only (the bootstraps stay idle: p1b on)
 *    xp forced at vcmi + 1 mV, voutp at vcm + 1 mV
 XA a_vinp a_vinn a_xp a_xn a_bsap a_bsbp a_bfp a_bsan a_bsbn a_bfn a_voutp a_voutn vcm vcmi vrefp vrefn
-+ on on on off off on on on on on off off off off vdda vddd vss switches
++ on on on off on on on on on off off off off vdda vddd vss switches
 vfa_xp   a_xp   vcmi 1m
 vfa_vop  a_voutp vcm 1m
 va_vinp a_vinp 0 0.55
@@ -43,7 +43,7 @@ va_xn   a_xn 0 0.25
 vfd_bsap d_bsap vrefp -1m
 vfd_bsbp d_bsbp vrefn 1m
 XD d_vinp d_vinn d_xp d_xn d_bsap d_bsbp d_bfp d_bsan d_bsbn d_bfn d_voutp d_voutn vcm vcmi vrefp vrefn
-+ off on off on off on off on on on off on off off vdda vddd vss switches
++ off on off off on off on on on off on off off vdda vddd vss switches
 vd_vinp d_vinp 0 0.55
 vd_vinn d_vinn 0 0.55
 rd_xp d_xp 0 1g
@@ -59,15 +59,14 @@ rd_von d_voutn 0 1g
 vp1   p1   0 pulse(0 {vddd} 0.2n 100p 100p {tper/2-0.6n} {tper})
 vp1b  p1b  0 pulse({vddd} 0 0.2n 100p 100p {tper/2-0.6n} {tper})
 vp1e  p1e  0 pulse(0 {vddd} 0.2n 100p 100p {tper/2-0.9n} {tper})
-vp1eb p1eb 0 pulse({vddd} 0 0.2n 100p 100p {tper/2-0.9n} {tper})
 vp2   p2   0 pulse(0 {vddd} {tper/2+0.2n} 100p 100p {tper/2-0.6n} {tper})
 vp2b  p2b  0 pulse({vddd} 0 {tper/2+0.2n} 100p 100p {tper/2-0.6n} {tper})
 
 * level cells: input and output of both sides at one level each; every bottom plate forced
 * 1 mV above it, read late in the second p1 (bottom switches) and late in the second p2 (Cf)
-.subckt levelcell lp ln vdda vddd vss vcm vcmi vrefp vrefn p1 p1b p1e p1eb p2 p2b hi lo
+.subckt levelcell lp ln vdda vddd vss vcm vcmi vrefp vrefn p1 p1b p1e p2 p2b hi lo
 X1 lp ln xp xn bsap bsbp bfp bsan bsbn bfn lp ln vcm vcmi vrefp vrefn
-+ p1 p1b p1e p1eb p2 p2b hi hi hi hi lo lo lo lo vdda vddd vss switches
++ p1 p1b p1e p2 p2b hi hi hi hi lo lo lo lo vdda vddd vss switches
 vfap bsap lp 1m
 vfbp bsbp lp 1m
 vffp bfp  lp 1m
@@ -86,11 +85,11 @@ vl6 l6 0 0.60
 vl7 l7 0 0.65
 vl8 l8 0 0.70
 vl9 l9 0 0.75
-XB1 l1 l2 vdda vddd vss vcm vcmi vrefp vrefn p1 p1b p1e p1eb p2 p2b on off levelcell
-XB2 l3 l4 vdda vddd vss vcm vcmi vrefp vrefn p1 p1b p1e p1eb p2 p2b on off levelcell
-XB3 l5 l6 vdda vddd vss vcm vcmi vrefp vrefn p1 p1b p1e p1eb p2 p2b on off levelcell
-XB4 l7 l8 vdda vddd vss vcm vcmi vrefp vrefn p1 p1b p1e p1eb p2 p2b on off levelcell
-XB5 l9 l1 vdda vddd vss vcm vcmi vrefp vrefn p1 p1b p1e p1eb p2 p2b on off levelcell
+XB1 l1 l2 vdda vddd vss vcm vcmi vrefp vrefn p1 p1b p1e p2 p2b on off levelcell
+XB2 l3 l4 vdda vddd vss vcm vcmi vrefp vrefn p1 p1b p1e p2 p2b on off levelcell
+XB3 l5 l6 vdda vddd vss vcm vcmi vrefp vrefn p1 p1b p1e p2 p2b on off levelcell
+XB4 l7 l8 vdda vddd vss vcm vcmi vrefp vrefn p1 p1b p1e p2 p2b on off levelcell
+XB5 l9 l1 vdda vddd vss vcm vcmi vrefp vrefn p1 p1b p1e p2 p2b on off levelcell
 
 * sampling network: 50 ohm source, full-scale step in the second p1 (0.35 -> 0.75 V on p,
 * 0.75 -> 0.35 V on n), Cs halves and Cf on a held top plate, DAC at D = 0 and Cf to the
@@ -100,7 +99,7 @@ vstn stn 0 pulse(0.75 0.35 {tper+5n} 10p 10p 100n 200n)
 rsrcp stp s_vinp 50
 rsrcn stn s_vinn 50
 XS s_vinp s_vinn s_x s_x s_bsap s_bsbp s_bfp s_bsan s_bsbn s_bfn s_voutp s_voutn vcm vcmi vrefp vrefn
-+ p1 p1b p1e p1eb p2 p2b p2b on p2b on off p2 off p2 vdda vddd vss switches
++ p1 p1b p1e p2 p2b p2b on p2b on off p2 off p2 vdda vddd vss switches
 vs_x s_x 0 {vcmi}
 cs_a s_bsap s_x 0.35p
 cs_b s_bsbp s_x 0.35p

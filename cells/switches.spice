@@ -1,16 +1,15 @@
 * switches: every MDAC switch, both halves, sized at slow_cold over vcm +- 0.2 V
 * Each switch that carries the input in track mode is an NMOS with a bootstrapped gate, so the
-* sampling delay does not follow the input. p1eb is unused, since the top-plate switch is NMOS
-* only.
+* sampling delay does not follow the input.
 .subckt switches vinp vinn xp xn bsap bsbp bfp bsan bsbn bfn voutp voutn vcm vcmi vrefp vrefn
-+ p1 p1b p1e p1eb p2 p2b rph_ap rph_bp rph_an rph_bn rnh_ap rnh_bp rnh_an rnh_bn vdda vddd vss
++ p1 p1b p1e p2 p2b rph_ap rph_bp rph_an rph_bn rnh_ap rnh_bp rnh_an rnh_bn vdda vddd vss
 
 * p1 bottom plates, one boosted gate a side
-* 8u/0.13u a 0.3 pF unit (~210 ohm at slow_cold), so each branch has the same RC (~65 ps)
+* 8u/0.13u a 0.35 pF unit (~210 ohm at slow_cold), so each branch has the same RC (~75 ps)
 Xgp vinp g1p p1 p1b vddd vss boot_gate
 XMap vinp g1p bsap vss sg13_lv_nmos w=8u l=0.13u ng=2
 XMbp vinp g1p bsbp vss sg13_lv_nmos w=8u l=0.13u ng=2
-XMfp vinp g1p bfp  vss sg13_lv_nmos w=16u l=0.13u ng=4   ; Cf is two units (0.6 pF)
+XMfp vinp g1p bfp  vss sg13_lv_nmos w=16u l=0.13u ng=4   ; Cf is two units (0.7 pF)
 Xgn vinn g1n p1 p1b vddd vss boot_gate
 XMan vinn g1n bsan vss sg13_lv_nmos w=8u l=0.13u ng=2
 XMbn vinn g1n bsbn vss sg13_lv_nmos w=8u l=0.13u ng=2

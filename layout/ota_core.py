@@ -1,5 +1,10 @@
 import os
+import sys
+
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from common import Drawing, um  # noqa: E402
 
 # device sizes, as in cells/ota_main.spice, boost_n.spice, boost_p.spice and cmfb.spice
 # name: (type, w um, l um, ng, drain, gate, source); bodies go to vdda (p) and vss (n)
@@ -120,50 +125,14 @@ TRUNKS = [
 PORTS = ("inp inn outp outn ibias p1 vcmi cmo cmi bno_p bno_n cgn_p cgn_n bpo_p bpo_n "
          "cgp_p cgp_n vdda vss").split()
 
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-          "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-          "Via4": (66, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "pSD": (14, 0)}
 PITCH = 0.6        # track pitch
 COLUMN = 0.8       # trunk pitch
 TRACK = 0.2        # track and trunk width
 GAP = 0.4          # between units
 SUPPLY = {"n": "vss", "p": "vdda"}
 
-layout = db.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("ota_core")
-layer = {k: layout.layer(*v) for k, v in LAYERS.items()}
-pcells = {}
-
-
-def box(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def via(name, x, y, size=0.19):
-    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        # the via stack takes its counts as integers, every other PCell strings
-        values = {k: v if name == "via_stack" else str(v) for k, v in params.items()}
-        pcells[key] = layout.create_cell(name, "SG13_dev", values)
-    return pcells[key]
-
-
-def place(cell, x, y):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-
-
-def shapes_of(cell, name):
-    return sorted((s.dbox for s in cell.shapes(layer[name]).each()), key=lambda b: b.left)
-
-
-def um(value):
-    return f"{round(value, 4)}u"
+drawing = Drawing("ota_core")
+box, via, pcell, place, shapes_of = drawing.box, drawing.via, drawing.pcell, drawing.place, drawing.shapes_of
 
 
 def ordered(nets, middle, flip=False):
@@ -261,7 +230,6 @@ for index, (kind, tokens) in enumerate(ROWS):
 cap_nets = ordered([n for c in CAP_ROW if c != "|" for n in CAPACITORS[c][1:]], "vss")
 cap_y = [y + 0.5 + i * PITCH for i in range(len(cap_nets))]
 plate_y = cap_y[-1] + 1.5
-stack = pcell("via_stack", b_layer="Metal5", t_layer="TopMetal1", vn_columns=1, vn_rows=1, vt1_columns=1, vt1_rows=1)
 x = -(sum(CAPACITORS[c][0] + 4.2 for c in CAP_ROW if c != "|") + 2.0) / 2
 left = True
 for name in CAP_ROW:
@@ -272,7 +240,7 @@ for name in CAP_ROW:
     cap_x = x + 4.2 if left else x
     place(pcell("cmim", w=um(side), l=um(side)), cap_x, plate_y)
     sx = cap_x - 1.25 if left else cap_x + side + 1.25
-    place(stack, sx, plate_y + 0.945)
+    drawing.stack("Metal5", "TopMetal1", sx, plate_y + 0.945)
     box("TopMetal1", sx, plate_y + 0.125, cap_x + 2.0 if left else cap_x + side - 2.0, plate_y + 1.765)
     bx = cap_x + side - 0.5 if left else cap_x + 0.5
     for net, cx, y2 in ((top_net, sx, plate_y + 0.945), (bottom_net, bx, plate_y - 0.3)):
@@ -324,11 +292,6 @@ assert set(PORTS) <= set(columns)
 for net in PORTS:
     cx = columns[net][0]
     ys = [t[0] for (b, n), t in tracks.items() if n == net]
-    pin = db.DBox(cx - TRACK / 2, min(ys) - 0.3, cx + TRACK / 2, max(max(ys), min(ys) + 0.6) + 0.3)
-    top.shapes(layout.layer(30, 2)).insert(pin)
-    top.shapes(layout.layer(30, 25)).insert(db.DText(net, pin.center().x, pin.center().y))
+    drawing.pin(net, "Metal3", db.DBox(cx - TRACK / 2, min(ys) - 0.3, cx + TRACK / 2, max(max(ys), min(ys) + 0.6) + 0.3))
 
-out = globals().get("out", "build/layout/ota_core.gds")
-os.makedirs(os.path.dirname(out), exist_ok=True)
-layout.write(out)
-print(f"ota_core: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+drawing.write(globals().get("out", "build/layout/ota_core.gds"))

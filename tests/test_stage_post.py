@@ -93,6 +93,23 @@ class RegionWorst(unittest.TestCase):
             stage_post.region_worst(np.zeros(3), np.array([-1, 0, 0]), np.ones(3, bool))
 
 
+class SelectChecks(unittest.TestCase):
+    def test_known_conflict_and_overlap(self):
+        t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 6.0]) * 1e-9
+        nsel = np.array([1, 1, 1, 2, 1, 0], dtype=float)
+        dov = np.array([0, 1, 0, 0, 0, 0], dtype=float)
+        fig = stage_post.select_checks(t, nsel, dov)
+        self.assertEqual(fig['sel_max_high'], 2)
+        self.assertAlmostEqual(fig['sel_overlap_ns'], 2.0)
+        self.assertAlmostEqual(fig['dac_conflict_ns'], 2.0)
+        fig = stage_post.select_checks(t, nsel, np.zeros(6))
+        self.assertEqual(fig['dac_conflict_ns'], 0.0)
+
+    def test_unequal_records_fail(self):
+        with self.assertRaises(SystemExit):
+            stage_post.select_checks(np.arange(4.0), np.zeros(4), np.zeros(3))
+
+
 class StageRecord(unittest.TestCase):
     def case(self, **kw):
         folder = tempfile.mkdtemp(prefix='stage_case_')
@@ -156,6 +173,32 @@ class StageRecord(unittest.TestCase):
         self.assertAlmostEqual(fig['sine_sfdr_db'], 60.0, places=3)
         self.assertAlmostEqual(fig['sine_sndr_db'], -10 * math.log10(1e-6 + 1e-7), places=3)
         self.assertGreater(fig['sine_input_sndr_db'], 150)
+
+    def test_capacitors_from_the_cells_beside_the_deck(self):
+        folder, plan = self.case(caps_beside=True)
+        make_cases.stage_case(folder, caps_beside=True, errors={self.index(plan, 'B', 1)[0]: 0.15e-3})
+        rc, fig = run_post(folder)
+        self.assertEqual(rc, 0)
+        self.assertAlmostEqual(fig['cs_cf_drawn'], 1.0, places=6)
+        self.assertAlmostEqual(fig['residue_error_mv'], 0.15, places=4)
+        os.remove(os.path.join(folder, 'cells.spice'))
+        rc, fig = run_post(folder)
+        self.assertNotEqual(rc, 0)
+        self.assertNotIn('residue_error_mv', fig)
+
+    def test_no_sine_above_its_rate(self):
+        folder, plan = self.case(fclk=40e6, sine=False)
+        make_cases.stage_case(folder, fclk=40e6, sine=False, errors={self.index(plan, 'B', 0)[0]: 0.2e-3})
+        rc, fig = run_post(folder)
+        self.assertEqual(rc, 0)
+        self.assertAlmostEqual(fig['residue_error_mv'], 0.2, places=4)
+        self.assertNotIn('sine_sfdr_db', fig)
+
+    def test_sine_missing_at_its_rate_fails(self):
+        folder, _ = self.case(sine=False)
+        rc, fig = run_post(folder)
+        self.assertNotEqual(rc, 0)
+        self.assertNotIn('residue_error_mv', fig)
 
     def test_power_and_latency(self):
         folder, _ = self.case()

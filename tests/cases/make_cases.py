@@ -11,7 +11,7 @@ import numpy as np
 PDK_ROOT = os.environ.get('PDK_ROOT', '/opt/pdk')
 CAPLIB = os.path.join(PDK_ROOT, 'ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib')
 VREF = 0.4
-STAGE_CAPS = """.subckt stage vinp vinn voutp voutn vrefp vrefn vcm ibias p1 p1e p2 d1 d0 vdda vddd vss
+STAGE_CAPS = """.subckt mdac vinp vinn xp xn voutp voutn vcm vcmi vrefp vrefn p1 p1b p1e p2 p2b vdda vddd vss
 XCsap xp bsap cap_cmim w=14.09u l=14.09u
 XCsbp xp bsbp cap_cmim w=14.09u l=14.09u
 XCf1p xp bfp  cap_cmim w=14.09u l=14.09u
@@ -20,7 +20,7 @@ XCsan xn bsan cap_cmim w=14.09u l=14.09u
 XCsbn xn bsbn cap_cmim w=14.09u l=14.09u
 XCf1n xn bfn  cap_cmim w=14.09u l=14.09u
 XCf2n xn bfn  cap_cmim w=14.09u l=14.09u
-.ends stage
+.ends mdac
 """
 
 
@@ -37,14 +37,16 @@ def write_table(path, names, rows):
 
 def stage_case(folder, errors=None, spurs=((3, -60.0), (5, -70.0)), fclk=25e6, vddd=1.2,
                power_w=0.8e-3, levels=(-0.35, -0.2, -0.05, 0.05, 0.2, 0.35), drop=None,
-               pin_kick=0.0):
+               pin_kick=0.0, sine=True, caps_beside=False):
     """A stage bench record: two warm-up conversions, each level after its opposite-extreme
     pre-step, a sine lead-in and 32 sine conversions of 13 cycles.
 
     errors: {conversion index: residue error in V}, planted on top of the ideal residue.
     spurs: (harmonic, dBc) tones added to the reconstructed sine output.
     drop: a column name left out of the wave file.
-    pin_kick: a disturbance of the input pins (vid) 40 ps after each sampling instant, in V."""
+    pin_kick: a disturbance of the input pins (vid) 40 ps after each sampling instant, in V.
+    sine: False ends the record with the ramp, as the deck does above seq_sine_fmax.
+    caps_beside: the capacitors in cells.spice beside run.sp, as signoff writes a listed cell."""
     errors = errors or {}
     os.makedirs(folder, exist_ok=True)
     T = 1 / fclk
@@ -54,7 +56,7 @@ def stage_case(folder, errors=None, spurs=((3, -60.0), (5, -70.0)), fclk=25e6, v
         ideal = 2 * v - code_of(v) * VREF
         plan += [(-0.4 if ideal > 0 else 0.4, 'P'), (v, 'B')]
     theta = [2 * math.pi * cycles * (m - 1) / ns + phase for m in range(ns + 1)]
-    for m, th in enumerate(theta):
+    for m, th in enumerate(theta if sine else []):
         plan.append((amp * math.sin(th), 'L' if m == 0 else 'S'))
     nb = sum(1 for _, tag in plan if tag in 'PB')
     with open(os.path.join(folder, 'run.sp'), 'w') as f:
@@ -62,7 +64,13 @@ def stage_case(folder, errors=None, spurs=((3, -60.0), (5, -70.0)), fclk=25e6, v
         f.write('.param fclk=25e6\n.param vdd=1.2 vddd=1.2\n')
         f.write('.param seq_nw=%d seq_nb=%d seq_nl=1 seq_ns=%d seq_sine_cycles=%d\n'
                 % (nw, nb, ns, cycles))
-        f.write(STAGE_CAPS)
+        f.write('.param seq_sine_fmax=30e6\n')
+        if caps_beside:
+            f.write('.include cells.spice\n')
+            with open(os.path.join(folder, 'cells.spice'), 'w') as cells:
+                cells.write(STAGE_CAPS)
+        else:
+            f.write(STAGE_CAPS)
         f.write('.param fclk=%g\n.param vddd=%g\n.end\n' % (fclk, vddd))
     names = ['time', 'v(vs)', 'vid', 'vod', 'voc', 'v(d1)', 'v(d0)', 'v(ptot)', 'v(nsel)',
              'v(dov)', 'v(don)', 'v(p2)']

@@ -20,7 +20,7 @@ RUN_SP = """* stage_mc test case, written by tests/cases/make_stage_mc_cases.py
 .param fclk=25e6
 .param vddd=1.2
 .param mc_warmup=1 mc_levels=%(levels)d
-.subckt stage vinp vinn voutp voutn
+.subckt mdac vinp vinn xp xn voutp voutn
 XCsap xp bsap cap_cmim w=15.22u l=15.22u
 XCsbp xp bsbp cap_cmim w=15.22u l=15.22u
 XCf1p xp bfp  cap_cmim w=15.22u l=15.22u
@@ -29,7 +29,7 @@ XCsan xn bsan cap_cmim w=15.22u l=15.22u
 XCsbn xn bsbn cap_cmim w=15.22u l=15.22u
 XCf1n xn bfn  cap_cmim w=15.22u l=15.22u
 XCf2n xn bfn  cap_cmim w=15.22u l=15.22u
-.ends stage
+.ends mdac
 """
 
 REGION_LEVELS = {-1: [-0.38, -0.33, -0.28, -0.23, -0.18],
