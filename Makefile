@@ -1,11 +1,13 @@
 CORNER ?= typical
 CONFIG := signoff/stage.toml
 VVP    := build/rtl/stage_logic.vvp
-GDS    := build/layout/ota_core.gds
-EXTRACTED := build/extracted/ota_core_merged.spice
+LEAVES := ota_core mdac comparators
+GDS    := $(LEAVES:%=build/layout/%.gds)
+LEF    := $(LEAVES:%=build/lef/%.lef)
+EXTRACTED := $(LEAVES:%=build/extracted/%_merged.spice)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: stage ota model pipeline test logic logic_bench flow layout gds extract png datasheet clean
+.PHONY: stage ota model pipeline test logic logic_bench flow layout gds lef extract png datasheet clean
 
 logic: $(VVP)
 
@@ -21,9 +23,9 @@ logic_bench:
 flow:
 	signoff sim $(CONFIG) logic_flow --out build/signoff/logic_flow
 
-# drawn core
-# The stage configuration simulates the core's extraction, so every stage run needs the GDS.
-$(GDS): layout/ota_core.py
+# drawn leaves
+# The stage configuration simulates their extractions, so every stage run needs the GDS.
+build/layout/%.gds: layout/%.py layout/common.py
 	mkdir -p $(dir $@)
 	rm -f $@
 	$(KLAYOUT) -r $< -rd out=$@ || (rm -f $@; exit 1)
@@ -33,22 +35,30 @@ gds:
 	rm -f $(GDS)
 	$(MAKE) $(GDS)
 
-# extraction with each transistor's fingers merged into one device
-$(EXTRACTED): $(GDS) layout/merge_fingers.py cells/ota_core.spice cells/ota_main.spice cells/boost_n.spice cells/boost_p.spice cells/cmfb.spice
+build/lef/%.lef: build/layout/%.gds layout/lef.py
 	mkdir -p $(dir $@)
-	signoff extract signoff/ota_core.toml ota_core
-	python3 layout/merge_fingers.py build/extracted/ota_core.spice $@
+	$(KLAYOUT) -r layout/lef.py -rd gds=$< -rd out=$@ || (rm -f $@; exit 1)
+
+lef: $(LEF)
+
+.PRECIOUS: build/layout/%.gds build/lef/%.lef build/extracted/%_merged.spice
+
+# extraction with each transistor's fingers merged into one device
+build/extracted/%_merged.spice: build/layout/%.gds layout/merge_fingers.py $(wildcard cells/*.spice)
+	mkdir -p $(dir $@)
+	signoff extract signoff/$*.toml $*
+	python3 layout/merge_fingers.py build/extracted/$*.spice $@
 
 extract:
 	rm -f $(EXTRACTED)
 	$(MAKE) $(EXTRACTED)
 
-layout: $(GDS)
-	signoff run signoff/ota_core.toml
+layout: $(GDS) $(LEF)
+	status=0; for leaf in $(LEAVES); do signoff run signoff/$$leaf.toml || status=1; done; exit $$status
 
-# layout picture
+# layout pictures
 png: $(GDS)
-	GDS=$(GDS) PNG=doc/ota_core_layout.png $(KLAYOUT) -r layout/png.py
+	for leaf in $(LEAVES); do GDS=build/layout/$$leaf.gds PNG=doc/$${leaf}_layout.png $(KLAYOUT) -r layout/png.py || exit 1; done
 
 stage: $(VVP) $(EXTRACTED)
 	signoff sim $(CONFIG) stage --corner $(CORNER)
@@ -66,12 +76,12 @@ pipeline: $(EXTRACTED)
 	  $(if $(filter 1,$(RECORD)),--out build/signoff/pipeline_record_$(CORNER))
 
 # CI command, ending with the pending list
-test: $(VVP) $(EXTRACTED)
+test: $(VVP) $(EXTRACTED) $(LEF)
 	python3 -m unittest discover -s tests -p 'test_*.py'; units=$$?; \
-	signoff run signoff/ota_core.toml; core=$$?; \
+	leaves=0; for leaf in $(LEAVES); do signoff run signoff/$$leaf.toml || leaves=1; done; \
 	signoff run $(CONFIG); status=$$?; \
-	[ $$core -eq 0 ] || status=$$core; [ $$units -eq 0 ] || status=$$units; \
-	python3 .ci/bench_time.py build/signoff/ota_core build/signoff/stage; \
+	[ $$leaves -eq 0 ] || status=1; [ $$units -eq 0 ] || status=$$units; \
+	python3 .ci/bench_time.py $(LEAVES:%=build/signoff/%) build/signoff/stage; \
 	[ -z "$${CI_START:-}" ] || echo "CI: whole run took $$(( $$(date +%s) - $$CI_START )) s"; \
 	echo; echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -40,9 +40,10 @@ def read_deck(path):
         text = f.read().splitlines()
     for raw in text:
         line = raw.rstrip('\n')
-        m = re.match(r'\s*\.include\s+"?([^"\s/]+)"?\s*$', line, re.I)
-        beside = m and os.path.join(os.path.dirname(path), m.group(1))
-        if beside and os.path.isfile(beside):
+        m = re.match(r'\s*\.include\s+"?([^"\s]+)"?\s*$', line, re.I)
+        folder = os.path.dirname(os.path.abspath(path))
+        beside = m and os.path.normpath(os.path.join(folder, m.group(1)))
+        if beside and os.path.dirname(beside) == folder and os.path.isfile(beside):
             lines.extend(read_deck(beside))
         elif line.startswith('+') and lines:
             lines[-1] += ' ' + line[1:]

@@ -168,14 +168,11 @@ def read_response(path):
     return frequency, data[:, 1], data[:, 3]
 
 
-# The pipeline bench writes two files in each of its run folders (spec/pipeline/CORNER/):
-#   pipeline_spectrum.txt   header `frequency_hz power_dbfs`, then one line for each FFT bin
-#                           from 0 to half the sample rate: the bin's frequency and its power in
-#                           dB relative to a full-scale sine (0.8 Vpp differential)
-#   pipeline_linearity.txt  header `code dnl_lsb inl_lsb`, then one line for each output code
-#                           from 0 to 1023 in order: its DNL and INL in LSB (a missing code has
-#                           DNL -1)
-# Numbers are separated by blanks. Lines that start with # are comments.
+# The pipeline bench writes pipeline_spectrum.txt in each of its run folders
+# (spec/pipeline/CORNER/): header `frequency_hz power_dbfs`, then one line for each FFT bin from 0
+# to half the sample rate, the bin's frequency and its power in dB relative to a full-scale sine
+# (0.8 Vpp differential). Numbers are separated by blanks. Lines that start with # are comments.
+# DNL and INL come from the long record of the corner, doc/pipeline_record_CORNER.txt.
 SPECTRUM_COLUMNS = ['frequency_hz', 'power_dbfs']
 LINEARITY_COLUMNS = ['code', 'dnl_lsb', 'inl_lsb']
 
@@ -187,12 +184,39 @@ def read_spectrum(path):
     return data
 
 
-def read_linearity(path):
-    data = read_columns(path, LINEARITY_COLUMNS, least_rows=4)
-    codes = data['code']
-    if np.any(codes != np.arange(len(codes))):
-        raise ReadError('%s: codes do not run 0, 1, 2, ... in order' % path)
-    return data
+def read_record_linearity(path):
+    """DNL and INL per code of a long pipeline record (make pipeline RECORD=1), and its hits a
+    code: the figures before the table as `name = number` lines, then the table under its
+    header `code dnl_lsb inl_lsb`, its codes consecutive."""
+    with open(need_file(path)) as f:
+        lines = f.read().splitlines()
+    header = ' '.join(LINEARITY_COLUMNS)
+    if header not in [ln.strip() for ln in lines]:
+        raise ReadError('%s: no table headed %r' % (path, header))
+    start = [ln.strip() for ln in lines].index(header)
+    hits = None
+    for ln in lines[:start]:
+        m = re.fullmatch(r'\s*hits_per_code\s*=\s*(\S+)\s*', ln)
+        if m:
+            hits = to_number(m.group(1), '%s hits_per_code' % path)
+    if hits is None or not hits > 0:
+        raise ReadError('%s: no hits_per_code before the table' % path)
+    rows = []
+    for number, ln in enumerate(lines[start + 1:], start=start + 2):
+        fields = ln.split()
+        if not fields:
+            continue
+        if len(fields) != len(LINEARITY_COLUMNS):
+            raise ReadError('%s line %d: %d fields, expected %d' % (path, number, len(fields),
+                                                                    len(LINEARITY_COLUMNS)))
+        rows.append([to_number(t, '%s line %d' % (path, number)) for t in fields])
+    if len(rows) < 4:
+        raise ReadError('%s: %d codes, at least 4 needed' % (path, len(rows)))
+    data = np.array(rows)
+    table = {name: data[:, i] for i, name in enumerate(LINEARITY_COLUMNS)}
+    if np.any(np.diff(table['code']) != 1):
+        raise ReadError('%s: codes are not consecutive' % path)
+    return table, hits
 
 
 def read_cells_view(folder):
@@ -731,9 +755,11 @@ class Sheet:
         return draw
 
     def plot_pipeline(self):
-        path = self.corner_folders('pipeline')[self.corners[0]]
+        corner = self.corners[0]
+        path = self.corner_folders('pipeline')[corner]
         spectrum = read_spectrum(os.path.join(path, 'pipeline_spectrum.txt'))
-        linearity = read_linearity(os.path.join(path, 'pipeline_linearity.txt'))
+        record = os.path.join(self.doc_dir, 'pipeline_record_%s.txt' % corner)
+        linearity, hits = read_record_linearity(record)
         def draw():
             plt, fig, axes = self.figure(1, 3, (9, 2.8))
             axes[0][0].plot(spectrum['frequency_hz'] / 1e6, spectrum['power_dbfs'], lw=0.7)
@@ -744,15 +770,15 @@ class Sheet:
                 ax.plot(linearity['code'], linearity[name], lw=0.6)
                 ax.set_xlabel('Code', fontsize=8)
                 ax.set_ylabel('%s (LSB)' % title, fontsize=8)
-                ax.set_title(title, fontsize=9)
+                ax.set_title('%s, %.0f hits a code' % (title, hits), fontsize=9)
             for ax in axes[0]:
                 ax.tick_params(labelsize=7)
             self.save(plt, fig, 'pipeline.png')
-            return ('Spectrum, DNL and INL of the 10-bit pipeline of the fitted stage model at the '
-                    '%s corner (pipeline bench, model). DNL and INL come from the run\'s short '
-                    'code-density record (hits_per_code among the pipeline figures), whose counting '
-                    'scatter is about one over the square root of the hits a code. The long records '
-                    'are in doc/pipeline_record_CORNER.txt.' % self.corners[0])
+            return ('Spectrum of the 10-bit pipeline of the fitted stage model at the %s corner '
+                    '(pipeline bench, model), and DNL and INL of the long record of that corner '
+                    '(doc/pipeline_record_%s.txt, make pipeline RECORD=1, %.0f hits a code, so '
+                    'a code\'s counting scatter is about %.2f LSB).'
+                    % (corner, corner, hits, 1 / math.sqrt(hits)))
         return draw
 
     def section(self):

@@ -9,4 +9,7 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image(os.environ["PNG"], 560, 1100)
+# the picture keeps the cell's aspect, its longer side 1100 pixels
+box = view.active_cellview().cell.dbbox()
+scale = 1100 / max(box.width(), box.height())
+view.save_image(os.environ["PNG"], max(200, round(box.width() * scale)), max(200, round(box.height() * scale)))

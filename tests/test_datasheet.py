@@ -101,15 +101,20 @@ class Pipeline(unittest.TestCase):
         self.assertEqual(int(np.argmax(s['power_dbfs'])), 3)
         self.assertEqual(s['frequency_hz'][3], 3 * 25e6 / 16)
 
-    def test_known_linearity(self):
-        data = datasheet.read_linearity(case('linearity_known.txt'))
-        self.assertEqual(data['dnl_lsb'][5], 0.25)
+    def test_known_record_linearity(self):
+        data, hits = datasheet.read_record_linearity(case('record_known.txt'))
+        self.assertEqual(hits, 250)
+        self.assertEqual(list(data['code'][:2]), [1, 2])
+        self.assertEqual(data['dnl_lsb'][4], 0.25)
         self.assertEqual(data['inl_lsb'][4], 0.0)
-        self.assertEqual(data['inl_lsb'][7], 0.25)
+        self.assertEqual(data['inl_lsb'][5], 0.25)
 
-    def test_skipped_code_fails(self):
-        with self.assertRaises(datasheet.ReadError):
-            datasheet.read_linearity(case('linearity_garbled.txt'))
+    def test_bad_records_fail(self):
+        for name in ('record_skipped_code.txt', 'record_no_hits.txt'):
+            with self.assertRaises(datasheet.ReadError, msg=name):
+                datasheet.read_record_linearity(case(name))
+        with self.assertRaises(datasheet.Missing):
+            datasheet.read_record_linearity(case('no_such_record.txt'))
 
 
 class Worst(unittest.TestCase):
