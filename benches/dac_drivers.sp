@@ -18,8 +18,8 @@ Vp2  p2  0 PULSE(0 {vddd} {tc/2+0.2n} 100p 100p {tc/2-0.6n} {tc})
 Xb_p1    p1i   p1 vddd 0 sg13g2_buf_8
 Xb_p2    p2i   p2 vddd 0 sg13g2_buf_4
 Xb_p2dac p2dac p2 vddd 0 sg13g2_buf_8
-Cw_p1i   p1i   0 21f
-Cw_p2i   p2i   0 21f
+Cw_p1i   p1i   0 55f
+Cw_p2i   p2i   0 8.5f
 Cw_p2dac p2dac 0 8.5f
 
 * comparator outputs: low while the strobe is low (from T - 0.2 ns), each rising at its
@@ -72,8 +72,8 @@ Xdrv sp sz sn p2dac rph_ap rph_bp rph_an rph_bn rnh_ap rnh_bp rnh_an rnh_bn vddd
 XMp b rph vrefp vdda sg13_lv_pmos w=36u l=0.13u ng=9
 XMn b rnh vrefn vss sg13_lv_nmos w=14u l=0.13u ng=4
 XCs b vss cap_cmim w=15.22u l=15.22u
-Cw_rph rph vss 11f
-Cw_rnh rnh vss 11f
+Cw_rph rph vss 7f
+Cw_rnh rnh vss 7f
 .ends dac_half
 Xap rph_ap rnh_ap vrefp vrefn vdda 0 dac_half
 Xbp rph_bp rnh_bp vrefp vrefn vdda 0 dac_half

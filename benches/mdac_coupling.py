@@ -3,11 +3,13 @@
 
 Every figure is per summing node (xp, xn) or their p/n difference:
 - sum_node_wiring_ff: all capacitance on the node outside its cap_cmim devices (wiring, plate
-  fringe and couplings); the switch devices' own capacitances are in their models, as in the
+  fringe and couplings), less what lies on its own bottom plates and output, which adds to its
+  own Cs and Cf; the switch devices' own capacitances are in their models, as in the
   schematic, and are not counted here.
 - coupled_charge_ac: charge that nets swinging with the code or the signal put on the node
   after p1e opens, as C x swing: DAC gates by vddd, boot-gate nets by vddd + 0.75 V, the inputs
-  by 0.4 V (a side's full swing). Selects and comparator outputs are outside the mdac.
+  and the other side's bottom plates by 0.4 V (a side's full swing, input to reference or
+  output). Selects and comparator outputs are outside the mdac.
 - clock_diff_ff: the p/n difference of the coupling from each fixed clock, summed.
 - ratio_error_pct: the parasitics from the node to its bottom plates outside the cap_cmim
   devices change Cs/Cf by Cps/Cs - Cpf/Cf; the output counts on the Cf side, since it is
@@ -87,7 +89,8 @@ def swing_of(net, side):
         return VDDD_MAX
     if net.startswith(BOOT_PREFIX):
         return BOOST_SWING
-    if net in ('vinp', 'vinn'):
+    other = [s for s in SIDES.values() if s is not side][0]
+    if net in ('vinp', 'vinn') or net in other['cs'] + other['cf']:
         return INPUT_SWING
     return None
 
@@ -99,13 +102,14 @@ def figures(couplings):
     for node, side in SIDES.items():
         near = on_node(couplings, node)
         other[node] = near
-        plates = set(side['cs']) | set(side['cf']) | {side['out']}
-        known = set(STATIC) | set(CLOCKS) | set(DAC_GATES) | plates | {'xp', 'xn', 'vinp', 'vinn', 'voutp', 'voutn'}
+        known = (set(STATIC) | set(CLOCKS) | set(DAC_GATES) | {'xp', 'xn', 'vinp', 'vinn', 'voutp', 'voutn'}
+                 | {n for s in SIDES.values() for n in s['cs'] + s['cf']})
         unknown = sorted(n for n in near if n not in known and not n.startswith(BOOT_PREFIX))
         if unknown:
             raise CouplingError('%s couples to nets of no known kind: %s' % (node, ', '.join(unknown)))
         key = node[1]
-        fig['sum_node_wiring_%s_ff' % key] = sum(near.values()) * 1e15
+        own = set(side['cs']) | set(side['cf']) | {side['out']}
+        fig['sum_node_wiring_%s_ff' % key] = sum(c for n, c in near.items() if n not in own) * 1e15
         fig['coupled_charge_%s_ac' % key] = sum(c * swing_of(n, side) for n, c in near.items()
                                                 if swing_of(n, side) is not None) * 1e18
         cps = sum(near.get(n, 0.0) for n in side['cs'])

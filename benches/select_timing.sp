@@ -17,9 +17,9 @@ Vp2   p2  0 PULSE(0 {vddd} {tc/2+0.2n} 100p 100p {tc/2-0.6n} {tc})
 Xb_p1e p1ei p1e vddd 0 sg13g2_buf_4
 Xi_clk clk  p1ei vddd 0 sg13g2_inv_4
 Xb_p2  p2i  p2  vddd 0 sg13g2_buf_4
-Cw_p1ei p1ei 0 11f
+Cw_p1ei p1ei 0 8.5f
 Cw_clk  clk  0 6f
-Cw_p2i  p2i  0 21f
+Cw_p2i  p2i  0 8.5f
 
 * input from 50 ohm, 10 mV past a threshold
 * Conversions 0 to 3 take -110, +110, -110 and -90 mV: outh resolves 10 mV in conversion 1

@@ -23,13 +23,15 @@ Xcmp vinp vinn vrefp vrefn clk outh outl vdda vss comparators
 * clock buffers on vddd
 * p1i drives the bootstrap clocks, the output reset and the CMFB refresh: ~0.1 pF
 Xb_p1   p1i   p1  vddd vss sg13g2_buf_8   ; two stages, like p1ei, so the 0.3 ns sampling gap holds
-Xi_p1b  p1bi  p1  vddd vss sg13g2_inv_4   ; bootstrap discharge and cap-bottom gates (~30 fF)
-Xb_p1e  p1ei  p1e vddd vss sg13g2_buf_4   ; top-plate NMOS (2 x 8 um): ~40 fF
+Xi_p1b  p1bi  p1  vddd vss sg13g2_inv_4   ; bootstrap discharge and cap-bottom gates, 66 fF of mdac wiring
+Xb_p1e  p1ei  p1e vddd vss sg13g2_buf_4   ; top-plate NMOS (2 x 8 um) and 56 fF of mdac wiring
 * comparator strobe from the buffered p1e: it rises after the top plates have opened, so the
 * comparators' kickback into the 50 ohm input lands after the sampling instant
 Xi_clk  clk   p1ei vddd vss sg13g2_inv_4
-Xb_p2   p2i   p2  vddd vss sg13g2_buf_4   ; bootstrap control and the logic's enable
-Xi_p2b  p2bi  p2  vddd vss sg13g2_inv_4
+* The mdac's extraction puts 74 fF of wiring on p2 and 60 fF on p2b, 26 fF of it between the
+* two, so both are driven at twice the first cut's strength.
+Xb_p2   p2i   p2  vddd vss sg13g2_buf_8   ; bootstrap control and the logic's enable
+Xi_p2b  p2bi  p2  vddd vss sg13g2_inv_8
 * The DAC switches open on p2dac, one or two cells after the p2 pin falls. Through p2i and
 * the co-simulated select they opened about 0.7 ns later at slow, after p1i had risen.
 Xb_p2dac p2dac p2 vddd vss sg13g2_buf_8   ; eleven nand2_2 inputs (~50 fF) and 60 um of wire
@@ -54,45 +56,48 @@ Abr_out [lsp lsz lsn dd1 dd0] [sp sz sn d1 d0] stage_br_out
 * DAC gate drivers (kit cells, break before make)
 Xdrv sp sz sn p2dac rph_ap rph_bp rph_an rph_bn rnh_ap rnh_bp rnh_an rnh_bn vddd vss dac_drivers
 
-* wire loads
-* Estimated routing capacitance of every net that stays schematic, as plain capacitors to vss
-* (a parasitic, so no kit device); the core's inner nets get theirs from its extraction.
-* Figures from the kit's technology LEF: Metal2/Metal3 at 0.4 um carry 12 to 18 aF/um2
-* plus 45 aF/um per edge, about 0.095 fF/um over substrate; half again for neighbours gives
-* 0.14 fF/um. TopMetal1 at 1.64 um: 0.11 fF/um. The Metal5 bottom plate of a 0.35 pF unit
-* adds 231.7 um2 x 7.13 aF/um2 + 60.9 um x 43.7 aF/um = 4.3 fF, which cap_cmim leaves out.
-Cw_xp    xp     vss 8f     ; top-plate jumpers 9 um TopMetal1 + 50 um Metal3 to the gate and top switch
-Cw_xn    xn     vss 8f
-Cw_voutp voutp  vss 20f    ; 20 um to the Cf and reset switches + 120 um Metal3 to the next stage
-Cw_voutn voutn  vss 20f
-Cw_vinp  vinp   vss 14f    ; 100 um Metal3 from the pin to three bottom-plate switches and the comparators
-Cw_vinn  vinn   vss 14f
-Cw_vrefp vrefp  vss 26f    ; 150 um of 2 um Metal3 (0.17 fF/um) along eight DAC switches and the ladder
-Cw_vrefn vrefn  vss 26f
-Cw_vcm   vcm    vss 8f     ; 60 um to the two reset switches
-Cw_vcmi  vcmi   vss 6f     ; 40 um to the two top-plate switches
+* wire loads between the leaves
+* Routing capacitance of the nets between the drawn leaves and the kit cells, as plain
+* capacitors to vss (a parasitic, so no kit device); the leaves' own nets get theirs from their
+* extractions. Lengths come from the floorplan: the comparators (56 x 81 um) and the kit-cell
+* strip side by side above the mdac (224 x 129 um, clocks, DAC gates and levels on its top edge
+* near x = -81 .. -62 um for the p side and +62 .. +81 um for the n side, outputs and vcmi on its
+* bottom edge), and the OTA core (89 x 195 um) centred below it, its pins on Metal3 trunks near
+* its axis. Metal2/Metal3 at 0.4 um carry about 0.14 fF/um with neighbours (the kit's technology
+* LEF: 12 to 18 aF/um2 plus 45 aF/um per edge, half again for neighbours), TopMetal1 at 1.64 um
+* 0.11 fF/um.
+Cw_xp    xp     vss 4f     ; 30 um TopMetal1 and a via stack to the core's gate trunk, crossing xn once
+Cw_xn    xn     vss 4f
+Cw_voutp voutp  vss 29f    ; 90 um Metal3 from the core's output trunk to the mdac's pin + 120 um to the next stage
+Cw_voutn voutn  vss 29f
+Cw_vinp  vinp   vss 20f    ; 140 um Metal3 from the pin to the mdac's pin and the comparators' input
+Cw_vinn  vinn   vss 20f
+Cw_vrefp vrefp  vss 17f    ; 100 um of 2 um Metal3 (0.17 fF/um) to the mdac and the ladder
+Cw_vrefn vrefn  vss 17f
+Cw_vcm   vcm    vss 6f     ; 40 um to the mdac
+Cw_vcmi  vcmi   vss 13f    ; 95 um from the core's trunk to the mdac's bottom edge
 Cw_ibias ibias  vss 7f     ; 50 um from the pin to the core
-Cw_p1i   p1i    vss 21f    ; 150 um Metal2 along six bottom-plate and two reset switches
-Cw_p1bi  p1bi   vss 21f
-Cw_p1ei  p1ei   vss 11f    ; 80 um to the top-plate switches and the strobe inverter
+Cw_p1i   p1i    vss 55f    ; 60 um to the mdac + 330 um past the mdac to the core's CMFB switch
+Cw_p1bi  p1bi   vss 8.5f   ; 60 um from the clock buffers to the mdac
+Cw_p1ei  p1ei   vss 8.5f   ; 60 um to the mdac and the strobe inverter
 Cw_clk   clk    vss 6f     ; 40 um to both comparators
-Cw_p2i   p2i    vss 21f    ; 150 um to both Cf bootstraps and the logic
-Cw_p2bi  p2bi   vss 14f    ; 100 um to both Cf bootstraps
+Cw_p2i   p2i    vss 8.5f   ; 60 um to the mdac and the logic
+Cw_p2bi  p2bi   vss 8.5f
 Cw_rstb  rstb   vss 7f     ; 50 um from the pin to the logic strip
 Cw_p2dac p2dac  vss 8.5f   ; 60 um from the clock buffers to the driver strip
 Cw_sp    sp     vss 3f     ; selects: 20 um in the logic strip
 Cw_sz    sz     vss 3f
 Cw_sn    sn     vss 3f
-Cw_rphap rph_ap vss 11f    ; DAC gates: 80 um from the driver strip to the array
-Cw_rphbp rph_bp vss 11f
-Cw_rphan rph_an vss 11f
-Cw_rphbn rph_bn vss 11f
-Cw_rnhap rnh_ap vss 11f
-Cw_rnhbp rnh_bp vss 11f
-Cw_rnhan rnh_an vss 11f
-Cw_rnhbn rnh_bn vss 11f
-Cw_outh  outh   vss 8f     ; 60 um from the comparators to the logic strip
-Cw_outl  outl   vss 8f
+Cw_rphap rph_ap vss 7f     ; DAC gates: 50 um from the driver strip to the mdac, p and n lengths matched
+Cw_rphbp rph_bp vss 7f
+Cw_rphan rph_an vss 7f
+Cw_rphbn rph_bn vss 7f
+Cw_rnhap rnh_ap vss 7f
+Cw_rnhbp rnh_bp vss 7f
+Cw_rnhan rnh_an vss 7f
+Cw_rnhbn rnh_bn vss 7f
+Cw_outh  outh   vss 8f     ; 60 um of Metal4 over the comparators to the logic strip at their right edge
+Cw_outl  outl   vss 3f     ; 20 um from their right edge
 Cw_d1    d1     vss 14f    ; 100 um to the correction logic
 Cw_d0    d0     vss 14f
 .ends stage

@@ -68,6 +68,6 @@ XM5  n3 ck vddd vddd sg13_lv_pmos w=1u l=0.13u   ; holds M3 off (n3 = bt = vddd)
 XM6  n3 ck bb vss sg13_lv_nmos w=2u l=0.13u      ; starts M3 at ck rise
 XM7  n3 g bb vss sg13_lv_nmos w=1u l=0.13u       ; keeps n3 = v(bb) so |Vgs(M3)| ~ vddd
 XM8  g vddd gc gc sg13_lv_nmos w=6u l=0.13u      ; cascode: limits Vds of M9; wide so g falls with gc
-XI8  gc vddd vss isolbox w=6u l=4u               ; M8's isolated p-well (p-well to n-well, n-well to substrate)
+XI8  gc vddd vss isolbox w=7.6u l=4.8u          ; M8's isolated p-well as drawn: the well tie and 1.24 um of buried layer round the active area
 XM9  gc ckb vss vss sg13_lv_nmos w=3u l=0.13u    ; discharges g at ck fall
 .ends boot_gate

@@ -19,12 +19,13 @@ def figures_of(name):
 class MdacCoupling(unittest.TestCase):
     def test_known_couplings(self):
         fig = figures_of('known.spice')
-        self.assertAlmostEqual(fig['sum_node_wiring_p_ff'], 20.809, places=6)
-        self.assertAlmostEqual(fig['sum_node_wiring_n_ff'], 18.696, places=6)
-        self.assertAlmostEqual(fig['sum_node_diff_ff'], 2.113, places=6)
-        # DAC gates by 1.32 V, a boot-gate net by 2.07 V, the input by 0.4 V
+        # own bottom plates and output left out: 0.2 + 0.05 + 0.03 fF on the p side, 0.2 on the n side
+        self.assertAlmostEqual(fig['sum_node_wiring_p_ff'], 20.529, places=6)
+        self.assertAlmostEqual(fig['sum_node_wiring_n_ff'], 18.546, places=6)
+        self.assertAlmostEqual(fig['sum_node_diff_ff'], 1.983, places=6)
+        # DAC gates by 1.32 V, a boot-gate net by 2.07 V, the input and the other side's plate by 0.4 V
         self.assertAlmostEqual(fig['coupled_charge_p_ac'], 37.55, places=6)
-        self.assertAlmostEqual(fig['coupled_charge_n_ac'], 5.28, places=6)
+        self.assertAlmostEqual(fig['coupled_charge_n_ac'], 25.28, places=6)
         self.assertAlmostEqual(fig['clock_diff_ff'], 0.03, places=9)
         # Cs side 0.2 fF on 699.8 fF against Cf side 0.08 fF (bottom plate and output)
         self.assertAlmostEqual(fig['ratio_error_p_pct'], 0.12 / 699.8 * 100, places=9)
@@ -37,7 +38,7 @@ class MdacCoupling(unittest.TestCase):
             self.assertAlmostEqual(known[name], swapped[name], places=9, msg=name)
         self.assertAlmostEqual(swapped['coupled_charge_n_ac'], 37.55, places=6)
         self.assertAlmostEqual(known['coupled_charge_ac'], 37.55, places=6)
-        self.assertAlmostEqual(known['sum_node_wiring_ff'], 20.809, places=6)
+        self.assertAlmostEqual(known['sum_node_wiring_ff'], 20.529, places=6)
 
     def test_bad_inputs_fail(self):
         for name in ('garbled.spice', 'unknown_net.spice', 'no_capacitors.spice', 'no_mdac.spice'):

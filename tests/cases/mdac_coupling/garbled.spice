@@ -18,4 +18,5 @@ C13 xn p1 0.48f
 C14 xn p2 0.01f
 C15 xp xn 0.002f
 C16 rph_ap rph_bp 1f
+C17 xn bsbp 0.05f
 .ends mdac

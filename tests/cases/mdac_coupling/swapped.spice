@@ -18,4 +18,5 @@ C13 xp p1 0.48f
 C14 xp p2 0.01f
 C15 xn xp 0.002f
 C16 rph_an rph_bn 1f
+C17 xp bsbn 0.05f
 .ends mdac
