@@ -82,7 +82,9 @@ lbgn bgn xmdac.xsw.xbsn.g 1e15
 vsp2 sp2 0 pwl(0 0 8n 0 8.1n {vddd})
 vsp2b sp2b 0 pwl(0 {vddd} 8n {vddd} 8.1n 0)
 vsout sout 0 0.55
-Xsws vinp vinn sxp sxn sout sout vcm vcmi vrefp vrefn p1 p1b p1e sp2 sp2b
+* Its top plates are held on vcmi: with every switch of the side array open, the operating point
+* failed at slow_cold.
+Xsws vinp vinn sxp sxn sout sout vcm vcmi vrefp vrefn p1 p1b vddd sp2 sp2b
 + vddd vddd vddd vddd 0 0 0 0 vdda vddd vss mdac
 Csx1 sxp 0 1p
 Csx2 sxn 0 1p

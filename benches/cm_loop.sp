@@ -78,7 +78,8 @@ itb 0 b_cmo dc 0 ac 0
 vsp2 sp2 0 pwl(0 0 8n 0 8.1n {vddd})
 vsp2b sp2b 0 pwl(0 {vddd} 8n {vddd} 8.1n 0)
 vsout sout 0 0.55
-Xsws vinp vinn sxp sxn sout sout vcm a_vcmi vrefp vrefn off on off sp2 sp2b
+* its top plates held on vcmi, as in amp_phase.inc
+Xsws vinp vinn sxp sxn sout sout vcm a_vcmi vrefp vrefn off on on sp2 sp2b
 + vddd vddd vddd vddd 0 0 0 0 vdda vddd vss mdac
 Csx1 sxp 0 1p
 Csx2 sxn 0 1p

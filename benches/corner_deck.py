@@ -53,6 +53,55 @@ def splice(path, leaves, out):
                 out.append('.include "%s"' % full)
 
 
+def extracted_cells(netlist):
+    """Cells that the netlist holds as their flat extraction (its "* NAME, extracted" labels)."""
+    names = set()
+    with open(netlist) as f:
+        for line in f:
+            m = re.match(r'\*\s*(\S+), extracted\b', line)
+            if m:
+                names.add(m.group(1).lower())
+    return names
+
+
+def instances(lines):
+    """{subcircuit or '' for the top level: {instance: cell}} of the X lines of a deck."""
+    found, scope = {'': {}}, ''
+    for line in lines:
+        tok = line.split(';')[0].split()
+        if not tok:
+            continue
+        if tok[0].lower() == '.subckt' and len(tok) > 1:
+            scope = tok[1].lower()
+            found.setdefault(scope, {})
+        elif tok[0].lower().startswith('.ends'):
+            scope = ''
+        elif tok[0][0] in 'Xx':
+            names = [t for t in tok[1:] if '=' not in t]
+            if names:
+                found[scope][tok[0].lower()] = names[-1].lower()
+    return found
+
+
+def flatten_references(lines, flat):
+    """Hierarchical names into an extracted cell written as its extraction names them: below an
+    instance of a cell in flat, x1.x2.n becomes x1_x2_n, as signoff writes a deck's probes."""
+    tree = instances(lines)
+    def renamed(match):
+        parts = match.group(0).split('.')
+        scope = ''
+        for i, part in enumerate(parts[:-1]):
+            cell = tree.get(scope, {}).get(part.lower())
+            if cell is None:
+                return match.group(0)
+            if cell in flat:
+                return '.'.join(parts[:i + 1]) + '.' + '_'.join(parts[i + 1:])
+            scope = cell
+        return match.group(0)
+    pattern = re.compile(r'(?<![\w.])[Xx]\w*(?:\.\w+)+')
+    return [line if line.lstrip().startswith('*') else pattern.sub(renamed, line) for line in lines]
+
+
 def rewrite(source, header, netlist, extra=(), cut=None):
     """A plain deck rewritten onto the corner's header and netlist. The deck's own vdd, vddd
     and (where the header sets it) fclk give way to the corner's; extra lines go before .endc,
@@ -80,6 +129,7 @@ def rewrite(source, header, netlist, extra=(), cut=None):
             lines.append(line)
     if cut and not found_cut:
         raise DeckError('%s has no line starting with "%s"' % (source, cut))
+    lines = flatten_references(lines, extracted_cells(netlist))
     return '\n'.join(lines) + '\n'
 
 

@@ -6,7 +6,7 @@ import re
 import subprocess
 
 import stage_post
-from corner_deck import DeckError, failures, leaves_of, rewrite, splice
+from corner_deck import DeckError, failures, rewrite
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NUMBER = r'[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?'
@@ -176,15 +176,12 @@ def printed(p, found):
     return ['%s = %.6g' % row for row in rows]
 
 
-def corner_fit(folder, header, netlist, stage_lines=None):
-    """Runs the block decks and fits: (parameters, block figures)."""
+def corner_fit(folder, header, netlist):
+    """Runs the block decks and fits: (parameters, block figures). The capacitors are the
+    mdac's in the corner's netlist, its extraction where it is drawn."""
     with open(header) as f:
         header_lines = f.read().splitlines()
-    if stage_lines is None:
-        body = []
-        splice(os.path.join(ROOT, 'cells', 'stage.spice'), leaves_of(netlist), body)
-        stage_lines = body
-    drawn = drawn_capacitors(stage_lines, header_lines)
+    drawn = drawn_capacitors(stage_post.read_deck(netlist), header_lines)
     found = run_blocks(folder, header, netlist)
     return fit(found, drawn), found
 

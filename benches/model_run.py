@@ -114,10 +114,9 @@ def main():
     count = WARMUP + len(RAMP)
     try:
         deck = stage_deck(folder, header, netlist)
-        stage_lines = deck.split('\n')
         process, log = model_fit.start(deck, folder, 'stage_ramp')
         try:
-            p, found = model_fit.corner_fit(folder, header, netlist, stage_lines)
+            p, found = model_fit.corner_fit(folder, header, netlist)
         except BaseException:
             process.kill()
             process.wait()

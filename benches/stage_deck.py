@@ -60,9 +60,10 @@ for n, (v, tag) in enumerate(seq):
     prev = v
 tags = ''.join(t for _, t in seq)
 
-# forced time points through the sine section, 0.01 T apart (see the deck)
-bp = ['{%.2f*tc} %s' % (n_lead - 0.25 + k * 0.01, '0' if k % 2 == 0 else '1m')
-      for k in range(int(round((N - n_lead + 0.25) / 0.01)))] if n_lead < N else []
+# forced time points through the sine section, 0.02 T apart (see the deck)
+SPACING = 0.02
+bp = ['{%.2f*tc} %s' % (n_lead - 0.25 + k * SPACING, '0' if k % 2 == 0 else '1m')
+      for k in range(int(round((N - n_lead + 0.25) / SPACING)))] if n_lead < N else []
 bplines = ['+ ' + ' '.join(bp[i:i + 8]) for i in range(0, len(bp), 8)] or ['+ 0 0']
 
 deck = (deck_front.front('* stage bench: the whole first stage on transistors, ramp and sine', 'stage_deck.py') + r"""

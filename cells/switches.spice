@@ -50,13 +50,14 @@ Xg  b g ck2 ck2b vddd vss boot_gate
 .ends sw_boot
 
 * Boosted gate g = v(s) + ~vddd while ck is high, 0 while it is low; the boost cap is charged
-* to vddd while ck is low. Sized for up to ~70 fF of switch gate (the p1 bottom plates).
+* to vddd while ck is low. Sized for ~70 fF of switch gate (the p1 bottom plates) and the 35 fF
+* of wiring that the drawn mdac puts on g.
 * At ck fall, g (M8, M9) and the cap bottom bb (M2) are pulled down together; at ck rise M4b
 * keeps bb from dipping below vss while g takes its charge from the cap.
 * g reaches ~2 V at fast, so no NMOS has a junction on it in the substrate: the discharge
 * cascode M8 sits in an isolated p-well tied to its source gc (isolation n-well on vddd).
 .subckt boot_gate s g ck ckb vddd vss
-XCb  bt bb cap_cmim w=20u l=20u                  ; ~610 fF: Cb/(Cb+Cg) ~0.88 with 70 fF of gates
+XCb  bt bb cap_cmim w=20u l=20u                  ; 603 fF: Cb/(Cb+Cg) ~0.85 with gates and wiring
 XM1  vddd g bt bt sg13_lv_pmos w=2u l=0.13u      ; recharges bt to vddd while g = 0; own n-well on bt
 XM2  bb ckb vss vss sg13_lv_nmos w=4u l=0.13u    ; cap bottom to vss while ck is low; sized against M9
 *                                                  so g - bb and bt - g both stay near vddd at ck fall

@@ -220,17 +220,21 @@ def read_record_linearity(path):
 
 
 def read_cells_view(folder):
-    """View of a run from the header of its cells.spice: which cells ran as their extraction."""
+    """View of a run from the header of its cells.spice: which leaves ran as their extraction,
+    which as schematic, and whether kit cells ran (always as the kit's transistors)."""
     with open(need_file(os.path.join(folder, 'cells.spice'))) as f:
         labels = [ln[2:].strip() for ln in f if ln.startswith('* ')]
-    cells = [lb for lb in labels[1:] if not lb.startswith('ota_core') or ',' in lb]
-    extracted = [lb.split(',')[0] for lb in cells if ', extracted' in lb]
-    schematic = [lb for lb in cells if ', extracted' not in lb]
-    if extracted and schematic:
-        return 'extracted core, rest schematic'
-    if extracted:
-        return 'extracted core'
-    return 'schematic'
+    extracted = [lb.split(',')[0] for lb in labels[1:] if ', extracted' in lb]
+    others = [lb for lb in labels[1:] if ', extracted' not in lb and lb not in extracted]
+    schematic = [lb for lb in others if not lb.startswith('sg13g2_')]
+    if not extracted:
+        return 'schematic'
+    view = ', '.join(extracted) + ' extracted'
+    if schematic:
+        return view + ', ' + ', '.join(schematic) + ' schematic'
+    if len(others) > len(schematic):
+        return view + ', kit cells schematic'
+    return view
 
 
 def read_table_status(path):
@@ -686,7 +690,7 @@ class Sheet:
             axes[0][0].legend(fontsize=7, loc='lower left')
             self.save(plt, fig, 'residue_error.png')
             return ('Residue error of the scored ramp conversions against the ideal from the drawn '
-                    'Cs/Cf, at each corner (stage bench, extracted core, rest schematic). Dashed: '
+                    'Cs/Cf, at each corner (stage bench, every leaf extracted, kit cells schematic). Dashed: '
                     'the limit of 0.39 mV. Dotted: the thresholds at +-Vref/4.')
         return draw
 
@@ -719,7 +723,7 @@ class Sheet:
             self.save(plt, fig, 'ota_bode.png')
             return ('Open-loop differential gain of the OTA core (ota_gain) and the main loop gain of '
                     'the amplify phase at the drawn feedback factor (ota_loop), at each corner, '
-                    'extracted core (the loop with the rest schematic). Phase is folded into '
+                    'extracted core and mdac. Phase is folded into '
                     '-360 to 0 deg. The loop gain is shown from 100 kHz, because below it the '
                     "bench's DC paths and the input gates' leakage shape the static AC "
                     'response, which then departs from the open-loop gain times beta.')
@@ -784,8 +788,9 @@ class Sheet:
     def section(self):
         text = [BEGIN, '',
                 'Every figure in this section comes from the run "%s". The view column says '
-                'what ran: the schematic, the extracted OTA core in a schematic stage, the drawn '
-                'layout or the model.' % self.run_name]
+                'what ran: the leaves that ran as their extractions (ota_core, mdac, comparators) and '
+                'what ran as schematic (the kit cells are the kit\'s transistors), the drawn layout '
+                'or the model.' % self.run_name]
         text += self.parts
         if self.plots:
             text.append('### Plots')

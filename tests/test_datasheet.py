@@ -62,7 +62,9 @@ class Printed(unittest.TestCase):
 
     def test_view_from_cells(self):
         view = datasheet.read_cells_view(case('runs/stage/spec/ota_gain/typical'))
-        self.assertEqual(view, 'extracted core, rest schematic')
+        self.assertEqual(view, 'ota_core extracted, switches schematic')
+        view = datasheet.read_cells_view(case('view_all_extracted'))
+        self.assertEqual(view, 'ota_core, mdac, comparators extracted, kit cells schematic')
 
 
 class Conversions(unittest.TestCase):
@@ -165,7 +167,7 @@ class Whole(unittest.TestCase):
             text = f.read()
         self.assertNotIn('old text', text)
         self.assertIn('| ota_dc_gain (ota_gain: gain_db) | >= 76 dB | 87.88 | 84.87 | '
-                      'extracted core, rest schematic | met |', text)
+                      'ota_core extracted, switches schematic | met |', text)
         self.assertIn('- results table, row pipeline_sndr: missing stage/spec/pipeline', text)
         self.assertIn('test run', text)
         self.assertTrue(text.startswith('# Datasheet case'))

@@ -154,5 +154,22 @@ class Rewrite(unittest.TestCase):
             model_fit.rewrite(path, os.path.join(CASES, 'header.spice'), os.path.join(CASES, 'netlist.spice'))
 
 
+
+class FlatReferences(unittest.TestCase):
+    def test_names_below_an_extracted_leaf_are_flattened(self):
+        lines = model_fit.rewrite(os.path.join(CASES, 'flat_deck.sp'), os.path.join(CASES, 'header.spice'),
+                                  os.path.join(CASES, 'netlist_extracted.spice')).split('\n')
+        self.assertIn('lh hx xdut.xh_dmy 1e15', lines)
+        self.assertIn('meas tran th find v(xdut.xh_dmy) at=1n', lines)
+        self.assertIn('meas tran tc find v(xtop.xcmp.xl_x1_q) at=1n', lines)
+        self.assertIn('meas tran to find v(xtop.xota.xmain.tail) at=1n', lines)
+        self.assertIn('meas tran tn find v(xcore.xmain.tail) at=1n', lines)
+        self.assertIn('* v(xdut.xh.dmy) in a comment stays', lines)
+
+    def test_schematic_netlist_leaves_names(self):
+        lines = model_fit.rewrite(os.path.join(CASES, 'flat_deck.sp'), os.path.join(CASES, 'header.spice'),
+                                  os.path.join(CASES, 'netlist.spice')).split('\n')
+        self.assertIn('lh hx xdut.xh.dmy 1e15', lines)
+
 if __name__ == '__main__':
     unittest.main()

@@ -294,3 +294,57 @@ named, from the runs named in the README's table unless said otherwise.
   lines were replaced by plain labels. Then, with the plain label, ngspice stopped on a cut deck,
   because the same words open a comment of benches/amp_phase.inc, which the deck includes. Fix:
   the fit cuts at the plain label and only within the deck's control section.
+
+## Capacitor array, comparators and their layouts (layout/mdac.py, layout/comparators.py)
+
+- **The comparators' first layout missed the decision budget.** Symptom: 10 mV resolved in
+  0.74 to 0.90 ns at slow_cold on the extraction (comparator_time), against 0.5 ns. Cause: a
+  row-and-trunk arrangement put 10 to 15 fF of wiring on x, y and the inverter chains. Fix:
+  each latch drawn in columns, an nmos under a pmos on one gate line with the drains joined
+  across the gap, x and y on short Metal2 tracks in the gap: 0.495 ns (schematic 0.467 ns).
+- **The drawn latches shift both thresholds the same way.** Symptom: 50 seeds at slow_cold
+  gave thresholds near 95.8 and -101.1 mV on the extraction against 98.8 and -98.9 mV on the
+  schematic. Cause: each latch's y track lies above its x track, so y carries 0.18 fF more
+  than x. Attempt: x and y crossed over at the latch centre (0.06 fF apart, a midpoint of
+  +0.3 mV over 10 seeds), which moved the slowest decision to the other side and took the
+  decision row to 0.4995 ns, so the committed layout keeps the shift. It is within the plan's
+  8 mV of systematic shift, and the worst threshold error on the extraction stays below the
+  schematic's (17.0 against 21.4 mV at slow_cold).
+- **The DAC gates carried 18 fF of wiring inside the mdac.** Symptom: p2 to the applied DAC
+  0.62 ns in the extracted stage at typical against 0.49 ns on the schematic. Cause: the DAC
+  switch rows sat at the bottom of the switch block, far from the driver strip. Fix: the DAC
+  rows at the top, next to the drivers, 4.4 fF a gate net, 0.57 ns.
+- **The two Cs halves saw different parasitics from the summing node.** Symptom: 0.17 fF
+  between the halves' fringe to xp. Cause: the summing-node trunk leaves the array past the
+  lower units only. Fix: a matching TopMetal1 stub between the upper units, 0.04 fF.
+- **The isolbox of the boot-gate cascode did not fit its schematic size.** Symptom: 6 x 4 um
+  can't hold M8 and its well tie with the kit's 1.24 um of buried layer round the active area.
+  Fix: drawn 7.6 x 4.8 um, and cells/switches.spice gives the drawn size.
+- **The isolbox wells can be neither extracted nor compared by the sign-off.** Symptom:
+  `signoff extract` stops with "Magic can't extract the isolbox", and the compare fails with
+  "Xsw/Xgp/XI8 uses isolbox, which is neither a defined subcircuit nor a device of the kit".
+  Fix: none in the design. The mdac is extracted and compared against its schematic less the
+  four isolbox devices (signoff/mdac_stand_in.toml, which matches), and layout/add_isolbox.py
+  writes them back into the extraction that the stage simulates; `mdac:lvs` stays open.
+- **The largest output step settled worse on the extracted mdac.** Symptom: the last ramp
+  level (Vs = +0.4 V after a conversion at -0.4 V) read -0.131 mV at typical against -0.071 mV
+  on the schematic, the rest of the ramp unchanged. Cause: the mdac's extraction puts 74 fF
+  of wiring on p2 and 60 fF on p2b, 26 fF of it between the two, which the first cut's buf_4
+  and inv_4 drove for the Cf switch's bootstrap. Fix: buf_8 and inv_8.
+
+## Stage and its benches on the extractions
+
+- **A late decision turned a DAC switch on while its partner was on** (R28). Symptom: with the
+  first cut's drivers, `benches/dac_drivers.sp` at slow reads 0.12 ns with both switches of a
+  half on and a gate drive of 254 mV on the weaker one, for a select that moves after p2 rises.
+  Cause: each gate followed its select alone. Fix: each half's gate pair interlocked in
+  cells/dac_drivers.spice; the same bench reads 0 ns, and the weaker gate never comes within
+  300 mV of turning on. tests/faults/dac_interlock_cut.patch restores the old behaviour.
+- **The comparator search gave a threshold 1.35 mV off with two conversions a step.**
+  Symptom: at slow, the upper threshold read 81.4 mV against 82.75 mV. Cause: the judged
+  conversion followed the operating point rather than a conversion of the other code. Fix: the
+  three conversions a step stay; the search saves its time with one step fewer (0.4 mV) and a
+  2 ns largest step.
+- **A 40 MS/s stage run at typical stopped with "timestep too small"** at the ladder node
+  xdut.xcmp.r6, once, on the schematic mdac with the first cut's drivers. The same deck with the
+  interlocked drivers ran through, and the run was not repeated with the old netlist.
