@@ -3,10 +3,11 @@
 * is judged after a conversion of the other code while the other latch regenerates with about
 * 200 mV, and sees its kickback. The search
 * spans 51.2 mV about each nominal threshold: a threshold further out reads at the bracket's end,
-* which is past the 50 mV row all the same. t_resolve_ns takes 10 mV of overdrive on each side
-* of each threshold.
+* which is past the 50 mV row all the same. The power is that of the last step's conversions 2
+* and 3; the decision time is the drawn comparators' own row (benches/comparator_time.sp).
 * A 2 ns largest step (the latches step finer while they decide): against 0.5 ns at slow, the
-* thresholds agreed to the search's last step and t_resolve_ns within 0.2 ps, in 12 % less time.
+* thresholds agreed to the search's last step and the 10 mV decision time within 0.2 ps, in 12 %
+* less time.
 * A conversion from the operating point, with no conversion before it, put a threshold 1.35 mV
 * off, so every judged conversion follows one of the other code.
 .lib cornerMOSlv.lib mos_tt
@@ -42,7 +43,7 @@ Cw_outl outl 0 8f
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(outh) v(outl) v(clk) v(xdut.xh.dmy) v(xdut.xl.dmy) tpn vddn vdda vrefp vrefn i(vdda) i(vrp) i(vrn)
+save v(outh) v(outl) v(clk) tpn vddn vdda vrefp vrefn i(vdda) i(vrp) i(vrn)
 op
 let tper = v(tpn)
 let vmid = v(vddn)/2
@@ -79,6 +80,14 @@ repeat 8
   tran 10p $tstop_s 0 2n
   meas tran oh find v(outh) at=$t2_s
   meas tran ol find v(outl) at=$t3_s
+* power over conversions 2 and 3 (whole cycles): supply and both references
+  let pw = -v(vdda)*i(vdda) - v(vrefp)*i(vrp) - v(vrefn)*i(vrn)
+  meas tran pavg avg pw from=$tper_s to=$tstop_s
+  meas tran ilad avg i(vrp) from=$tper_s to=$tstop_s
+  let ladder_ua = -1e6*ilad
+  let power_uw = 1e6*pavg
+  set ilad_s = $&ladder_ua
+  set power_s = $&power_uw
   if oh > $vmid_s
     let hih = dh
   else
@@ -119,37 +128,6 @@ set th_lo_s = $&th_lo
 set th_hi_mv_s = $&th_hi_mv
 set th_lo_mv_s = $&th_lo_mv
 set the_s = $&threshold_error_mv
-* resolution time at 10 mV overdrive, both signs, both outputs
-let a = $th_hi_s - 0.01
-let b = $th_hi_s + 0.01
-alter vdl dc = $&a
-alter vdh dc = $&b
-tran 10p $tstop_s 0 2n
-meas tran trh trig v(clk) val=$vmid_s rise=2 targ v(outh) val=$vmid_s rise=1 td=$ts2_s
-meas tran tfh trig v(clk) val=$vmid_s rise=3 targ v(xdut.xh.dmy) val=$vmid_s rise=1 td=$ts3_s
-* power over conversions 2 and 3 (whole cycles): supply and both references
-let pw = -v(vdda)*i(vdda) - v(vrefp)*i(vrp) - v(vrefn)*i(vrn)
-meas tran pavg avg pw from=$tper_s to=$tstop_s
-meas tran ilad avg i(vrp) from=$tper_s to=$tstop_s
-let ladder_ua = -1e6*ilad
-set ilad_s = $&ladder_ua
-set trh_s = $&trh
-set tfh_s = $&tfh
-set pavg_s = $&pavg
-destroy all
-let a = $th_lo_s - 0.01
-let b = $th_lo_s + 0.01
-alter vdl dc = $&a
-alter vdh dc = $&b
-tran 10p $tstop_s 0 2n
-meas tran trl trig v(clk) val=$vmid_s rise=2 targ v(outl) val=$vmid_s rise=1 td=$ts2_s
-meas tran tfl trig v(clk) val=$vmid_s rise=3 targ v(xdut.xl.dmy) val=$vmid_s rise=1 td=$ts3_s
-let trh = $trh_s
-let tfh = $tfh_s
-let m1 = (trh + tfh + abs(trh - tfh))/2
-let m2 = (trl + tfl + abs(trl - tfl))/2
-let t_resolve_ns = 1e9*(m1 + m2 + abs(m1 - m2))/2
-let power_uw = 1e6*$pavg_s
 if $nok
   echo "search: an output was not at a clean logic level at its read instant"
 else
@@ -157,8 +135,7 @@ else
   echo "th_hi_mv = $th_hi_mv_s"
   echo "th_lo_mv = $th_lo_mv_s"
 end
-echo "t_resolve_ns = $&t_resolve_ns"
-echo "comp_power_uw = $&power_uw"
+echo "comp_power_uw = $power_s"
 echo "ladder_ua = $ilad_s"
 .endc
 .end

@@ -66,8 +66,14 @@ def extracted_cells(netlist):
 
 def instances(lines):
     """{subcircuit or '' for the top level: {instance: cell}} of the X lines of a deck."""
-    found, scope = {'': {}}, ''
+    joined = []
     for line in lines:
+        if line.startswith('+') and joined:
+            joined[-1] += ' ' + line[1:]
+        else:
+            joined.append(line)
+    found, scope = {'': {}}, ''
+    for line in joined:
         tok = line.split(';')[0].split()
         if not tok:
             continue

@@ -60,6 +60,14 @@ for n, (v, tag) in enumerate(seq):
     prev = v
 tags = ''.join(t for _, t in seq)
 
+# the applied input: the ramp, and the sine taking over in mid p2 before its lead-in conversion
+if NS:
+    source = ('.param tsw={(%d-0.25)*tc} tsine={(%d+1.5)*tc-0.55n} fin={%d*fclk/%d}\n'
+              'Bvs vs 0 V = v(vr) + (%.6f*sin(6.283185307179586*{fin}*(time-{tsine}) + %.6f) - v(vr))\n'
+              '+ * min(max((time-{tsw})/1n, 0), 1)' % (n_lead, n_lead, MS, NS, AMP, PHASE))
+else:
+    source = 'Bvs vs 0 V = v(vr)'
+
 # forced time points through the sine section, 0.02 T apart (see the deck)
 SPACING = 0.02
 bp = ['{%.2f*tc} %s' % (n_lead - 0.25 + k * SPACING, '0' if k % 2 == 0 else '1m')
@@ -91,9 +99,7 @@ Ibias vbsup ibias {10u*fclk/25e6}
 Vr vr 0 PWL(
 %(pwl)s
 + )
-.param tsw={(%(nlead)d-0.25)*tc} tsine={(%(nlead)d+1.5)*tc-0.55n} fin={%(MS)d*fclk/%(NSF)d}
-Bvs vs 0 V = v(vr) + (%(AMP).6f*sin(6.283185307179586*{fin}*(time-{tsine}) + %(PHASE).6f) - v(vr))
-+ * min(max((time-{tsw})/1n, 0), 1)
+%(source)s
 Bsp sp 0 V = 0.55 + v(vs)/2
 Bsn sn 0 V = 0.55 - v(vs)/2
 Rsp sp vinp 50
@@ -138,10 +144,12 @@ Bdn don 0 V = min(min(max(vddd-v(xdut.rph_ap), v(xdut.rnh_ap)), max(vddd-v(xdut.
 * reltol = 1e-3 here (the configuration's 1e-4 elsewhere) halves the time points: checked
 * against 1e-4 over 24 conversions at typical, the residue errors agree within 6 uV (1.5 %% of
 * the 0.39 mV limit) and the output CM within 0.1 mV.
-* Time points every 0.4 ns (at 25 MS/s) through the sine: with only the 1 ns step the moving
+* Time points every 0.8 ns (at 25 MS/s) through the sine: with only the 1 ns step the moving
 * input's tracking and each residue's settling carried a numerical error of about -80 dBc a
-* bin (fast, sine part alone: SNDR 69 dB and SFDR 80 dB at 1 ns, 89 and 97 dB with these
-* points, 88 and 91 dB at a 0.1 ns step for the whole sine).
+* bin (fast, sine part alone: SNDR 69 dB and SFDR 80 dB at 1 ns, 89 and 97 dB with points
+* every 0.4 ns, 88 and 91 dB at a 0.1 ns step for the whole sine). Against points every 0.4 ns
+* on the extracted stage at typical, 0.8 ns gives an SFDR of 90.1 against 92.8 dB and an SNDR
+* of 85.0 against 90.8 dB, in 23 %% less time.
 Vbp bp 0 PWL(
 %(bp)s
 + )
@@ -160,7 +168,7 @@ wrdata stage_wave.txt v(vs) vid vod voc v(d1) v(d0) v(ptot) v(nsel) v(dov) v(don
 echo "stage deck done"
 .endc
 .end
-""") % dict(NS=NS, NSF=max(NS, 1), MS=MS, N=N, AMP=AMP, PHASE=PHASE, nlead=n_lead, nw=tags.count('W'), nb=tags.count('B')+tags.count('P'), nl=tags.count('L'), ns=tags.count('S'), tags=tags, pwl='\n'.join(pwl), bp='\n'.join(bplines),
-   extra=' v(xdut.outh) v(xdut.outl)' if args.decisions else '')
+""") % dict(NS=NS, MS=MS, N=N, nlead=n_lead, nw=tags.count('W'), nb=tags.count('B')+tags.count('P'), nl=tags.count('L'), ns=tags.count('S'), tags=tags, pwl='\n'.join(pwl), bp='\n'.join(bplines),
+   extra=' v(xdut.outh) v(xdut.outl)' if args.decisions else '', source=source)
 open(out, 'w').write(deck)
 print(out, N, 'conversions')

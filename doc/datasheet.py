@@ -18,6 +18,7 @@ VALUE_COLUMNS = ['row', 'where', 'value', 'unit', 'netlist']
 CONVERSION_COLUMNS = ['n', 'tag', 'vs_v', 'd', 'd_ideal', 'vout_v', 'ideal_v', 'err_mv', 'cm_mv']
 NUMBER = r'[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?'
 NEW_BENCHES = ['model', 'pipeline', 'logic_bench', 'logic_flow']
+LEAVES = ('ota_core', 'mdac', 'comparators')
 BENCH_VIEWS = {'model': 'model', 'pipeline': 'model', 'logic_bench': 'logic around the model',
                'logic_flow': 'routed logic'}
 
@@ -523,7 +524,6 @@ class Sheet:
         ('noise', 'noise_lf_uv', 'Of which the 1/f extension below 10 kHz, 85 C', 'uV',
          {'temp': '85'}, None),
         ('noise', 'noise_ktc_uv', 'Sampled kT/C, 85 C', 'uV', {'temp': '85'}, None),
-        ('comparator', 't_resolve_ns', '10 mV decision time, worst sample', 'ns', {}, max),
         ('comparator', 'comp_power_uw', 'Comparators and ladder power, largest sample', 'uW', {},
          max),
         ('startup', 'startup_fast_conversions', 'Start-up after the 200 ns supply ramp',
@@ -596,35 +596,42 @@ class Sheet:
                                                        table(['Figure'] + columns, rows)))
         self.parts.append('\n\n'.join(text))
 
-    def core(self):
-        path = need_file(os.path.join(self.runs, 'ota_core', 'report.json'))
+    def leaf(self, name):
+        """Sign-off of one drawn leaf from its own configuration's run: checks, figures and its
+        own rows per corner, as a column of the drawn-leaves table."""
+        path = need_file(os.path.join(self.runs, name, 'report.json'))
         with open(path) as f:
             report = json.load(f)
         try:
             figures = report['figures']
-            area = float(figures['ota_core.area_um2'])
             checks = report['checks']
-            rows = [['Area (bounding box)', fmt(area) + ' um2'],
-                    ['Wiring capacitance (extraction)', fmt(float(figures['ota_core.wiring_fF']))
-                     + ' fF']]
-            for check in ('drc', 'lvs', 'pex'):
-                items = checks[check]['items']
-                texts = [i['text'].split(' in build/')[0] for i in items]
-                rows.append([check.upper() if check != 'pex' else 'Extraction',
-                             checks[check]['status'] + ': ' + '; '.join(texts)])
-            gains = {}
-            for v in read_values(os.path.join(self.runs, 'ota_core', 'spec', 'values.csv')):
-                if v['row'] == 'ota_dc_gain':
-                    gains[v['where']] = v['value']
-            for corner in self.corners:
-                if corner not in gains:
-                    raise ReadError('ota_core/spec/values.csv: no ota_dc_gain at %s' % corner)
-                rows.append(['DC gain on the extraction alone, %s' % corner,
-                             fmt(gains[corner]) + ' dB'])
-            rows.append(['Verdict of the core configuration', report['verdict']])
+            column = {'Area (bounding box)': fmt(float(figures['%s.area_um2' % name])) + ' um2'}
+            if '%s.wiring_fF' % name in figures:
+                column['Wiring capacitance (extraction)'] = fmt(float(figures['%s.wiring_fF' % name])) + ' fF'
+            for check in ('drc', 'lvs', 'pex', 'lef'):
+                if check in checks:
+                    items = checks[check]['items']
+                    texts = [i['text'].split(' in build/')[0] for i in items]
+                    column[{'pex': 'Extraction'}.get(check, check.upper())] = (
+                        checks[check]['status'] + ': ' + '; '.join(texts))
+            for v in read_values(os.path.join(self.runs, name, 'spec', 'values.csv')):
+                column['%s, %s' % (v['row'], v['where'])] = '%s %s' % (fmt(v['value']), v.get('unit', ''))
+            column['Verdict of the configuration'] = report['verdict']
         except (KeyError, TypeError, ValueError) as e:
             raise ReadError('%s: %s missing or malformed' % (path, e))
-        self.parts.append('### Drawn OTA core\n\n' + table(['Item', 'Figure'], rows))
+        return column
+
+    def leaves(self):
+        columns = {}
+        for name in LEAVES:
+            column = self.attempt('table of the drawn %s' % name, lambda: self.leaf(name))
+            if column:
+                columns[name] = column
+        if not columns:
+            return
+        items = list(dict.fromkeys(k for c in columns.values() for k in c))
+        rows = [[item] + [columns[n].get(item, '') for n in columns] for item in items]
+        self.parts.append('### Drawn leaves\n\n' + table(['Item'] + list(columns), rows))
 
     def load_plots(self):
         for name, step in (('residue_error.png', self.plot_residue),
@@ -831,7 +838,7 @@ def main(argv=None):
         sheet.results()
         sheet.further()
         sheet.new_benches()
-        sheet.attempt('table of the drawn core', sheet.core)
+        sheet.leaves()
         sheet.load_plots()
         with open(args.datasheet) as f:
             document = f.read()

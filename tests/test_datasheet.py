@@ -169,6 +169,9 @@ class Whole(unittest.TestCase):
         self.assertIn('| ota_dc_gain (ota_gain: gain_db) | >= 76 dB | 87.88 | 84.87 | '
                       'ota_core extracted, switches schematic | met |', text)
         self.assertIn('- results table, row pipeline_sndr: missing stage/spec/pipeline', text)
+        self.assertIn('| Item | ota_core |', text)
+        self.assertIn('| ota_dc_gain, slow | 84.87 dB |', text)
+        self.assertIn('- table of the drawn mdac: missing tests/cases/datasheet/runs/mdac/report.json', text)
         self.assertIn('test run', text)
         self.assertTrue(text.startswith('# Datasheet case'))
         self.assertTrue(text.rstrip().endswith('Text after.'))

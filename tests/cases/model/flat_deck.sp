@@ -3,7 +3,8 @@
 Xcmp a b c c comparators
 Xota a b ota_core
 .ends pair
-XDUT inp inn outh outl comparators
+XDUT inp inn outh
++ outl comparators
 Xtop inp inn outh pair
 Xcore inp inn ota_core
 lh hx xdut.xh.dmy 1e15

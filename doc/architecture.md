@@ -143,6 +143,8 @@ both and cascades the model into a 10-bit converter through `correction.sv`.
    checked, extracted and back in the stage.
 3. The fitted model (R18, R19), the pipeline, the logic with reset and correction, its OpenROAD
    flow, the datasheet.
+4. The whole stage drawn: the capacitor array with its switches (`mdac`) and the comparators,
+   each checked, extracted and back in the stage (R21, R27, R28).
 
 ## 7. Project record: ports of the leaves and levels (fixed at the first cut)
 
@@ -157,17 +159,20 @@ Net names used throughout:
 - Bottom plates: `bsap`, `bsbp` (halves a and b of Cs, p side), `bfp` (Cf, p side); `bsan`,
   `bsbn`, `bfn` on the n side. Cs halves and Cf are each built of equal 0.35 pF cap_cmim units
   (Cs = 2 units, Cf = 2 units), so the drawn ratio is the unit count.
-- Clocks inside `stage`, from kit buffers and inverters on vddd: `p1`, `p1b`, `p1e`, `p1eb`,
-  `p2`, `p2b`, and `p2d` (p2 delayed past the decision latch and decode, break-before-make).
+- Clocks inside `stage`, from kit buffers and inverters on vddd: `p1`, `p1b`, `p1e`, `p2`,
+  `p2b` (the nets `p1i p1bi p1ei p2i p2bi`), `p2dac` for the DAC drivers and `clk`, the
+  comparators' strobe.
 - DAC gates for each Cs half h in {ap, bp, an, bn}: `rph_h` (active-low gate of the PMOS to
   vrefp) and `rnh_h` (gate of the NMOS to vrefn), from kit gates driven by the one-hot select.
 
 | Block | Ports (in order) |
 |---|---|
 | `ota_core` | inp inn outp outn ibias p1 vcmi cmo cmi bno_p bno_n cgn_p cgn_n bpo_p bpo_n cgp_p cgp_n vdda vss |
-| `switches` | vinp vinn xp xn bsap bsbp bfp bsan bsbn bfn voutp voutn vcm vcmi vrefp vrefn p1 p1b p1e p1eb p2 p2b rph_ap rph_bp rph_an rph_bn rnh_ap rnh_bp rnh_an rnh_bn vdda vddd vss |
+| `mdac` | vinp vinn xp xn voutp voutn vcm vcmi vrefp vrefn p1 p1b p1e p2 p2b rph_ap rph_bp rph_an rph_bn rnh_ap rnh_bp rnh_an rnh_bn vdda vddd vss |
+| `switches` (inside `mdac`) | vinp vinn xp xn bsap bsbp bfp bsan bsbn bfn voutp voutn vcm vcmi vrefp vrefn p1 p1b p1e p2 p2b rph_ap rph_bp rph_an rph_bn rnh_ap rnh_bp rnh_an rnh_bn vdda vddd vss |
+| `dac_drivers` (kit cells) | sp sz sn p2dac rph_ap rph_bp rph_an rph_bn rnh_ap rnh_bp rnh_an rnh_bn vddd vss |
 | `comparators` | inp inn vrefp vrefn clk outh outl vdda vss |
-| `stage` | vinp vinn voutp voutn vrefp vrefn vcm ibias p1 p1e p2 d1 d0 vdda vddd vss |
+| `stage` | vinp vinn voutp voutn vrefp vrefn vcm ibias p1 p1e p2 rstb d1 d0 vdda vddd vss |
 
 In `ota_core`, the pairs joined in `stage.spice` are the loop breaks of R6: `cmo`/`cmi` (CMFB
 output to ota_main's CM-control input), `bno_p`/`cgn_p` and `bno_n`/`cgn_n` (boost_n outputs to
@@ -179,9 +184,9 @@ both valid from `clk` rising (the strobe, the inverse of p1e) until `clk` falls.
 Leaf ports (each file's header says what each pin is): `ota_main inp inn outp outn cmi vcmi
 ibias cgn_p cgn_n cgp_p cgp_n fnp fnn fpp fpn vbn vbp vbcn vbcp vfnref vfpref vdda vss`;
 `boost_n fnp fnn bop bon vfnref vbn vbp vbcn vbcp vdda vss` (and `boost_p` alike with `fpp fpn`
-and `vfpref`); `cmfb outp outn cmo vbn p1 vss`. Inside `stage.spice`, the clock phases are the
-nets `p1i p1bi p1ei p1ebi p2i p2bi` (the pins are `p1 p1e p2`), and `p2delay p2i p2d vddd vss`
-is a subcircuit of kit cells there, which `benches/select_timing.sp` also instantiates.
+and `vfpref`); `cmfb outp outn cmo vbn p1 vss`. The drawn leaves are `ota_core`, `mdac` and
+`comparators`; `stage.spice` holds their instances, the kit clock buffers, `dac_drivers`, the
+co-simulated logic and the wire loads of the nets between them.
 
 ## 8. Changes to the plan, with their reasons
 
@@ -277,3 +282,38 @@ is a subcircuit of kit cells there, which `benches/select_timing.sp` also instan
    no DAC half has both switches on (extracted core, `signoff sim signoff/stage.toml stage
    --corner slow_cold`).
 
+10. **The capacitor array and its switches are one leaf, `mdac`** (`cells/mdac.spice`, the
+    plan's step 4). It holds the eight cap_cmim units and one instance of `switches`, whose file
+    keeps the switch subcircuits. `switches` lost its `p1eb` pin, which nothing used, and the
+    stage its inverter. With the bottom plates' wire loads still in `mdac` the stage's figures
+    did not move (typical, 25 MS/s: residue 0.0762 mV, power 0.768 mW, CM 3.31 mV, SFDR 91.2 dB,
+    as in the CI of commit 31c09f0; `signoff sim signoff/stage.toml stage --corner typical`,
+    extracted core, rest schematic). The drawn leaves and their floorplan:
+
+    | Leaf | Size (um) | Area (um2) | Configuration | Extraction the stage simulates |
+    |---|---|---|---|---|
+    | `ota_core` | 88.9 x 195.1 | 17,338 | `signoff/ota_core.toml` | Magic's, fingers merged |
+    | `mdac` | 223.8 x 129.1 | 28,895 | `signoff/mdac.toml`, `signoff/mdac_stand_in.toml` | Magic's against the schematic less its isolbox devices, which `layout/add_isolbox.py` writes back; fingers merged |
+    | `comparators` | 56.4 x 80.9 | 4,563 | `signoff/comparators.toml` | Magic's, fingers merged |
+
+    The comparators and the kit-cell strip lie side by side above the mdac, the core centred
+    below it; the bounding box of the three leaves and the strip is about 224 x 415 um. The wire
+    loads between the leaves come from that floorplan (`cells/stage.spice`).
+11. **The DAC drivers break before they make** (R28, `cells/dac_drivers.spice`). Each half's
+    PMOS gate falls only once an inverter reads its NMOS gate low, and its NMOS gate rises only
+    once an inverter reads its PMOS gate high, so a select that moves after the DAC is applied
+    turns no switch on while its partner conducts. The PMOS gate's enable takes two cells
+    (o21ai and inv, or and2) ahead of the nand2 with p2dac, as the first cut's or2 did, so the
+    select to DAC path keeps its length. `benches/dac_drivers.sp` runs the kit cells on
+    transistors with decisions from before p2 to 2.5 ns after it; `benches/edge_run.py` runs
+    the stage with levels on and about each threshold found at the corner.
+12. **The p2 clock buffers are doubled** (buf_8 and inv_8), since the mdac's extraction puts
+    74 and 60 fF of wiring on p2 and p2b. The comparators' outputs keep 8 and 3 fF of wire.
+13. **The isolbox of each boot-gate cascode is 7.6 x 4.8 um**, as drawn: M8 and its well tie
+    need the kit's 1.24 um of buried layer round the active area.
+14. **Bench time** (R27). The comparator search takes eight steps over 51.2 mV about each
+    nominal threshold (0.4 mV) with a 2 ns largest step; a threshold further out reads at the
+    bracket's end, past the row all the same. The stage bench runs its sine only up to 30 MS/s
+    (`seq_sine_fmax`), since the SFDR row is at 25 MS/s, and forces time points 0.02 T apart
+    through it. The AC benches hold the side array's top plates on vcmi, without which their
+    operating point failed at slow_cold and took 15 minutes to fail.
