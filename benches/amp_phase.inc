@@ -39,7 +39,7 @@ XCl1n outn vss cap_cmim w={cunit} l={cunit}
 XCl2n outn vss cap_cmim w={cunit} l={cunit}
 
 * wire loads of the nets between leaves (values as in cells/stage.spice)
-.param cw_sum=4f cw_out=29f
+.param cw_sum=4f cw_out=31f
 Cw_xp xp vss {cw_sum}
 Cw_xn xn vss {cw_sum}
 Cw_outp outp vss {cw_out}

@@ -37,8 +37,8 @@ XCl2na a_outn vss cap_cmim w={cunit} l={cunit}
 * wire loads of the nets between leaves, as in cells/stage.spice
 Cw_xpa a_xp vss 4f
 Cw_xna a_xn vss 4f
-Cw_outpa a_outp vss 29f
-Cw_outna a_outn vss 29f
+Cw_outpa a_outp vss 31f
+Cw_outna a_outn vss 31f
 Xmdaca vinp vinn a_xp a_xn a_outp a_outn vcm a_vcmi vrefp vrefn off on off on off
 + rph_a rph_b rph_a rph_b rnh_a rnh_b rnh_a rnh_b vdda vddd vss mdac
 xduta a_xn a_xp a_outp a_outn a_ibias off a_vcmi a_cmo a_cmi a_bn_p a_bn_n a_bn_p a_bn_n
@@ -61,8 +61,8 @@ iibb vdda b_ibias {10u*fclk/25e6}
 * wire loads of the nets between leaves, as in cells/stage.spice
 Cw_xpb b_xp vss 4f
 Cw_xnb b_xn vss 4f
-Cw_outpb b_outp vss 29f
-Cw_outnb b_outn vss 29f
+Cw_outpb b_outp vss 31f
+Cw_outnb b_outn vss 31f
 Xmdacb vinp vinn b_xp b_xn b_outp b_outn vcm b_vcmi vrefp vrefn on off on off on
 + on on on on off off off off vdda vddd vss mdac
 xdutb b_xn b_xp b_outp b_outn b_ibias on b_vcmi b_cmo b_cmi b_bn_p b_bn_n b_bn_p b_bn_n

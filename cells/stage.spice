@@ -60,16 +60,16 @@ Xdrv sp sz sn p2dac rph_ap rph_bp rph_an rph_bn rnh_ap rnh_bp rnh_an rnh_bn vddd
 * Routing capacitance of the nets between the drawn leaves and the kit cells, as plain
 * capacitors to vss (a parasitic, so no kit device); the leaves' own nets get theirs from their
 * extractions. Lengths come from the floorplan: the comparators (56 x 81 um) and the kit-cell
-* strip side by side above the mdac (224 x 129 um, clocks, DAC gates and levels on its top edge
-* near x = -81 .. -62 um for the p side and +62 .. +81 um for the n side, outputs and vcmi on its
+* strip side by side above the mdac (227 x 130 um, clocks, DAC gates and levels on its top edge
+* near x = -89 .. -62 um for the p side and +77 .. +89 um for the n side, outputs and vcmi on its
 * bottom edge), and the OTA core (89 x 195 um) centred below it, its pins on Metal3 trunks near
 * its axis. Metal2/Metal3 at 0.4 um carry about 0.14 fF/um with neighbours (the kit's technology
 * LEF: 12 to 18 aF/um2 plus 45 aF/um per edge, half again for neighbours), TopMetal1 at 1.64 um
 * 0.11 fF/um.
 Cw_xp    xp     vss 4f     ; 30 um TopMetal1 and a via stack to the core's gate trunk, crossing xn once
 Cw_xn    xn     vss 4f
-Cw_voutp voutp  vss 29f    ; 90 um Metal3 from the core's output trunk to the mdac's pin + 120 um to the next stage
-Cw_voutn voutn  vss 29f
+Cw_voutp voutp  vss 31f    ; 100 um Metal3 from the core's output trunk to the mdac's pin + 120 um to the next stage
+Cw_voutn voutn  vss 31f
 Cw_vinp  vinp   vss 20f    ; 140 um Metal3 from the pin to the mdac's pin and the comparators' input
 Cw_vinn  vinn   vss 20f
 Cw_vrefp vrefp  vss 17f    ; 100 um of 2 um Metal3 (0.17 fF/um) to the mdac and the ladder

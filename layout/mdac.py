@@ -49,8 +49,11 @@ for prefix, given in BOOTS.items():
         DEVICES[f"{prefix}.{name}"] = (kind, w, l, ng, *nets)
 
 # switch rows from the bottom up, one PCell a token; a change of body starts a new well
+# row 0 source and drain tracks from the bottom up: Cf's plate beside the output it joins in p2, and
+# the input on top, next to its devices, above a grounded track
+ROW0_TRACKS = "bf vout vcm bsa bsb vss vin".split()
 ROWS = [
-    ("n", "Mz Ms Ma Mb Mf".split()),
+    ("n", "Mz Ms Mf Ma Mb".split()),
     ("n", "a.M2 a.M4 a.M4b a.M6 a.M7 a.M9 b.M9 b.M7 b.M6 b.M4b b.M4 b.M2".split()),
     ("p", "a.M1 a.M3 a.M5 b.M5 b.M3 b.M1".split()),
 ]
@@ -61,9 +64,10 @@ DAC_ROWS = [
 ]
 
 # Metal3 trunks, from the array outwards; the nets of the p1e switch below the array come first and
-# a spare column keeps their tracks clear of the rows' tracks at the same heights
-TRUNKS = ("vcmi p1e vss - bsa bf bsb vrefn vrefp vdda vcm p1 p1b p2 p2b vin vout g1 gb rnh_a rnh_b rph_a rph_b "
-          "vddd a.n3 a.gc b.n3 b.gc a.bb b.bb a.bt b.bt").split()
+# spare columns keep their tracks clear of the rows' tracks at the same heights and Cf's plate apart.
+# The input runs outermost, next to its devices, with the grounded trunk between it and the rest.
+TRUNKS = ("vcmi p1e - - bf - bsa bsb vrefn vrefp vdda vcm p1 p1b p2 p2b g1 gb rnh_a rnh_b rph_a rph_b "
+          "vddd a.n3 a.gc b.n3 b.gc a.bb b.bb a.bt b.bt vout vss vin").split()
 SHARED = "vss vddd vdda vrefp vrefn vcm p1e p1 p1b p2 p2b".split()
 TOP_PORTS = SHARED + "vin rnh_a rnh_b rph_a rph_b".split()
 BOTTOM_PORTS = ["vout", "vcmi"]
@@ -72,6 +76,7 @@ PITCH = 0.6        # track pitch
 COLUMN = 0.8       # trunk pitch
 TRACK = 0.2        # track and trunk width
 GAP = 0.4          # between units
+BF_GAP = 1.0
 WELL_GAP = 3.8     # between wells on different nets (NBL.c with the taps' nBuLay)
 
 # capacitor array: 6 x 4 units, the active 2 x 2 of each half in the middle rows
@@ -84,8 +89,14 @@ EDGE = 2.5                  # grounded Metal5 beyond the outer dummies
 LEFT = -3 * PERIOD + SPACE / 2
 # (column, row) of each active unit and its bottom plate; Cs halves on one diagonal, Cf on the other
 ACTIVE = {(1, 2): "bsa", (2, 1): "bsb", (1, 1): "bf", (2, 2): "bf"}
-# y of each active unit's bottom-plate track, kept clear of the top-plate cross at the array centre
-PLATE_TRACK = {(1, 2): 11.0, (2, 2): 6.0, (1, 1): 5.0, (2, 1): 10.0}
+# each bottom plate leaves through the gap beside it (+1 above, -1 below), bsb and bsa through the
+# outer gaps and both Cf units through the middle one, on narrow Metal4 under the grounded Metal5;
+# x of its drop into the gap from the plate's left edge, clear of the top-plate square at the centre
+PLATE_EXIT = {(1, 2): (1, 1.5), (2, 1): (-1, 5.5), (1, 1): (1, 1.5), (2, 2): (-1, 5.5)}
+PLATE_LINE = 0.4
+# Cs units: a Metal4 finger of this length under the moat beside the summing-node trunk, which
+# matches the Cf side's wiring to the summing node (Cs/Cf parasitic ratio)
+TRIM = 3.1
 TRUNK_WIDTH = 1.7           # summing-node TopMetal1
 XS = LEFT + 2 * PERIOD - SPACE / 2
 ARRAY_TOP = 3 * PERIOD + PLATE
@@ -108,18 +119,26 @@ def unique(nets):
     return list(dict.fromkeys(nets))
 
 
-def row(band, kind, tokens, right, base):
+def facing(a, b):
+    """Nets of the outer strips that face each other across the gap between units a and b."""
+    return {a[6] if a[3] % 2 == 0 else a[4], b[6]}
+
+
+def row(band, kind, tokens, right, base, order=None):
     """A row of PCells ending at x = right; source and drain tracks below, gate tracks above."""
     units = [DEVICES[t] for t in tokens]
     cells = [pcell("nmos" if k == "n" else "pmos", w=um(w), l=um(l), ng=ng) for k, w, l, ng, *_ in units]
     sizes = [max(b.right for b in shapes_of(c, "Activ")) for c in cells]
-    gaps = [WELL_GAP if kind == "p" and a[7] != b[7] else GAP for a, b in zip(units, units[1:])]
+    # Cf's plate keeps a wider gap to every strip but the output's
+    gaps = [WELL_GAP if kind == "p" and a[7] != b[7] else
+            BF_GAP if "bf" in facing(a, b) and not facing(a, b) <= {"bf", "vout"} else GAP
+            for a, b in zip(units, units[1:])]
     x = right - sum(sizes) - sum(gaps)
     lefts = []
     for size, gap in zip(sizes, gaps + [0]):
         lefts.append(x)
         x += size + gap
-    sd_nets = unique([n for u in units for n in (u[6], u[4])])
+    sd_nets = order or unique([n for u in units for n in (u[6], u[4])])
     gate_nets = unique([u[5] for u in units])
     sd_y = [base + 1.45 + i * PITCH for i in range(len(sd_nets))]
     dev_y = sd_y[-1] + 0.75
@@ -149,6 +168,10 @@ def row(band, kind, tokens, right, base):
         box("Metal1", gx - 0.13, sy + 0.09, gx + 0.13, ty + 0.145)
         via("Via1", gx, ty)
         link(band + ".gate", g, ty, gx)
+    # a grounded track of its own between the input and the rest
+    for net in set(sd_nets) - {n for u in units for n in (u[6], u[4])}:
+        for x in (lefts[0], lefts[-1] + sizes[-1]):
+            link(band, net, sd_y[sd_nets.index(net)], x)
 
     # body ties: a substrate tap along an n row, one n-well and tap a body net in a p row
     if kind == "n":
@@ -212,14 +235,22 @@ for (c, r) in ACTIVE:
     grid -= db.Region(db.DBox(x - MOAT, y - MOAT, x + PLATE + MOAT, y + PLATE + MOAT).to_itype(0.001))
 half.shapes(drawing.layer["Metal5"]).insert(grid)
 
-# bottom plates on wide Metal4 under the plates, out to the left
+# bottom plates: a row of vias along the plate's edge, a drop across the moat, a line in the gap
 for (c, r), net in ACTIVE.items():
     x, y = column_x(c), r * PERIOD
-    ty = y + PLATE_TRACK[(c, r)]
-    for i in range(12):
-        for dy in (-0.3, 0.3):
-            via("Via4", x + 1.5 + i * 1.2, ty + dy)
-    link(f"plate{c}{r}", net, ty, x + PLATE - 1.5, "Metal4", 1.0)
+    side, drop = PLATE_EXIT[(c, r)]
+    edge = y + PLATE if side > 0 else y
+    vy = edge - side * 0.7
+    gy = edge + side * SPACE / 2
+    box("Metal4", x + drop - 0.25, vy - 0.25, x + drop + 6.65, vy + 0.25)
+    for i in range(8):
+        via("Via4", x + drop + i * 0.8, vy)
+    box("Metal4", x + drop - PLATE_LINE / 2, vy, x + drop + PLATE_LINE / 2, gy)
+    link(f"gap{gy:.0f}", net, gy, x + drop, "Metal4", PLATE_LINE)
+    if net != "bf":
+        fx = x + PLATE + 0.3 if c == 1 else x - 0.3
+        box("Metal4", min(fx, x + drop), vy - 0.25, max(fx, x + drop), vy + 0.25)
+        box("Metal4", fx - 0.2, vy, fx + 0.2, vy - side * TRIM)
 for i, y in enumerate((PERIOD / 2, 3 * PERIOD + PLATE / 2)):
     for j in range(3):
         via("Via4", LEFT - EDGE + 0.5 + j * 0.6, y)
@@ -262,7 +293,7 @@ TRUNK_X = {net: LEFT - EDGE - 1.5 - i * COLUMN for i, net in enumerate(TRUNKS) i
 ROWS_RIGHT = min(TRUNK_X.values()) - 1.5
 y = base
 for index, (kind, tokens) in enumerate(ROWS):
-    y = row(f"row{index}", kind, tokens, ROWS_RIGHT, y)
+    y = row(f"row{index}", kind, tokens, ROWS_RIGHT, y, ROW0_TRACKS if index == 0 else None)
 
 
 # M8 in its isolated p-well: isolbox ring on vddd, the well tied to gc, drain g up, gc down

@@ -293,11 +293,11 @@ co-simulated logic and the wire loads of the nets between them.
     | Leaf | Size (um) | Area (um2) | Configuration | Extraction the stage simulates |
     |---|---|---|---|---|
     | `ota_core` | 88.9 x 195.1 | 17,338 | `signoff/ota_core.toml` | Magic's, fingers merged |
-    | `mdac` | 223.8 x 129.1 | 28,895 | `signoff/mdac.toml`, `signoff/mdac_stand_in.toml` | Magic's against the schematic less its isolbox devices, which `layout/add_isolbox.py` writes back; fingers merged |
+    | `mdac` | 227.0 x 129.7 | 29,444 | `signoff/mdac.toml`, `signoff/mdac_stand_in.toml` | Magic's against the schematic less its isolbox devices, which `layout/add_isolbox.py` writes back; fingers merged |
     | `comparators` | 56.4 x 80.9 | 4,563 | `signoff/comparators.toml` | Magic's, fingers merged |
 
     The comparators and the kit-cell strip lie side by side above the mdac, the core centred
-    below it; the bounding box of the three leaves and the strip is about 224 x 415 um. The wire
+    below it; the bounding box of the three leaves and the strip is about 227 x 415 um. The wire
     loads between the leaves come from that floorplan (`cells/stage.spice`).
 11. **The DAC drivers break before they make** (R28, `cells/dac_drivers.spice`). Each half's
     PMOS gate falls only once an inverter reads its NMOS gate low, and its NMOS gate rises only

@@ -348,3 +348,14 @@ named, from the runs named in the README's table unless said otherwise.
 - **A 40 MS/s stage run at typical stopped with "timestep too small"** at the ladder node
   xdut.xcmp.r6, once, on the schematic mdac with the first cut's drivers. The same deck with the
   interlocked drivers ran through, and the run was not repeated with the old netlist.
+- **The inputs coupled into each side's Cf bottom plate and output inside the mdac.** Symptom:
+  in the extracted stage at typical the worst residue error rose from 0.077 to 0.131 mV at
+  25 MS/s, on the last ramp level, whose amplify phase sees the sine take over the input; with
+  the four couplings of vinp and vinn to bfp, bfn, voutp and voutn deleted from the extraction
+  it read 0.075 mV. Cause: the input trunks ran beside the output and bottom-plate routes
+  (vinp to bfp 2.29 fF, to voutp 1.25 fF, to p2b 6.8 fF), and bfp carried 56.7 fF, 17 fF of it
+  to the Cs plates' routes under the array. Fix: the input trunk outermost with a vss trunk
+  beside it, the bottom plates taken out along the gaps under the grounded Metal5, and a Metal4
+  trim finger on each Cs unit for the ratio: vinp to voutp 0.03 fF, to p2b 0.03 fF, bfp
+  41.5 fF, and 0.119 mV. The 2.05 fF left from vinp to bfp is the Cf sampling switch's own
+  source and drain strips, which a lone 16 um switch extracts as 2.30 fF.
