@@ -49,6 +49,42 @@ class Drawing:
     def shapes_of(self, cell, name):
         return sorted((s.dbox for s in cell.shapes(self.layer[name]).each()), key=lambda b: b.left)
 
+    def strips(self, cell, name):
+        """(left, right) of a PCell's shapes on a layer, in order: its fingers' strips or gates."""
+        return sorted({(round(b.left, 3), round(b.right, 3)) for b in self.shapes_of(cell, name)})
+
+    def mos(self, cell, x, y, finger_width, nets, track):
+        """A kit MOS PCell placed at (x, y), each source and drain strip taken down to its net's
+        track, the gates strapped by poly above the fingers and taken up to the gate's track.
+        nets: (drain, gate, source); track(net, gate) gives the track's y. Returns the contacts
+        [(net, x, y)] on Metal1, the gate's last."""
+        drain, gate, source = nets
+        self.place(cell, x, y)
+        contacts = []
+        for i, (a, b) in enumerate(self.strips(cell, "Metal1")):
+            net = source if i % 2 == 0 else drain
+            ty = track(net, False)
+            cx = x + (a + b) / 2
+            self.box("Metal1", x + a, ty - 0.145, x + b, y)
+            self.box("Metal1", cx - 0.125, ty - 0.145, cx + 0.125, ty + 0.145)
+            self.via("Via1", cx, ty)
+            contacts.append((net, cx, ty))
+        # gate strap: poly across the fingers, one contact a finger, Metal1 up to the gate track
+        polys = self.strips(cell, "GatPoly")
+        centres = [x + (a + b) / 2 for a, b in polys]
+        sy = y + finger_width + 0.18
+        self.box("GatPoly", min(x + polys[0][0], centres[0] - 0.15), sy,
+                 max(x + polys[-1][1], centres[-1] + 0.15), sy + 0.44)
+        for cx in centres:
+            self.via("Cont", cx, sy + 0.22, 0.16)
+        self.box("Metal1", centres[0] - 0.13, sy + 0.09, centres[-1] + 0.13, sy + 0.35)
+        gx = (centres[0] + centres[-1]) / 2
+        ty = track(gate, True)
+        self.box("Metal1", gx - 0.13, sy + 0.09, gx + 0.13, ty + 0.145)
+        self.via("Via1", gx, ty)
+        contacts.append((gate, gx, ty))
+        return contacts
+
     def stack(self, bottom, top, x, y, columns=1, rows=1):
         """A kit via stack from metal bottom to metal top, centred on (x, y)."""
         cell = self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows,

@@ -153,8 +153,8 @@ for index, item in enumerate(FLOOR):
     placed = []
     for cell, fw, nets, gates in units:
         size = max(b.right for b in shapes_of(cell, "Activ"))
-        strips = sorted({(round(b.left, 3), round(b.right, 3)) for b in shapes_of(cell, "Metal1")})
-        polys = sorted({(round(b.left, 3), round(b.right, 3)) for b in shapes_of(cell, "GatPoly")})
+        strips = drawing.strips(cell, "Metal1")
+        polys = drawing.strips(cell, "GatPoly")
         if isinstance(nets, tuple):
             # the right half of the latch is drawn mirrored: drain strip first
             nets = nets if round(x + size / 2, 6) > 0 else nets[::-1]
@@ -182,8 +182,8 @@ core_span = sum(sizes) + GAP * (len(sizes) - 1)
 x = -core_span / 2
 for column, size in zip(core, sizes):
     cell = column[1][1]
-    strips = sorted({(round(b.left, 3), round(b.right, 3)) for b in shapes_of(cell, "Metal1")})
-    (pa, pb), = sorted({(round(b.left, 3), round(b.right, 3)) for b in shapes_of(cell, "GatPoly")})
+    strips = drawing.strips(cell, "Metal1")
+    (pa, pb), = drawing.strips(cell, "GatPoly")
     source, drain = (strips[0], strips[1]) if column[7] == "right" else (strips[1], strips[0])
     column += [x, size, (x + source[0], x + source[1]), (x + drain[0], x + drain[1]), (x + pa, x + pb)]
     if column[6] in ("p", "q"):

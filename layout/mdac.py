@@ -144,30 +144,16 @@ def row(band, kind, tokens, right, base, order=None):
     dev_y = sd_y[-1] + 0.75
     wmax = max(u[1] / u[3] for u in units)
     gate_y = [dev_y + wmax + 1.1 + i * PITCH for i in range(len(gate_nets))]
+
+    def track(net, gate):
+        return gate_y[gate_nets.index(net)] if gate else sd_y[sd_nets.index(net)]
+
     for (_, w, _, ng, d, g, s, _), c, x in zip(units, cells, lefts):
         fw = w / ng
-        place(c, x, dev_y)
-        strips = sorted({(round(b.left, 3), round(b.right, 3)) for b in shapes_of(c, "Metal1")})
-        polys = sorted({(round(b.left, 3), round(b.right, 3)) for b in shapes_of(c, "GatPoly")})
-        for i, (a, b) in enumerate(strips):
-            net = s if i % 2 == 0 else d
-            ty = sd_y[sd_nets.index(net)]
-            cx = x + (a + b) / 2
-            box("Metal1", x + a, ty - 0.145, x + b, dev_y)
-            box("Metal1", cx - 0.125, ty - 0.145, cx + 0.125, ty + 0.145)
-            via("Via1", cx, ty)
+        *strips, gate = drawing.mos(c, x, dev_y, fw, (d, g, s), track)
+        for net, cx, ty in strips:
             link(band, net, ty, cx)
-        centres = [x + (a + b) / 2 for a, b in polys]
-        sy = dev_y + fw + 0.18
-        box("GatPoly", min(x + polys[0][0], centres[0] - 0.15), sy, max(x + polys[-1][1], centres[-1] + 0.15), sy + 0.44)
-        for cx in centres:
-            via("Cont", cx, sy + 0.22, 0.16)
-        box("Metal1", centres[0] - 0.13, sy + 0.09, centres[-1] + 0.13, sy + 0.35)
-        gx = (centres[0] + centres[-1]) / 2
-        ty = gate_y[gate_nets.index(g)]
-        box("Metal1", gx - 0.13, sy + 0.09, gx + 0.13, ty + 0.145)
-        via("Via1", gx, ty)
-        link(band + ".gate", g, ty, gx)
+        link(band + ".gate", gate[0], gate[2], gate[1])
     # a grounded track of its own between the input and the rest
     for net in set(sd_nets) - {n for u in units for n in (u[6], u[4])}:
         for x in (lefts[0], lefts[-1] + sizes[-1]):

@@ -191,33 +191,15 @@ for index, (kind, tokens) in enumerate(ROWS):
     rows_y.append((kind, base, gate_y[-1] + 0.55))
     row = len(rows_y) * 3
     x = -span / 2
+
+    def track(net, gate):
+        return gate_y[gate_nets.index(net)] if gate else sd_y[sd_nets.index(net)]
+
     for (k, fw, l, nf, d, g, s), c, size in zip(units, cells, sizes):
-        place(c, x, dev_y)
-        strips = shapes_of(c, "Metal1")
-        strips = sorted({(round(b.left, 3), round(b.right, 3)) for b in strips})
-        polys = sorted({(round(b.left, 3), round(b.right, 3)) for b in shapes_of(c, "GatPoly")})
-        for i, (a, b) in enumerate(strips):
-            net = s if i % 2 == 0 else d
-            ty = sd_y[sd_nets.index(net)]
-            cx = x + (a + b) / 2
-            box("Metal1", x + a, ty - 0.145, x + b, dev_y)
-            box("Metal1", cx - 0.125, ty - 0.145, cx + 0.125, ty + 0.145)
-            via("Via1", cx, ty)
-            t = tracks.setdefault((row + 1, net), [ty, cx, cx, "Metal2"])
+        *strips, gate = drawing.mos(c, x, dev_y, fw, (d, g, s), track)
+        for band, (net, cx, ty) in [(row + 1, strip) for strip in strips] + [(row + 2, gate)]:
+            t = tracks.setdefault((band, net), [ty, cx, cx, "Metal2"])
             t[1], t[2] = min(t[1], cx), max(t[2], cx)
-        # gate strap: poly across the fingers, one contact a finger, Metal1 up to the gate track
-        centres = [x + (a + b) / 2 for a, b in polys]
-        sy = dev_y + fw + 0.18
-        box("GatPoly", min(x + polys[0][0], centres[0] - 0.15), sy, max(x + polys[-1][1], centres[-1] + 0.15), sy + 0.44)
-        for cx in centres:
-            via("Cont", cx, sy + 0.22, 0.16)
-        box("Metal1", centres[0] - 0.13, sy + 0.09, centres[-1] + 0.13, sy + 0.35)
-        gx = (centres[0] + centres[-1]) / 2
-        ty = gate_y[gate_nets.index(g)]
-        box("Metal1", gx - 0.13, sy + 0.09, gx + 0.13, ty + 0.145)
-        via("Via1", gx, ty)
-        t = tracks.setdefault((row + 2, g), [ty, gx, gx, "Metal2"])
-        t[1], t[2] = min(t[1], gx), max(t[2], gx)
         x += size + GAP
     if kind == "p":
         box("pSD", -span / 2 - 0.2, dev_y - 0.3, span / 2 + 0.2, dev_y + wmax + 0.3)
