@@ -3,12 +3,14 @@ Design review
 
 The findings of the plan's review (R1 to R10), of the second reading of the plan (cases 1 and
 2), of the review of the first cut (R11 to R16), of the revised plan (R17 to R20), of the
-crossed corners and of the logic and its flow, each with its failing case, severity, fix and the
-test or run that covers it.
-Figures come from the run named in the last column. "CI" is the CI run of the commit named in
-the README (``make test`` in a clean clone: ``signoff run`` on ``signoff/ota_core.toml`` and
-``signoff/stage.toml``), in which the OTA core is extracted (capacitance) and everything else
-is schematic. "Worst" is over the corners of the row.
+crossed corners, of the logic and its flow, and of the plan's steps 4 and 5 and the landed
+stage (R21 to R28, of which R22 to R26 belong to the modes and are not built yet), each with its
+failing case, severity, fix and the test or run that covers it.
+Figures come from the run named in the last column. Up to the row "40 MS/s DAC overlap", "CI" is
+the CI run of commit 31c09f0 (``make test`` in a clean clone), in which the OTA core is extracted
+(capacitance) and everything else is schematic. From R21 on, "CI" is the CI run of the commit
+named in the README, in which the OTA core, the mdac and the comparators are extracted and the
+kit cells are schematic. "Worst" is over the corners of the row.
 
 Severity: *high* breaks a row of the specification at some corner; *medium* takes a budget of
 the plan or a margin that a row relies on; *low* costs a figure but no limit.
@@ -258,4 +260,61 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
      - None yet. 40 MS/s is a stretch rate, and its residue row is met (0.359 mV). Gating the
        select with the comparators' own completion would remove it.
      - ``stage`` at 40 MS/s (``dac_conflict_ns``).
-     - CI: 0.115 ns at slow, 0 at the other corners and at 25 MS/s everywhere. Open, no row.
+     - CI: 0.115 ns at slow, 0 at the other corners and at 25 MS/s everywhere. Superseded by
+       R28, whose interlocked drivers remove it.
+   * - R21
+     - After p1e opens, a net coupled to a floating summing node moves the output by Cc dV/Cf:
+       0.5 fF from one DAC-gate net gives 0.94 mV at fast, four such nets 3.8 mV of opposite
+       sign in the two outer regions; boot-gate nets give a gain error.
+     - high
+     - Summing nodes on TopMetal1 over grounded Metal5 with grounded neighbours, no DAC-gate or
+       boot-gate wiring in the array's footprint, p and n mirrored (``layout/mdac.py``); the
+       budgets read from the mdac's extraction.
+     - ``mdac_coupling`` (rows ``sum_node_wiring``, ``sum_node_difference``,
+       ``coupled_charge``, ``clock_coupling_difference``, ``ratio_parasitic``; the first also in
+       ``signoff/mdac.toml``); ``stage`` on the whole extraction.
+     - CI: summing-node wiring 28.23 fF a side (40 fF), p/n difference 0 (1 fF), coupled
+       charge 15.6 aC (63 aC), all of it from the other side's bottom plates (0.019 fF each),
+       none from a DAC-gate or boot-gate net; clock difference 0 (0.04 fF); ratio error
+       0.00006 % (0.03 %); residue on the whole extraction 0.087 to 0.139 mV (0.39 mV). Met.
+   * - R27
+     - The same CI took 109 minutes of summed bench time on one machine and 190 on another of
+       the same kind; extracted leaves slow every stage-level bench.
+     - medium
+     - Merged fingers for every extraction; the comparator search in eight steps with a 2 ns
+       largest step and its power from the search (the decision time on the drawn leaf's own
+       bench); the stage bench's sine at 25 MS/s only and its forced time points 0.02 T apart;
+       the AC benches' side array held on vcmi, whose operating point failed at slow_cold for
+       15 minutes.
+     - CI prints its summed bench time.
+     - CI: 198 min of summed bench time (the plan's 110 min), of which the stage bench takes
+       75 min in 8 runs, the comparator 24, start-up 19 and stage_mc 16; whole run 28.5 min on
+       8 cores (30 min). Unmet for the bench time, pending.
+   * - R28
+     - slow, 25 MS/s, a level within about 0.6 mV of a threshold: the decision resolves after
+       p2 rises, the select moves while the DAC is applied, and a half has both switches on for
+       up to 0.225 ns.
+     - medium
+     - Each half's DAC gate pair interlocked (``cells/dac_drivers.spice``): a PMOS gate falls only
+       once its NMOS gate reads low, an NMOS gate rises only once its PMOS gate reads high.
+     - ``dac_drivers`` (row ``dac_driver_break_before_make``, decisions from before p2 to 2.5 ns
+       after it, kit cells on transistors; fault ``dac_interlock_cut``); ``stage_edges`` (row
+       ``dac_break_before_make``, 30 levels from 2.5 mV inward to 1 mV outward of each threshold
+       found at the corner); ``stage`` (``dac_conflict_ns``).
+     - CI: ``dac_drivers`` 0 ns at every corner, the weaker gate of a half at least 292 mV
+       from turning on, a decision at 2.5 ns reaching its switch 0.4 to 0.9 ns later;
+       ``stage_edges`` 0 ns at every corner, the latest decision 0.31 ns after p2 rises at
+       slow_cold; ``stage`` 0 ns at 25 and 40 MS/s everywhere; fault ``dac_interlock_cut``
+       caught. Met.
+   * - Input to output
+     - The extracted mdac couples each input to its side's Cf bottom plate and output (2.3 and
+       1.25 fF), so an input that moves in the amplify phase moves the residue: the last ramp
+       level, whose amplify phase sees the sine take over, read 0.131 mV at typical against
+       0.077 mV on the schematic.
+     - low
+     - Input trunks outermost beside a vss trunk, bottom plates along the gaps under grounded
+       Metal5 (doc/failures.md); 2.05 fF stays inside the Cf sampling switch itself.
+     - ``stage`` on the whole extraction.
+     - CI: worst residue 0.087 to 0.139 mV over the corners at 25 MS/s (0.119 mV at typical);
+       at 40 MS/s and slow 0.446 mV against the stretch row's 0.39 mV, pending.
+

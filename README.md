@@ -12,73 +12,86 @@ amplify phase at every corner. A real-number model of the stage, fitted from the
 simulations of each corner, is cascaded with the redundancy correction into a 10-bit converter.
 
 ```
- vinp/vinn ──┬──[switches: bootstrapped p1 bottom plates]──Cs a/b, Cf──┬── xp/xn ──[ota_core]──┬── voutp/voutn
+ vinp/vinn ──┬──[mdac: bootstrapped p1 bottom plates ── Cs a/b, Cf]───────┬── xp/xn ──[ota_core]──┬── voutp/voutn
   (50 ohm)   │   p2·select: each Cs half to vrefp or vrefn              │  p1e: top plates      │  (next stage:
              │   p2: Cf to the output (bootstrapped NMOS); p1: reset    │  to vcmi              │   0.7 pF a side)
              └──[comparators: +-Vref/4, strobe after p1e falls]──> rtl/stage_logic.sv (d_cosim, rstb)
-                                          ──> sp/sz/sn enabled by p2 ──[kit gates]──> DAC switches
+                                          ──> sp/sz/sn enabled by p2 ──[dac_drivers: kit gates,
+                                              break before make]──> DAC switches
                                           ──> d1, d0 (code latch open in p2)
- ota_core = ota_main (+ all bias from ibias, vcmi) + boost_n + boost_p + cmfb      (drawn, extracted)
+ ota_core = ota_main (+ all bias from ibias, vcmi) + boost_n + boost_p + cmfb
+ drawn and extracted: ota_core, mdac (array and switches), comparators; kit cells and logic as they are
  model: model/stage_model.sv x 8 + 2-bit flash ──> rtl/correction.sv ──> 10-bit code   (model/pipeline.sv)
 ```
 
 ## Results
 
-Every figure below comes from the CI run of commit 12d4fb6 (`bash .ci/run` in a clean clone with
-an empty HOME on 8 cores: whole run 862 s, summed bench time 98 min, SIGNOFF PASS on the core,
-SIGNOFF OPEN on the stage with only `output_cm_error` open). The CI run of commit 5aed1dd gave
-the same figures in 847 s, and the datasheet's tables and plots come from it. The CI run of
-commit 31c09f0, the last change to code, gave the same figures again in 978 s with 109 min of
-summed bench time. The view says what ran: *extracted*
-is the drawn OTA core's extraction (capacitance) inside a schematic stage with estimated wire
-loads, *schematic* is transistors without a layout, *model* is the real-number model fitted at
-that corner, *logic* is Icarus or the routed logic. Limits in brackets. **Bold** is unmet and
-stands in `signoff/pending`.
+Every figure below comes from the CI run of commit d9432b9 (`bash .ci/run` in a clean clone with
+an empty HOME on 8 cores: whole run 1707 s, summed bench time 198 min; SIGNOFF PASS on
+ota_core and comparators, SIGNOFF OPEN on the mdac with only its LVS open for the sign-off
+command's isolbox, and on the stage with only `output_cm_error` open). The view says what ran:
+*extracted* is the stage with its three drawn leaves (ota_core, mdac, comparators) as their
+extractions (capacitance), the kit cells (clock buffers, DAC drivers) as the kit's transistors
+and wire loads from the floorplan between them; *drawn* is a leaf's own sign-off on its layout;
+*schematic* is transistors without a layout; *model* is the real-number model fitted at that
+corner; *logic* is Icarus or the routed logic. Limits in brackets. **Bold** is unmet and stands
+in `signoff/pending`.
 
 | Row | View | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
 | ota_dc_gain (>= 76 dB) | extracted | 87.9 | 84.9 | 89.3 | 89.4 |
-| residue_error (<= 0.39 mV, 25 MS/s) | extracted | 0.076 | 0.091 | 0.050 | 0.099 |
-| closed_loop_pm (>= 60 deg) | extracted | 75.4 | 76.5 | 76.9 | 74.1 |
+| residue_error (<= 0.39 mV, 25 MS/s) | extracted | 0.119 | 0.139 | 0.087 | 0.139 |
+| closed_loop_pm (>= 60 deg) | extracted | 76.2 | 77.1 | 77.4 | 75.0 |
 | cmfb_pm (>= 45 deg) | extracted | 88.5 | 88.9 | 89.1 | 88.5 |
-| comparator_threshold (<= 50 mV, worst of 50 seeds) | schematic | | 23.75 | 21.75 | 21.75 |
-| input_noise (<= 200 uV) | extracted | 158.5 (27 C), 174.2 (85 C) | | | |
-| power (<= 1.2 mW, 25 MS/s) | extracted | 0.768 | (0.643) | (0.630) | (0.916) |
-| model_agreement (<= 0.23 mV) | model against extracted | 0.049 | | | |
+| comparator_threshold (<= 50 mV, worst of 50 seeds) | extracted | | 19.8 | 17.0 | 18.2 |
+| input_noise (<= 200 uV) | extracted | 156.4 (27 C), 171.9 (85 C) | | | |
+| power (<= 1.2 mW, 25 MS/s) | extracted | 0.789 | (0.660) | (0.648) | (0.941) |
+| model_agreement (<= 0.23 mV) | model against extracted | 0.038 | | | |
 | startup (<= 16 conversions) | extracted | 1 | 2 | 3 | 0 |
-| boost_n_pm, boost_p_pm (>= 60 deg) | extracted | 65.9, 65.2 | 66.4, 66.7 | 66.4, 64.7 | 65.2, 64.4 |
-| boost_cm_pm (>= 45 deg) | extracted | 78.6 | 81.6 | 79.7 | 76.5 |
+| boost_n_pm, boost_p_pm (>= 60 deg) | extracted | 65.9, 65.3 | 66.4, 66.7 | 66.4, 64.8 | 65.2, 64.4 |
+| boost_cm_pm (>= 45 deg) | extracted | 78.5 | 81.5 | 79.7 | 76.4 |
 | logic_bench, logic_reset (= 0) | logic around the model | 0 failures, 0 unknowns | | | |
 | logic_setup_slack, logic_hold_slack (>= 0 ns) | routed logic, slow and fast, 5 % derate | 0.195 setup (slow), 0.104 hold (fast) | | | |
 | logic_route (= 0) | routed logic | 0 | | | |
-| pipeline_sndr (stretch, >= 57 dB) | model | 58.5 | 58.4 | 58.9 | 58.5 |
-| residue_error_40ms (stretch, <= 0.39 mV) | extracted | 0.076 | 0.359 | 0.125 | 0.080 |
+| pipeline_sndr (stretch, >= 57 dB) | model | 58.6 | 58.4 | 58.9 | 58.5 |
+| residue_error_40ms (stretch, <= 0.39 mV) | extracted | 0.067 | **0.446** | 0.213 | 0.129 |
 | ota_core_area (reported) | drawn | 17,338 um2 | | | |
-| own: sine SFDR, 13/32 fclk, -0.1 dBFS (>= 66 dB) | extracted | 91.2 | 89.6 | 92.0 | 89.0 |
+| own: sine SFDR, 13/32 fclk, -0.1 dBFS (>= 66 dB) | extracted | 90.2 | 85.6 | 83.9 | 80.8 |
 | own: model static error at the swing end (<= 0.10 mV) | model | 0.040 | 0.071 | 0.032 | 0.033 |
-| own: residue error under mismatch less a line per region (<= 0.39 mV, 10 seeds) | extracted | | | 0.005 | 0.020 |
+| own: residue error under mismatch less a line per region (<= 0.39 mV, 10 seeds) | extracted | | | 0.009 | 0.021 |
 | own: gain at both swing ends (>= 80 dB) | extracted | 87.0 | 81.9 | 88.8 | 88.9 |
-| own: select latency, p2 to the new select (<= 0.5 ns) | schematic | 0.24 | 0.36 | 0.36 | 0.17 |
-| own: decode settled before p2 enables the select (>= 0 ps) | schematic | 379 | 113 | 58 | 524 |
-| own: output CM at the read instant (<= 5 mV) | extracted | 3.31 | **6.07** | 2.16 | 5.01 |
-| own: switch terminal pairs (<= 1.65 V) | schematic | 1.378 | 1.278 | 1.283 | 1.523 |
-| own: noise at 85 C, plan (<= 190 uV) | extracted | 174.2 | | | |
+| own: select latency, p2 to the new select (<= 0.5 ns) | schematic | 0.20 | 0.31 | 0.31 | 0.15 |
+| own: decode settled before p2 enables the select (>= 0 ps) | schematic | 352 | 80 | 41 | 505 |
+| own: DAC halves with both switches on, drivers for decisions up to 2.5 ns after p2 (= 0 ns) | schematic (kit cells) | 0 | 0 | 0 | 0 |
+| own: the same, stage with levels on and about each threshold found at the corner (= 0 ns) | extracted | 0 | 0 | 0 | 0 |
+| own: output CM at the read instant (<= 5 mV) | extracted | 2.42 | **5.04** | 2.71 | 4.11 |
+| own: switch terminal pairs (<= 1.65 V) | schematic | 1.389 | 1.275 | 1.280 | 1.530 |
+| own: noise at 85 C, plan (<= 190 uV) | extracted | 171.9 | | | |
+| own: comparator threshold, plan (<= 35 mV, worst of 50 seeds) | extracted | | 19.8 | 17.0 | 18.2 |
+| own: summing-node wiring outside the cap_cmim devices (<= 40 fF), p/n difference (<= 1 fF) | drawn mdac | 28.23, 0 | | | |
+| own: charge coupled onto a summing node after p1e opens (<= 63 aC), clock p/n difference (<= 0.04 fF), Cs/Cf parasitic error (<= 0.03 %) | drawn mdac | 15.6, 0, 0.00006 | | | |
+| own: comparators' decision at 10 mV (<= 0.5 ns) | drawn comparators | | | 0.495 | |
 
 Power is bound at typical only; the other corners are printed for information. The stage's code
 equals the ideal quantiser on the whole ramp (`code_errors` 0), exactly one select is high in p2
-and no DAC half has both switches on at 25 MS/s at every corner. The pipeline of the model gives
-an SFDR of 73.1 dB and an ENOB of 9.43 at typical. The datasheet (`doc/datasheet.md`) has every
-figure, the plots and what changed from the 0.18 um and 90 nm origins.
+and no DAC half has both switches on at 25 and 40 MS/s at every corner. The pipeline of the
+model gives an SFDR of 72.8 dB and an ENOB of 9.44 at typical. Leaves: ota_core 88.9 x 195.1 um,
+mdac 227.0 x 129.7 um, comparators 56.4 x 80.9 um; the stage's floorplan is about 227 x 415 um.
+The summed bench time exceeds the plan's 110 min and stands in `signoff/pending`. The datasheet
+(`doc/datasheet.md`) has every figure, the plots, the layouts and what changed from the 0.18 um
+and 90 nm origins.
 
 ## Use
 
 The project's test command is `make test`, which CI runs through `.ci/run`:
 
     bash .ci/run                       # installs what the tests use, checks each tool, runs make test
-    signoff run signoff/stage.toml     # the sign-off of the stage alone (signoff/ota_core.toml for the drawn core)
+    signoff run signoff/stage.toml     # the sign-off of the stage alone
+    signoff run signoff/mdac.toml      # one drawn leaf (ota_core, mdac, comparators)
 
-`make test` runs the unit tests, `signoff run` on both configurations, prints the summed bench
-time and ends with `signoff/pending`. `signoff run` ends with one line, and only SIGNOFF PASS is
+`make test` runs the unit tests, `signoff run` on the three leaves' configurations, the stand-in
+for the mdac's LVS (`signoff/mdac_stand_in.toml --only drc,lvs`) and the stage's configuration,
+prints the summed bench time and ends with `signoff/pending`. `signoff run` ends with one line, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 | Target | Runs |
@@ -88,8 +101,8 @@ signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 | `make model [CORNER=...]` | the model fitted from the block decks, against the transistor stage |
 | `make pipeline [CORNER=...] [RECORD=1]` | the 10-bit pipeline of the model; RECORD=1 writes the long record to doc/ |
 | `make logic_bench`, `make flow` | the logic's testbench in Icarus, and the logic through the stock OpenROAD flow |
-| `make layout` | draws the OTA core and signs it off (DRC, LVS, extraction, gain) |
-| `make gds`, `make extract`, `make png` | the core's GDS, its extraction with merged fingers, its picture |
+| `make layout` | draws the three leaves and signs each off (DRC, LVS, extraction, LEF, its own row) |
+| `make gds`, `make lef`, `make extract`, `make png` | the leaves' GDS, LEF abstracts, extractions with merged fingers, pictures |
 | `make datasheet RUNS=... RUN="..."` | the datasheet's plots and results tables from a sign-off run folder |
 
 Tools: `signoff` (the project's sign-off command), ngspice 45 with d_cosim and `ivlng.so`, Icarus

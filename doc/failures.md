@@ -309,7 +309,9 @@ named, from the runs named in the README's table unless said otherwise.
   +0.3 mV over 10 seeds), which moved the slowest decision to the other side and took the
   decision row to 0.4995 ns, so the committed layout keeps the shift. It is within the plan's
   8 mV of systematic shift, and the worst threshold error on the extraction stays below the
-  schematic's (17.0 against 21.4 mV at slow_cold).
+  schematic's (17.0 against 21.4 mV at slow_cold). At typical it brings the nearest ramp level
+  within 2.16 mV of the fitted upper threshold (4.51 mV before), and the model still chooses
+  every code as the transistors do.
 - **The DAC gates carried 18 fF of wiring inside the mdac.** Symptom: p2 to the applied DAC
   0.62 ns in the extracted stage at typical against 0.49 ns on the schematic. Cause: the DAC
   switch rows sat at the bottom of the switch block, far from the driver strip. Fix: the DAC
@@ -328,9 +330,10 @@ named, from the runs named in the README's table unless said otherwise.
   writes them back into the extraction that the stage simulates; `mdac:lvs` stays open.
 - **The largest output step settled worse on the extracted mdac.** Symptom: the last ramp
   level (Vs = +0.4 V after a conversion at -0.4 V) read -0.131 mV at typical against -0.071 mV
-  on the schematic, the rest of the ramp unchanged. Cause: the mdac's extraction puts 74 fF
-  of wiring on p2 and 60 fF on p2b, 26 fF of it between the two, which the first cut's buf_4
-  and inv_4 drove for the Cf switch's bootstrap. Fix: buf_8 and inv_8.
+  on the schematic, the rest of the ramp unchanged. First taken for the mdac's clock wiring (74
+  fF on p2, 60 fF on p2b, 26 fF between them), so p2's buffers were doubled (buf_8, inv_8): p2
+  to the applied DAC fell from 0.573 to 0.487 ns, and the residue stayed at 0.131 mV. The cause
+  was the input's coupling into the output (next entry).
 
 ## Stage and its benches on the extractions
 
