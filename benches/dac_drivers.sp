@@ -16,10 +16,11 @@ Vrefn vrefn 0 0.35
 Vp1  p1  0 PULSE({vddd} 0 {tc/2-0.3n} 100p 100p {tc/2+0.4n} {tc})
 Vp2  p2  0 PULSE(0 {vddd} {tc/2+0.2n} 100p 100p {tc/2-0.6n} {tc})
 Xb_p1    p1i   p1 vddd 0 sg13g2_buf_8
-Xb_p2    p2i   p2 vddd 0 sg13g2_buf_4
+Xb_p2    p2i   p2 vddd 0 sg13g2_buf_8
 Xb_p2dac p2dac p2 vddd 0 sg13g2_buf_8
 Cw_p1i   p1i   0 55f
 Cw_p2i   p2i   0 8.5f
+Cm_p2i  p2i  0 85f   ; the mdac\'s p2 net: 75 fF of wiring (its extraction) and two bootstrap clocks\' gates
 Cw_p2dac p2dac 0 8.5f
 
 * comparator outputs: low while the strobe is low (from T - 0.2 ns), each rising at its

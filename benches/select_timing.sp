@@ -16,10 +16,11 @@ Vp1e  p1e 0 PULSE({vddd} 0 {tc/2-0.6n} 100p 100p {tc/2+0.7n} {tc})
 Vp2   p2  0 PULSE(0 {vddd} {tc/2+0.2n} 100p 100p {tc/2-0.6n} {tc})
 Xb_p1e p1ei p1e vddd 0 sg13g2_buf_4
 Xi_clk clk  p1ei vddd 0 sg13g2_inv_4
-Xb_p2  p2i  p2  vddd 0 sg13g2_buf_4
+Xb_p2  p2i  p2  vddd 0 sg13g2_buf_8
 Cw_p1ei p1ei 0 8.5f
 Cw_clk  clk  0 6f
 Cw_p2i  p2i  0 8.5f
+Cm_p2i  p2i  0 85f   ; the mdac\'s p2 net: 75 fF of wiring (its extraction) and two bootstrap clocks\' gates
 
 * input from 50 ohm, 10 mV past a threshold
 * Conversions 0 to 3 take -110, +110, -110 and -90 mV: outh resolves 10 mV in conversion 1

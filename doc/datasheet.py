@@ -762,7 +762,7 @@ class Sheet:
                 ax.tick_params(labelsize=7)
             self.save(plt, fig, 'comparator_thresholds.png')
             return ('Both comparator thresholds of every fixed-seed mismatch sample (comparator '
-                    'bench, schematic, real ladder). Dashed: the limit of 50 mV about +-Vref/4.')
+                    'bench, comparators extracted, real ladder). Dashed: the limit of 50 mV about +-Vref/4.')
         return draw
 
     def plot_pipeline(self):
