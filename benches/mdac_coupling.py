@@ -14,6 +14,11 @@ Every figure is per summing node (xp, xn) or their p/n difference:
 - ratio_error_pct: the parasitics from the node to its bottom plates outside the cap_cmim
   devices change Cs/Cf by Cps/Cs - Cpf/Cf; the output counts on the Cf side, since it is
   joined to Cf's bottom plate while the residue forms.
+- cf_input_diff_ff: the coupling of each side's Cf bottom plate and output, and of the output
+  switch's boot-gate nets, all of which follow the output in p2, to its own input, less that to
+  the other side's input; an input that moves in p2 puts this difference on the output.
+  The Cf sampling switch's own strips couple every extraction's inputs to their plates, so an
+  extraction with no input on either plate fails.
 """
 import os
 import re
@@ -27,6 +32,11 @@ SIDES = {
     'xp': {'cs': ('bsap', 'bsbp'), 'cf': ('bfp',), 'out': 'voutp', 'input': 'vinp'},
     'xn': {'cs': ('bsan', 'bsbn'), 'cf': ('bfn',), 'out': 'voutn', 'input': 'vinn'},
 }
+# boot-gate nets of the p2 Cf-to-output switch that follow the output in p2 (its cap's plates,
+# the gate and n3); its cascode node gc does not
+OUTPUT_BOOST = ('g', 'xg_bb', 'xg_bt', 'xg_n3')
+SIDES['xp']['out_boost'] = tuple('xsw_xbsp_' + n for n in OUTPUT_BOOST)
+SIDES['xn']['out_boost'] = tuple('xsw_xbsn_' + n for n in OUTPUT_BOOST)
 CLOCKS = ('p1', 'p1b', 'p1e', 'p2', 'p2b')
 DAC_GATES = tuple('%s_%s%s' % (k, h, s) for k in ('rph', 'rnh') for h in 'ab' for s in 'pn')
 STATIC = ('vss', 'vdda', 'vddd', 'vcm', 'vcmi', 'vrefp', 'vrefn')
@@ -123,12 +133,26 @@ def figures(couplings):
     fig['coupled_charge_ac'] = max(fig['coupled_charge_p_ac'], fig['coupled_charge_n_ac'])
     fig['ratio_error_pct'] = max(fig['ratio_error_p_pct'], fig['ratio_error_n_pct'])
     fig['clock_diff_ff'] = sum(abs(other['xp'].get(c, 0.0) - other['xn'].get(c, 0.0)) for c in CLOCKS) * 1e15
+
+    # input to the Cf plate and output, own side less other side
+    inputs = {side['input'] for side in SIDES.values()}
+    if not any(n in inputs for side in SIDES.values() for plate in side['cf'] for n in on_node(couplings, plate)):
+        raise CouplingError('no input couples to a Cf plate: the Cf sampling switch is not in the extraction')
+    for node, side in SIDES.items():
+        other_input = (inputs - {side['input']}).pop()
+        plate = {}
+        for net in side['cf'] + (side['out'],) + side['out_boost']:
+            for n, c in on_node(couplings, net).items():
+                plate[n] = plate.get(n, 0.0) + c
+        fig['cf_input_diff_%s_ff' % node[1]] = (plate.get(side['input'], 0.0) - plate.get(other_input, 0.0)) * 1e15
+    fig['cf_input_diff_ff'] = max(abs(fig['cf_input_diff_p_ff']), abs(fig['cf_input_diff_n_ff']))
     return fig
 
 
 ORDER = ['sum_node_wiring_ff', 'sum_node_wiring_p_ff', 'sum_node_wiring_n_ff', 'sum_node_diff_ff',
          'coupled_charge_ac', 'coupled_charge_p_ac', 'coupled_charge_n_ac', 'clock_diff_ff',
-         'ratio_error_pct', 'ratio_error_p_pct', 'ratio_error_n_pct']
+         'ratio_error_pct', 'ratio_error_p_pct', 'ratio_error_n_pct',
+         'cf_input_diff_ff', 'cf_input_diff_p_ff', 'cf_input_diff_n_ff']
 
 
 def main():

@@ -69,6 +69,16 @@ DAC_ROWS = [
 TRUNKS = ("vcmi p1e - - bf - bsa bsb vrefn vrefp vdda vcm p1 p1b p2 p2b g1 gb rnh_a rnh_b rph_a rph_b "
           "vddd a.n3 a.gc b.n3 b.gc a.bb b.bb a.bt b.bt vout vss vin").split()
 SHARED = "vss vddd vdda vrefp vrefn vcm p1e p1 p1b p2 p2b".split()
+# Each input couples about 2 fF to its own Cf plate through the Metal1 strips of the Cf sampling
+# switch and 0.8 fF to the output switch's boot-gate nets, all on the output in p2. The other
+# input runs beside the plate's trunk, in the spare column next to it, for a length that matches
+# them, so a moving differential input puts no charge on either output. The two lines cross the leaf above the array at heights that give both inputs
+# the same load, and each leaves its own trunk at the upper height, clear of the boost cap's
+# bottom-plate track below, which follows the output in p2.
+CROSS_COLUMN = 3
+CROSS_BOTTOM = -3.6         # lower end beside the bf trunk, set from the extraction
+CROSS_Y = {"p": 79.2, "n": 79.8}
+CROSS_JOG = 5.5             # from the own trunk, past that track's end
 TOP_PORTS = SHARED + "vin rnh_a rnh_b rph_a rph_b".split()
 BOTTOM_PORTS = ["vout", "vcmi"]
 
@@ -380,6 +390,21 @@ for mirror in (False, True):
     for inst in half.each_inst():
         top.insert(inst.cell_inst.transformed(trans))
 drawing.layout.delete_cell(half.cell_index())
+
+
+# cross-coupled input lines, drawn after the mirror since they differ by side
+cross_x = LEFT - EDGE - 1.5 - CROSS_COLUMN * COLUMN
+for side, sign in (("p", -1), ("n", 1)):
+    own_x = sign * -TRUNK_X["vin"]
+    drop_x = sign * cross_x
+    line_y, start_y = CROSS_Y[side], max(CROSS_Y.values())
+    jog_x = own_x - sign * CROSS_JOG
+    box("Metal4", own_x + sign * 0.3, start_y - TRACK / 2, jog_x - sign * TRACK / 2, start_y + TRACK / 2)
+    box("Metal4", jog_x - TRACK / 2, line_y - TRACK / 2, jog_x + TRACK / 2, start_y + TRACK / 2)
+    box("Metal4", jog_x + sign * TRACK / 2, line_y - TRACK / 2, drop_x - sign * 0.3, line_y + TRACK / 2)
+    box("Metal3", drop_x - TRACK / 2, CROSS_BOTTOM, drop_x + TRACK / 2, line_y + 0.3)
+    via("Via3", own_x, start_y)
+    via("Via3", drop_x, line_y)
 
 
 def port(name, metal, x1, y1, x2, y2):

@@ -40,8 +40,20 @@ class MdacCoupling(unittest.TestCase):
         self.assertAlmostEqual(known['coupled_charge_ac'], 37.55, places=6)
         self.assertAlmostEqual(known['sum_node_wiring_ff'], 20.529, places=6)
 
+    def test_cf_plate_input_difference(self):
+        known, swapped = figures_of('known.spice'), figures_of('swapped.spice')
+        # p: vinp 2.05 + 0.03 (output) + 0.02 (boost cap bottom, not gc) against vinn 1.9 + 0.01;
+        # n: vinn 2.0 against vinp 2.1
+        self.assertAlmostEqual(known['cf_input_diff_p_ff'], 0.19, places=9)
+        self.assertAlmostEqual(known['cf_input_diff_n_ff'], -0.1, places=9)
+        self.assertAlmostEqual(known['cf_input_diff_ff'], 0.19, places=9)
+        self.assertAlmostEqual(swapped['cf_input_diff_n_ff'], 0.19, places=9)
+        self.assertAlmostEqual(swapped['cf_input_diff_p_ff'], -0.1, places=9)
+        self.assertAlmostEqual(swapped['cf_input_diff_ff'], 0.19, places=9)
+
     def test_bad_inputs_fail(self):
-        for name in ('garbled.spice', 'unknown_net.spice', 'no_capacitors.spice', 'no_mdac.spice'):
+        for name in ('garbled.spice', 'unknown_net.spice', 'no_capacitors.spice', 'no_mdac.spice',
+                     'garbled_plate.spice', 'no_input_plate.spice'):
             with self.assertRaises(mdac_coupling.CouplingError, msg=name):
                 figures_of(name)
 

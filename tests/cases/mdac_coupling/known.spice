@@ -19,4 +19,12 @@ C14 xn p2 0.01f
 C15 xp xn 0.002f
 C16 rph_ap rph_bp 1f
 C17 xn bsbp 0.05f
+C18 vinp bfp 2.05f
+C19 bfp vinn 1.9f
+C20 vinp voutp 0.03f
+C21 bfn vinn 2.0f
+C22 vinp bfn 2.1f
+C23 vinn voutp 0.01f
+C24 vinp xsw_xbsp_xg_bb 0.02f
+C25 vinp xsw_xbsp_xg_gc 0.5f
 .ends mdac

@@ -19,4 +19,12 @@ C14 xp p2 0.01f
 C15 xn xp 0.002f
 C16 rph_an rph_bn 1f
 C17 xp bsbn 0.05f
+C18 vinn bfn 2.05f
+C19 bfn vinp 1.9f
+C20 vinn voutn 0.03f
+C21 bfp vinp 2.0f
+C22 vinn bfp 2.1f
+C23 vinp voutn 0.01f
+C24 vinn xsw_xbsn_xg_bb 0.02f
+C25 vinn xsw_xbsn_xg_gc 0.5f
 .ends mdac
