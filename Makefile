@@ -89,6 +89,11 @@ pipeline: $(EXTRACTED)
 	PIPELINE_RECORD=$(RECORD) signoff sim $(CONFIG) pipeline --corner $(CORNER) \
 	  $(if $(filter 1,$(RECORD)),--out build/signoff/pipeline_record_$(CORNER))
 
+# CI's cost in transient time points, which no machine changes; a run without a count fails CI
+POINTS_BUDGET := 650000
+STAGE_POINTS_BUDGET := 250000
+STAGE_BENCHES := stage,stage_mc,startup,stage_edges
+
 # CI command, ending with the pending list
 test: $(VVP) $(EXTRACTED) $(LEF) build/stand_in/mdac.spice
 	python3 -m unittest discover -s tests -p 'test_*.py'; units=$$?; \
@@ -96,7 +101,9 @@ test: $(VVP) $(EXTRACTED) $(LEF) build/stand_in/mdac.spice
 	signoff run signoff/mdac_stand_in.toml --only drc,lvs || leaves=1; \
 	signoff run $(CONFIG); status=$$?; \
 	[ $$leaves -eq 0 ] || status=1; [ $$units -eq 0 ] || status=$$units; \
-	python3 .ci/bench_time.py $(LEAVES:%=build/signoff/%) build/signoff/stage; \
+	python3 .ci/bench_points.py $(LEAVES:%=build/signoff/%) build/signoff/stage \
+	  --budget $(POINTS_BUDGET) --stage-budget $(STAGE_POINTS_BUDGET) --stage-benches $(STAGE_BENCHES); \
+	[ $$? -ne 1 ] || status=1; \
 	[ -z "$${CI_START:-}" ] || echo "CI: whole run took $$(( $$(date +%s) - $$CI_START )) s"; \
 	echo; echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -1,0 +1,1 @@
+python3 rtl/tb/logic_bench_run.py

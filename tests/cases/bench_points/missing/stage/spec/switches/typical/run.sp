@@ -1,0 +1,2 @@
+* switches
+.end

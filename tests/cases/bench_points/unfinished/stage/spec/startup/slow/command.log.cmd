@@ -1,0 +1,1 @@
+python3 benches/startup_run.py
