@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 """Writes benches/stage.sp, which is committed: edit this file and run it from the project root.
 
-Every level of the 64-step ramp follows a conversion at the opposite residue extreme, so the
-load holds the residue furthest from the new one. The plan travels to the post as .param seq_*
-lines.
+Every level of the 64-step ramp follows a level whose residue has the opposite sign, the
+largest residues alternating with the smallest, so the load holds a residue far from the new one
+and every conversion is scored. The ramp ends with -0.4 V and then +0.4 V: the first sees a
+full-scale input move through its amplify phase, the second the other residue extreme before it
+and the sine taking over through its amplify phase, at either rate. The plan travels to the post
+as .param seq_* lines.
 """
 import argparse
 import math
@@ -14,9 +17,9 @@ parser = argparse.ArgumentParser()
 parser.add_argument("--warmup", type=int, default=4, help="warm-up conversions at Vs = 0")
 parser.add_argument("--limit", type=int, default=0, help="keep only the first N conversions")
 parser.add_argument("--plain-ramp", action="store_true",
-                    help="the 64 levels in order, without pre-steps or sine (the model command's run)")
+                    help="the 64 levels in rising order, without sine (the model command's run)")
 parser.add_argument("--levels", help="comma-separated differential levels (V) in place of the ramp, "
-                    "plain, without pre-steps or sine")
+                    "in the order given, without sine")
 parser.add_argument("--decisions", action="store_true", help="record the comparator outputs too")
 parser.add_argument("--out", default="benches/stage.sp")
 args = parser.parse_args()
@@ -29,12 +32,21 @@ if args.levels:
 def ideal_res(v):
     d = 1 if v > 0.1 else (-1 if v < -0.1 else 0)
     return 2*v - d*0.4
+def far_order(levels):
+    """Largest positive residue, smallest negative, next largest positive, and so on, with the
+    largest positive moved to the end, after the most negative."""
+    pos = sorted([v for v in levels if ideal_res(v) > 0], key=ideal_res, reverse=True)
+    neg = sorted([v for v in levels if ideal_res(v) <= 0], key=ideal_res, reverse=True)
+    if len(pos) != len(neg):
+        raise SystemExit('stage_deck: the far order needs as many positive as negative residues')
+    order = [v for pair in zip(pos, neg) for v in pair]
+    return order[1:] + order[:1]
+
+if not args.plain_ramp:
+    ramp = far_order(ramp)
 seq = []                                   # (Vs, tag)
 seq += [(0.0, 'W')]*NW
-for v in ramp:
-    if not args.plain_ramp:
-        seq.append((-0.4 if ideal_res(v) > 0 else 0.4, 'P'))
-    seq.append((v, 'B'))
+seq += [(v, 'B') for v in ramp]
 NS, MS = (0, 13) if args.plain_ramp else (32, 13)
 AMP = 0.4*10**(-0.1/20)                    # -0.1 dBFS of the 0.8 Vpp differential full scale
 PHASE = 0.3                                # rad at the first scored sampling instant
@@ -75,9 +87,11 @@ bp = ['{%.2f*tc} %s' % (n_lead - 0.25 + k * SPACING, '0' if k % 2 == 0 else '1m'
 bplines = ['+ ' + ' '.join(bp[i:i + 8]) for i in range(0, len(bp), 8)] or ['+ 0 0']
 
 deck = (deck_front.front('* stage bench: the whole first stage on transistors, ramp and sine', 'stage_deck.py') + r"""
-* conversion plan, read by benches/stage_post.py: warm-up, ramp (pre-step and level pairs),
-* sine lead-in, sine; conversion n samples at n*T + T/2 - 0.55 ns and is read at n*T + T - 0.55 ns
+* conversion plan, read by benches/stage_post.py: warm-up, ramp levels (seq_far: each after one
+* of opposite residue), sine lead-in, sine; conversion n samples at n*T + T/2 - 0.55 ns and is
+* read at n*T + T - 0.55 ns
 .param seq_nw=%(nw)d seq_nb=%(nb)d seq_nl=%(nl)d seq_ns=%(ns)d seq_sine_cycles=%(MS)d
+.param seq_far=%(far)d
 * The sine runs only up to seq_sine_fmax, the rate of its row; faster runs end with the ramp.
 .param seq_sine_fmax=30e6
 .param nconv={fclk > seq_sine_fmax ? %(nlead)d : %(N)d}
@@ -168,7 +182,7 @@ wrdata stage_wave.txt v(vs) vid vod voc v(d1) v(d0) v(ptot) v(nsel) v(dov) v(don
 echo "stage deck done"
 .endc
 .end
-""") % dict(NS=NS, MS=MS, N=N, nlead=n_lead, nw=tags.count('W'), nb=tags.count('B')+tags.count('P'), nl=tags.count('L'), ns=tags.count('S'), tags=tags, pwl='\n'.join(pwl), bp='\n'.join(bplines),
+""") % dict(NS=NS, MS=MS, N=N, nlead=n_lead, nw=tags.count('W'), nb=tags.count('B'), far=0 if args.plain_ramp else 1, nl=tags.count('L'), ns=tags.count('S'), tags=tags, pwl='\n'.join(pwl), bp='\n'.join(bplines),
    extra=' v(xdut.outh) v(xdut.outl)' if args.decisions else '', source=source)
 open(out, 'w').write(deck)
 print(out, N, 'conversions')

@@ -161,6 +161,27 @@ def region_worst(err, code, scored):
     return worst
 
 
+def ideal_code(vs):
+    return np.where(vs > THR, 1, np.where(vs < -THR, -1, 0))
+
+
+def ramp_checks(levels):
+    """The scored ramp as applied: every level of the full-scale ramp once, each level's ideal
+    residue of opposite sign to the one before it, and a full-scale step into the last level."""
+    n = len(levels)
+    planned = -VREF + np.arange(n) * 2 * VREF / (n - 1)
+    order = np.argsort(levels)
+    if np.max(np.abs(levels[order] - planned)) > 0.1e-3:
+        k = int(np.argmax(np.abs(levels[order] - planned)))
+        fail('the ramp missed its level %.6f V (nearest applied %.6f V)' % (planned[k], levels[order][k]))
+    residue = 2 * levels - ideal_code(levels) * VREF
+    near = np.nonzero(residue[1:] * residue[:-1] >= 0)[0]
+    if len(near):
+        fail('ramp level %d (%.6f V) follows one of the same residue sign' % (near[0] + 1, levels[near[0] + 1]))
+    if abs(levels[-1] - levels[-2]) < 2 * VREF - 0.1e-3:
+        fail('the ramp does not end with a full-scale step')
+
+
 def sine_figures(y, cycles):
     """SNDR and SFDR (dB) of a coherent record y of whole cycles, one-sided power, DC left out."""
     y = np.asarray(y, dtype=float)
@@ -205,8 +226,8 @@ def main():
     par = deck_params(lines)
     try:
         fclk, vddd = par['fclk'], par['vddd']
-        nw, nb, nl, ns, cycles = (int(par[k]) for k in ('seq_nw', 'seq_nb', 'seq_nl', 'seq_ns',
-                                                         'seq_sine_cycles'))
+        nw, nb, nl, ns, cycles, far = (int(par[k]) for k in ('seq_nw', 'seq_nb', 'seq_nl', 'seq_ns',
+                                                              'seq_sine_cycles', 'seq_far'))
         if fclk > par['seq_sine_fmax']:
             nl = ns = 0
     except KeyError as e:
@@ -227,9 +248,9 @@ def main():
     def at(name, when):
         return np.interp(when, t, d[:, col[name]])
 
-    if nb % 2:
-        fail('seq_nb must count pre-step and level pairs')
-    tags = ['W'] * nw + ['P', 'B'] * (nb // 2) + ['L'] * nl + ['S'] * ns
+    if far != 1 or nb < 2:
+        fail('run.sp is not a ramp in far order (seq_far=1)')
+    tags = ['W'] * nw + ['B'] * nb + ['L'] * nl + ['S'] * ns
     n = np.arange(ntot)
     ts = n * T + T / 2 - 0.55e-9           # sampling instant (p1e falls)
     tr = n * T + T - 0.55e-9               # read instant (0.3 ns before p2 falls)
@@ -246,7 +267,7 @@ def main():
     if np.any(b1 & b0):
         fail('code 11 (invalid) at a read instant')
     D = np.where(b1, 1, np.where(b0, 0, -1))
-    Dideal = np.where(vs > THR, 1, np.where(vs < -THR, -1, 0))
+    Dideal = ideal_code(vs)
     ideal = vs * (1 + ratio) - ratio * D * VREF
     err = vod - ideal
     cm = voc - VCM
@@ -259,15 +280,14 @@ def main():
                                                              vod[i], ideal[i], err[i] * 1e3, cm[i] * 1e3))
 
     tg = np.array(tags)
-    scored = (tg == 'P') | (tg == 'B')
+    scored = tg == 'B'
+    ramp_checks(vs[scored])
     fig = {}
     worst = region_worst(err, D, scored)
     fig['residue_err_m1_mv'] = worst[-1] * 1e3
     fig['residue_err_0_mv'] = worst[0] * 1e3
     fig['residue_err_p1_mv'] = worst[1] * 1e3
     fig['residue_error_mv'] = max(worst.values()) * 1e3
-    fig['residue_err_prestep_mv'] = np.max(np.abs(err[tg == 'P'])) * 1e3
-    fig['residue_err_passb_mv'] = np.max(np.abs(err[tg == 'B'])) * 1e3
     fig['cm_error_mv'] = np.max(np.abs(cm[scored])) * 1e3
     fig['code_errors'] = int(np.sum(D[scored] != Dideal[scored]))
 
@@ -292,7 +312,7 @@ def main():
         print('stage_post: output CM never settled within 5 mV of vcm; warmup_conversions not printed',
               file=sys.stderr)
 
-    # power over whole conversion cycles of the ramp part (passes A and B)
+    # power over whole conversion cycles of the ramp
     t0, t1 = nw * T, (nw + nb) * T
     m = (t >= t0) & (t <= t1)
     tt = np.concatenate(([t0], t[m], [t1]))
@@ -327,7 +347,7 @@ def main():
     fig['cs_cf_drawn'] = ratio
 
     order = ['residue_error_mv', 'residue_err_m1_mv', 'residue_err_0_mv', 'residue_err_p1_mv',
-             'residue_err_prestep_mv', 'residue_err_passb_mv', 'power_mw', 'cm_error_mv',
+             'power_mw', 'cm_error_mv',
              'warmup_conversions', 'code_errors', 'sel_latency_ns', 'sel_max_high',
              'sel_overlap_ns', 'dac_conflict_ns', 'sine_sndr_db', 'sine_sfdr_db', 'sine_input_sndr_db',
              'sine_residue_err_mv', 'sine_code_errors',

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -143,15 +144,44 @@ class StageRecord(unittest.TestCase):
         self.assertAlmostEqual(fig['residue_error_mv'], 0.30, places=4)
         self.assertAlmostEqual(fig['residue_err_m1_mv'], 0.30, places=4)
 
-    def test_pre_steps_are_scored(self):
+    def test_full_scale_levels_are_scored(self):
         folder, plan = self.case()
-        pre = [i for i, (v, t) in enumerate(plan) if t == 'P' and v > 0][0]
-        make_cases.stage_case(folder, errors={pre: 0.33e-3, self.index(plan, 'B', 0)[0]: 0.1e-3})
+        first, second = plan.index((-0.4, 'B')), plan.index((0.4, 'B'))
+        self.assertEqual(second, first + 1)
+        for a, b in ((0.33e-3, -0.12e-3), (-0.12e-3, 0.33e-3)):
+            make_cases.stage_case(folder, errors={first: a, second: b})
+            rc, fig = run_post(folder)
+            self.assertEqual(rc, 0)
+            self.assertAlmostEqual(fig['residue_error_mv'], 0.33, places=4)
+            self.assertAlmostEqual(fig['residue_err_m1_mv'], abs(a) * 1e3, places=4)
+            self.assertAlmostEqual(fig['residue_err_p1_mv'], abs(b) * 1e3, places=4)
+
+    def test_levels_swapped_fail(self):
+        for levels in ((0.08, -0.24, -0.08, 0.24, -0.4, 0.4), (-0.24, 0.08, -0.08, -0.4, 0.24, 0.4)):
+            folder, _ = self.case(levels=levels)
+            rc, fig = run_post(folder)
+            self.assertNotEqual(rc, 0)
+            self.assertEqual(fig, {})
+
+    def test_no_full_scale_ending_fails(self):
+        folder, _ = self.case(levels=(-0.24, 0.08, -0.4, 0.4, -0.08, 0.24))
+        rc, fig = run_post(folder)
+        self.assertNotEqual(rc, 0)
+        folder, _ = self.case(levels=(0.24, -0.08, 0.08, -0.24, 0.4, -0.4))
         rc, fig = run_post(folder)
         self.assertEqual(rc, 0)
-        self.assertAlmostEqual(fig['residue_error_mv'], 0.33, places=4)
-        self.assertAlmostEqual(fig['residue_err_prestep_mv'], 0.33, places=4)
-        self.assertAlmostEqual(fig['residue_err_passb_mv'], 0.10, places=4)
+
+    def test_missing_level_fails(self):
+        folder, _ = self.case(levels=(-0.4, 0.4, -0.24, 0.08, -0.08, 0.2))
+        rc, fig = run_post(folder)
+        self.assertNotEqual(rc, 0)
+        self.assertEqual(fig, {})
+
+    def test_plain_ramp_deck_fails(self):
+        folder, _ = self.case(far=0)
+        rc, fig = run_post(folder)
+        self.assertNotEqual(rc, 0)
+        self.assertEqual(fig, {})
 
     def test_input_from_the_source_not_the_pins(self):
         folder, plan = self.case(pin_kick=3e-3)
@@ -245,6 +275,33 @@ class StageRecord(unittest.TestCase):
         rc, fig = run_post(folder)
         self.assertNotEqual(rc, 0)
         self.assertEqual(fig, {})
+
+
+class CommittedDeck(unittest.TestCase):
+    def levels(self):
+        """The ramp level each scored conversion of benches/stage.sp samples, from its PWL."""
+        with open(os.path.join(ROOT, 'benches', 'stage.sp')) as f:
+            text = f.read()
+        par = stage_post.deck_params(text.splitlines())
+        nw, nb = int(par['seq_nw']), int(par['seq_nb'])
+        moves = {int(n): float(v) for n, v in
+                 re.findall(r'\{\((\d+)-0\.25\)\*tc\} \S+ \{\(\d+-0\.25\)\*tc\+1n\} (\S+)', text)}
+        level, out = 0.0, []
+        for n in range(nw + nb):
+            level = moves.get(n, level)
+            out.append(level)
+        return np.array(out[nw:])
+
+    def test_ramp_in_far_order(self):
+        levels = self.levels()
+        self.assertEqual(len(levels), 64)
+        stage_post.ramp_checks(levels)
+
+    def test_swapped_pair_caught(self):
+        levels = self.levels()
+        levels[[10, 11]] = levels[[11, 10]]
+        with self.assertRaises(SystemExit):
+            stage_post.ramp_checks(levels)
 
 
 if __name__ == '__main__':

@@ -36,10 +36,11 @@ def write_table(path, names, rows):
 
 
 def stage_case(folder, errors=None, spurs=((3, -60.0), (5, -70.0)), fclk=25e6, vddd=1.2,
-               power_w=0.8e-3, levels=(-0.35, -0.2, -0.05, 0.05, 0.2, 0.35), drop=None,
-               pin_kick=0.0, sine=True, caps_beside=False):
-    """A stage bench record: two warm-up conversions, each level after its opposite-extreme
-    pre-step, a sine lead-in and 32 sine conversions of 13 cycles.
+               power_w=0.8e-3, levels=(-0.24, 0.08, -0.08, 0.24, -0.4, 0.4), drop=None,
+               pin_kick=0.0, sine=True, caps_beside=False, far=1):
+    """A stage bench record: two warm-up conversions, a six-level ramp from -0.4 to 0.4 V in far
+    order (residues -0.08, 0.16, -0.16, 0.08, -0.4, 0.4), a sine lead-in and 32 sine conversions
+    of 13 cycles.
 
     errors: {conversion index: residue error in V}, planted on top of the ideal residue.
     spurs: (harmonic, dBc) tones added to the reconstructed sine output.
@@ -52,19 +53,17 @@ def stage_case(folder, errors=None, spurs=((3, -60.0), (5, -70.0)), fclk=25e6, v
     T = 1 / fclk
     nw, ns, cycles, amp, phase = 2, 32, 13, 0.4 * 10 ** (-0.1 / 20), 0.3
     plan = [(0.0, 'W')] * nw
-    for v in levels:
-        ideal = 2 * v - code_of(v) * VREF
-        plan += [(-0.4 if ideal > 0 else 0.4, 'P'), (v, 'B')]
+    plan += [(v, 'B') for v in levels]
     theta = [2 * math.pi * cycles * (m - 1) / ns + phase for m in range(ns + 1)]
     for m, th in enumerate(theta if sine else []):
         plan.append((amp * math.sin(th), 'L' if m == 0 else 'S'))
-    nb = sum(1 for _, tag in plan if tag in 'PB')
+    nb = sum(1 for _, tag in plan if tag == 'B')
     with open(os.path.join(folder, 'run.sp'), 'w') as f:
         f.write('* synthetic stage record\n.lib %s cap_typ\n' % CAPLIB)
         f.write('.param fclk=25e6\n.param vdd=1.2 vddd=1.2\n')
         f.write('.param seq_nw=%d seq_nb=%d seq_nl=1 seq_ns=%d seq_sine_cycles=%d\n'
                 % (nw, nb, ns, cycles))
-        f.write('.param seq_sine_fmax=30e6\n')
+        f.write('.param seq_sine_fmax=30e6 seq_far=%d\n' % far)
         if caps_beside:
             f.write('.include cells.spice\n')
             with open(os.path.join(folder, 'cells.spice'), 'w') as cells:

@@ -215,12 +215,15 @@ co-simulated logic and the wire loads of the nets between them.
    budget still closes because the closed-loop tau is about 1.1 ns at slow, not the 2 ns the
    plan allowed. A latch that is transparent while p2 is low (so the decode settles before p2
    rises) is the next issue's candidate; the row `select_latency` stays pending until then.
-4. **The stage bench runs 165 conversions** (R16): 4 warm-up conversions at Vs = 0, the 64
-   ramp levels each after a conversion at the opposite residue extreme, all 128 scored, and a
-   continuous coherent sine of 13 cycles in 32 conversions (fin = 13/32 fclk, -0.1 dBFS) from
-   the 50 ohm source after one lead-in conversion (R11). The plain ramp that ran ahead of the
-   pre-stepped one in the first cut (230 conversions) was dropped: its 64 levels are the same
-   levels after a smaller step, and its two end levels are the pre-steps, which are now scored.
+4. **The stage bench runs 101 conversions** (R16, R31): 4 warm-up conversions at Vs = 0, the
+   64 ramp levels, all scored, and a continuous coherent sine of 13 cycles in 32 conversions
+   (fin = 13/32 fclk, -0.1 dBFS) from the 50 ohm source after one lead-in conversion (R11). Each
+   level follows one whose residue has the opposite sign, the largest residues alternating with
+   the smallest, so the load holds a far residue without a pre-step of its own (the 165
+   conversions of the pre-stepped plan scored the same levels after the opposite extreme). The
+   ramp ends with -0.4 V and then +0.4 V at every rate: the first sees a full-scale input move
+   through its amplify phase, the second follows the other residue extreme and sees the sine
+   take over through its amplify phase (R30).
    The deck runs at reltol = 1e-3 with forced time points every 0.01 T through the sine (a
    1 ns step alone left a numerical floor near -80 dBc a bin). The post takes Vs from the
    bench's source behind the 50 ohm, the applied input (doc/failures.md, the fast corner's
