@@ -10,6 +10,9 @@
 * less time.
 * A conversion from the operating point, with no conversion before it, put a threshold 1.35 mV
 * off, so every judged conversion follows one of the other code.
+* reltol = 1e-3 (the configuration's 1e-4 elsewhere): against 1e-4 at slow, two mismatch
+* samples, the thresholds agreed within 0.8 mV (two search steps) and the power within 2.6 %,
+* with 43 % fewer time points.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -42,7 +45,7 @@ Cw_outl outl 0 8f
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-3
 save v(outh) v(outl) v(clk) tpn vddn vdda vrefp vrefn i(vdda) i(vrp) i(vrn)
 op
 let tper = v(tpn)
