@@ -1,5 +1,5 @@
 * comparator: both thresholds with the real ladder and 50 ohm source, both latches strobing
-* An 8-step binary search (0.4 mV) runs three conversions a step (dl, dh, dl), so each threshold
+* A 7-step binary search (0.8 mV) runs three conversions a step (dl, dh, dl), so each threshold
 * is judged after a conversion of the other code while the other latch regenerates with about
 * 200 mV, and sees its kickback. The search
 * spans 51.2 mV about each nominal threshold: a threshold further out reads at the bracket's end,
@@ -11,8 +11,9 @@
 * A conversion from the operating point, with no conversion before it, put a threshold 1.35 mV
 * off, so every judged conversion follows one of the other code.
 * reltol = 1e-3 (the configuration's 1e-4 elsewhere): against 1e-4 at slow, two mismatch
-* samples, the thresholds agreed within 0.8 mV (two search steps) and the power within 2.6 %,
-* with 43 % fewer time points.
+* samples, the thresholds agreed within 0.8 mV (two of the 0.4 mV steps) and the power within
+* 2.6 %, with 43 % fewer time points. Seven steps in place of eight: the same two samples'
+* errors read 10.0 and 14.8 mV against 10.2 and 15.0, for 13 % fewer points.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -70,7 +71,7 @@ set hil = -0.0488
 set nok = 0
 let it = 0
 set it_s = 0
-repeat 8
+repeat 7
   destroy all
   let loh = $loh
   let hih = $hih

@@ -57,7 +57,9 @@ Xln1 ln1 seln_en 0 vddd vddd 0 sg13g2_o21ai_1
 Xln2 ln2 seln_en vddd vddd 0 sg13g2_and2_2
 Xln3 ln3 vddd seln_en vddd 0 sg13g2_nand2_2
 
-.tran 20p {4*tc}
+* Steps up to 0.1 ns between edges: against a 20 ps step at slow_cold the margin reads 59.5
+* against 57.5 ps and the latency 0.354 against 0.353 ns, at 28 % of the time points.
+.tran 20p {4*tc} 0 0.1n
 .save v(p2) v(p2i) v(selp) v(selz) v(seln) v(selp_en) v(selz_en) v(seln_en)
 
 * conversion 1: -1 to +1 with outh 10 mV over its threshold

@@ -136,7 +136,9 @@ set fig_ron_dacp_ohm = $&ron_dacp_ohm
 set fig_ron_dacn_ohm = $&ron_dacn_ohm
 delete all
 save allv
-tran 5p $tstop_s 0 20p
+* Steps up to 0.1 ns between edges: against 20 ps at fast every Ron agrees within 0.01 ohm and
+* every terminal peak within 3 mV (1.5334 against 1.5303 V), at 29 % of the time points.
+tran 5p $tstop_s 0 0.1n
 let rbot = 0
 let rbotf = 0
 let rcf = 0
