@@ -12,5 +12,5 @@ Xmain inp inn outp outn cmi vcmi ibias cgn_p cgn_n cgp_p cgp_n fnp fnn fpp fpn
 + vbn vbp vbcn vbcp vfnref vfpref vdda vss ota_main
 Xbn fnp fnn bno_p bno_n vfnref vbn vbp vbcn vbcp vdda vss boost_n
 Xbp fpp fpn bpo_p bpo_n vfpref vbn vbp vbcn vbcp vdda vss boost_p
-Xcm outp outn cmo vbn p1 vss cmfb
+Xcm outp outn cmo vbn p1 vdda vss cmfb
 .ends ota_core

@@ -62,7 +62,10 @@ DEVICES = {
     "bp.MC2": ("n", 2.4, 0.3, 1, "bpo_n", "vbcn", "bp.bnn"),
     "bp.MS1": ("n", 6, 1, 1, "bp.bnp", "vbn", "vss"),
     "bp.MS2": ("n", 6, 1, 1, "bp.bnn", "vbn", "vss"),
-    "cm.Mr": ("n", 0.5, 0.13, 1, "cmo", "p1", "vbn"),
+    "cm.Mr": ("n", 3, 0.13, 1, "cmo", "p1", "vbn"),
+    "cm.Md": ("n", 2, 0.13, 1, "cmo", "p1b", "cmo"),
+    "cm.Mip": ("p", 1, 0.13, 1, "p1b", "p1", "vdda"),
+    "cm.Min": ("n", 0.5, 0.13, 1, "p1b", "p1", "vss"),
 }
 
 # cap_cmim: (side um, top plate, bottom plate)
@@ -94,14 +97,14 @@ sinks = ["-"] + mirrored("Mspf Msnf Mspc Msnf Mspf Msnc Mspf Msnf Mspc Msnf Mspf
 quad = "- M1 M1 M1 M2 M2 M2 -".split()
 sources = ["-"] + mirrored(("Mt Mpp Mt Mpn " * 4).split()) + ["-"]
 ROWS = [
-    ("n", "- MN1 MN0 MN2 - MNb - MNc MNc MNc MNc - MNrc - cm.Mr - MNr MNr MNr -".split()),
+    ("n", "- MN1 MN0 MN2 - MNb - MNc MNc MNc MNc - MNrc cm.Md cm.Mr cm.Min - MNr MNr MNr -".split()),
     ("n", sinks),
     ("n", swapped(sinks)),
     ("n", "- bn.MC1 bn.MS1 bn.MS2 bn.MS1 -".split() + "Mcnp Mcnn Mcnn Mcnp".split() * 5
      + "- bn.MS2 bn.MS1 bn.MS2 bn.MC2 -".split()),
     ("p", "- MP3i - bn.MR bn.M1 bn.M2".split() + quad + "bn.M2 bn.M1 bn.MR - MPb -".split()),
     ("p", "- bn.MD1 MP4 MP1 MP3 bn.MP1 bp.MP1 bn.MT bn.MT".split() + swapped(quad)
-     + "bn.MT bn.MT bp.MP2 bn.MP2 MP3t MP5 - bn.MD2 -".split()),
+     + "bn.MT bn.MT bp.MP2 bn.MP2 MP3t MP5 cm.Mip bn.MD2 -".split()),
     ("p", sources),
     ("p", "- bp.MD1 MP1c -".split() + "Mcpp Mcpn Mcpn Mcpp".split() * 5 + "- MP3c bp.MD2 -".split()),
     ("n", ("- bp.MC1 bp.MS1 bp.MT bp.MT - bp.MR bp.M1 bp.M2 bp.M2 bp.M1 bp.MR - "
@@ -119,8 +122,11 @@ TRUNKS = [
     ("vss", "vdda"), ("fpp", "fpn"), ("vdda", "vss"), ("cgn_p", "cgn_n"), ("vss", "vdda"),
     ("cgp_p", "cgp_n"), ("vdda", "vss"), ("bno_p", "bno_n"), ("vss", "vdda"), ("bpo_p", "bpo_n"),
     ("vdda", "vss"), ("vbp", "vbn"), ("vbcn", "vbcp"), ("vfnref", "vfpref"), ("tail", "vcmi"),
-    ("ibias", "p1"), ("bn.bfn", "bn.bfp"), ("cmo", "cmi"), ("bp.bfn", "bp.bfp"), ("bn.bt", "bp.bt"),
+    ("ibias", "vss"), ("bn.bfn", "bn.bfp"), ("cmo", "cmi"), ("bp.bfn", "bp.bfp"), ("bn.bt", "bp.bt"),
     ("bp.bnp", "bp.bnn"), ("t3", "p3"), ("bn.bpp", "bn.bpn"),
+    # The refresh clocks stand at the edge beside the CMFB devices: run along cmo or vcmi, their
+    # edges moved the output CM by 15 mV.
+    ("vss", "vdda"), ("vdda", "p1"), ("vss", "p1b"),
 ]
 PORTS = ("inp inn outp outn ibias p1 vcmi cmo cmi bno_p bno_n cgn_p cgn_n bpo_p bpo_n "
          "cgp_p cgp_n vdda vss").split()

@@ -184,7 +184,7 @@ both valid from `clk` rising (the strobe, the inverse of p1e) until `clk` falls.
 Leaf ports (each file's header says what each pin is): `ota_main inp inn outp outn cmi vcmi
 ibias cgn_p cgn_n cgp_p cgp_n fnp fnn fpp fpn vbn vbp vbcn vbcp vfnref vfpref vdda vss`;
 `boost_n fnp fnn bop bon vfnref vbn vbp vbcn vbcp vdda vss` (and `boost_p` alike with `fpp fpn`
-and `vfpref`); `cmfb outp outn cmo vbn p1 vss`. The drawn leaves are `ota_core`, `mdac` and
+and `vfpref`); `cmfb outp outn cmo vbn p1 vdda vss`. The drawn leaves are `ota_core`, `mdac` and
 `comparators`; `stage.spice` holds their instances, the kit clock buffers, `dac_drivers`, the
 co-simulated logic and the wire loads of the nets between them.
 
@@ -317,3 +317,14 @@ co-simulated logic and the wire loads of the nets between them.
     (`seq_sine_fmax`), since the SFDR row is at 25 MS/s, and forces time points 0.02 T apart
     through it. The AC benches hold the side array's top plates on vcmi, without which their
     operating point failed at slow_cold and took 15 minutes to fail.
+15. **The CMFB refresh switch is 3u/0.13u with a dummy on the inverted p1** (R29). At
+    40 MS/s the 0.5u switch (about 7 kohm on the 1.3 pF control node) left cmo 3 mV under vbn
+    at the end of p1, after the p1 start had moved the outputs by up to 90 mV. The sense caps
+    kept that error, and the CM loop took the outputs to about 20 mV above vcm in p2, crossing
+    vcm late in the phase (17.9 mV at the read instant at slow_cold). The wider switch leaves
+    0.3 mV, and a 2u dummy on cmo, driven by an inverter in the core, takes back the switch's
+    charge at p1 fall and the p1 wire's coupling onto cmo. The CM loop itself is unchanged
+    (89 deg, 28 MHz at slow_cold). At 40 MS/s the read-instant CM is then 4.96 mV at slow_cold
+    and 8.56 mV at slow. What is left at slow is a static CM current error of the core against
+    its replica (3.8 mV on the reset switches in p1 at 40 MS/s, 1.5 mV at 25 MS/s), which p2
+    multiplies by about 3 through 1/(gm(cmi)·k).
