@@ -224,7 +224,7 @@ co-simulated logic and the wire loads of the nets between them.
    ramp ends with -0.4 V and then +0.4 V at every rate: the first sees a full-scale input move
    through its amplify phase, the second follows the other residue extreme and sees the sine
    take over through its amplify phase (R30).
-   The deck runs at reltol = 1e-3 with forced time points every 0.01 T through the sine (a
+   The deck runs at reltol = 1e-3 with forced time points every 0.02 T through the sine (a
    1 ns step alone left a numerical floor near -80 dBc a bin). The post takes Vs from the
    bench's source behind the 50 ohm, the applied input (doc/failures.md, the fast corner's
    residue).

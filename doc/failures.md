@@ -362,3 +362,43 @@ named, from the runs named in the README's table unless said otherwise.
   trim finger on each Cs unit for the ratio: vinp to voutp 0.03 fF, to p2b 0.03 fF, bfp
   41.5 fF, and 0.119 mV. The 2.05 fF left from vinp to bfp is the Cf sampling switch's own
   source and drain strips, which a lone 16 um switch extracts as 2.30 fF.
+- **The inputs' own coupling to the Cf plate, once cancelled, still left 0.02 mV** (R30).
+  Symptom: with a Metal4/Metal3 line from each input beside the other side's Cf plate trunk,
+  matched to the plate and output within 0.002 fF, the slow 40 MS/s stage read 0.404 mV, not
+  the 0.394 mV of the trial with the couplings deleted. Cause: the output switch's boot-gate
+  nets follow the output in p2 and carried another 0.58 fF from the own input, and the first
+  lines ran beside the boost-cap bottom-plate track (+0.28 fF on p, +0.16 fF on n). Fix: the
+  lines leave their trunks clear of that track, the drop is longer, and the figure
+  `cf_input_diff_ff` counts the boot-gate nets too: 0.0005 fF left and 0.382 mV (old core).
+- **The cancelling lines loaded one input 3.3 fF more than the other.** Cause: the upper line
+  ran 0.58 um from the vss bus. Fix: the lines at y = 79.2 and 79.8 um, 63.6 and 63.2 fF.
+
+## Common-mode loop at 40 MS/s (R29)
+
+- **The output CM read 17.9 mV at slow_cold, 40 MS/s.** Cause: the 0.5u refresh switch (about
+  7 kohm on the 1.3 pF control node) left cmo 3 mV under vbn at the end of the 12 ns p1, after
+  the p1 start had kicked the outputs' CM by up to +84 mV; the sense caps stored it, and p2
+  balanced near +20 mV. The kick at p2's start (-30 to -50 mV, mostly the p1 bottom-plate
+  switches' charge on the Cf plate) is recovered with a 4.5 ns time constant and is the smaller
+  part. Fix: a 3u refresh switch (0.3 mV left) with a 2u dummy on an inverted p1 from an
+  inverter in the core: 4.96 mV.
+- **Control sinks at L = 0.5 um put the output CM at +220 mV** (trial). Cause: at L = 0.5 um the
+  kit's NMOS carries 0.2 to 0.55 of the L = 1 um current at the same W/L, so the replica no
+  longer matched. Not used: shorter control sinks need a replica of their own.
+- **The first redraw with the dummy read -7 to -19 mV** (15.85 mV at slow_cold, 40 MS/s).
+  Cause: the p1b track ran beside cmo in a source/drain band (4.5 fF) and the p1 trunk beside
+  vcmi (6.8 fF). Fix: p1 and p1b trunks at the core's edge beside the CMFB devices, vss beside
+  vcmi: cmo to p1b 0.025 fF, cmo to p1 0.12 fF, vcmi to p1 0.3 fF.
+- **A half-width dummy left +1.6 mV at 40 MS/s on the drawn core.** Cause: the p1 wire's
+  0.12 fF onto cmo and the real inverter's edge. Fix: a 2u dummy.
+
+## Benches and their cost (R31)
+
+- **The stage post refused runs of its own old deck.** Cause: signoff runs the post from the
+  working tree when the run ends, and the post had been changed while the run was in flight.
+  The runs were scored with the committed post by hand; a post is never changed while its bench
+  runs.
+- **The first far-order ramp hid the input-moving case.** Symptom: opening the ramp with -0.4 V
+  and +0.4 V put the 40 MS/s worst on a mid level (0.056 mV). Cause: the last ramp level, whose
+  amplify phase sees the sine take over, had become a small-residue level. Fix: the full-scale
+  pair ends the ramp, as in the pre-stepped plan, and the post checks it.
