@@ -331,3 +331,23 @@ co-simulated logic and the wire loads of the nets between them.
     and 8.56 mV at slow. What is left at slow is a static CM current error of the core against
     its replica (3.8 mV on the reset switches in p1 at 40 MS/s, 1.5 mV at 25 MS/s), which p2
     multiplies by about 3 through 1/(gm(cmi)·k).
+16. **Each input also runs beside the other side's Cf plate trunk** (R30). Each input couples
+    2.05 fF to its own Cf bottom plate through the Cf sampling switch's alternating
+    source/drain strips, and 0.58 fF more to the output switch's boot-gate nets, all of which
+    follow the output in p2. A Metal4 line from each input drops on Metal3 beside the other
+    side's Cf plate trunk, matched from the extraction, so an input that moves through the
+    amplify phase reaches both outputs alike. The own-less-other coupling reads 0.0005 fF
+    (`cf_input_coupling_diff`, 0.1 fF, in `signoff/mdac.toml`); each input carries 63.6 fF in
+    place of 27.1 fF, 16.2 fF of it between the two inputs, which the 50 ohm source drives in
+    3 ps. A dummy switch was not used: it would put 8 to 10 fF of junction on the plate, which
+    is on the output in p2.
+17. **CI's cost is counted in transient time points** (R31). `.ci/bench_points.py` prints each
+    bench's runs, time points (the data rows of its ngspice logs) and minutes, the sums and the
+    whole-stage benches' subtotal against the budgets of step 5; a run without a readable count
+    fails CI, a count over a budget stands in `signoff/pending`. Points were taken out where
+    they bought nothing, each against the finer run: the stage ramp in far order without
+    pre-steps (101 conversions in place of 165 at 25 MS/s), the comparator search at
+    reltol 1e-3 and in seven steps (0.8 mV), select_timing and switches with steps up to 0.1 ns
+    between edges. A largest step of 0.8 ns through the whole stage run in place of the sine's
+    forced points cost 12 dB of the sine's SNDR (76.6 against 88.7 dB at typical) and was not
+    used.
