@@ -392,6 +392,32 @@ named, from the runs named in the README's table unless said otherwise.
 - **A half-width dummy left +1.6 mV at 40 MS/s on the drawn core.** Cause: the p1 wire's
   0.12 fF onto cmo and the real inverter's edge. Fix: a 2u dummy.
 
+- **What is left at slow, 40 MS/s is a static CM current error** (7.40 mV at the read
+  instant on the whole extraction). Cause: boost_n's sinks (on vbn, drains at bfn) do not copy
+  the replica, because the replica cascode MNrc, whose drain is vbn, runs at a Vds of 54 mV at
+  slow and 40 MS/s (157 mV at slow_cold, 25 MS/s), in triode. bfn - vfnref spreads from -23 to
+  +24 mV over the corners and rates, and the booster's weak CM transconductance (about a third
+  of one input device's gm) holds fn 19.9 mV under vfnref at slow, 40 MS/s (+4.5 mV at
+  slow_cold, 25 MS/s). The sinks' gds turns each mV of fn error into 0.13 to 0.15 mV of cmi
+  offset in p2, which the direct refresh divides by k (about 0.23): 3.8 mV on the reset
+  switches in p1 and 7 to 10 mV at the read instant (schematic operating points).
+- **boost_n's cascodes at the replica cascode's length made it worse** (attempt, schematic).
+  MC1/MC2 at 3u/0.5u, MNrc's L and density: bfn - vfnref +7 to +49 mV, cmi offset up to 3.5 mV
+  at slow, 40 MS/s. Cause: MNrc sits in triode, so a saturated device of its geometry has
+  another Vgs. Reverted.
+- **A cascode bias branch of boost_n's own was too fragile** (attempt, schematic). With MPb,
+  MCb and MSb making MC1/MC2's gate and MR at 8u, the fn spread narrowed from 24 to 12 mV and
+  the short slow 40 MS/s stage read -4.5 to -7.2 mV at the read instant, still past 5 mV, while
+  fast at 25 MS/s got worse (cmi offset 0.79 to 1.85 mV); 8 % off in MSb moved fn by 35 mV,
+  because the replica node works near the triode edge. Rejected.
+- **A switched-capacitor CMFB that keeps its charge did not start** (attempt, schematic). 75 fF
+  sense caps and two 75 fF switched caps: from the bench's operating point the output CM
+  started at +430 mV and was still +295 mV after 16 conversions, because a saturated loop moves
+  cmo only by charge sharing, about 12 % a conversion against the 1 pF of cmi gate; started
+  with cmo on vbn it settled at +78 mV (switch charge and p1b feedthrough onto the floating
+  cmo, not confirmed). Rejected: it needs a much smaller control-node capacitance or a start-up
+  aid, and dummies.
+
 ## Benches and their cost (R31)
 
 - **The stage post refused runs of its own old deck.** Cause: signoff runs the post from the
