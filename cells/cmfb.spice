@@ -15,9 +15,10 @@ XCcn cmo outn cap_cmim w=9.95u l=9.95u
 * sense caps turned into 15 mV of output CM.
 XMr cmo p1 vbn vss sg13_lv_nmos w=3u l=0.13u
 * The switch's charge at p1 fall would move the output CM by q/(2 Cc), 5 mV at this width, so a
-* dummy on cmo takes it back from the inverted clock. 2u rather than half of XMr, since it also
-* takes back the 0.12 fF of the drawn p1 wire onto cmo (1.6 mV of output CM at 40 MS/s).
-XMd cmo p1b cmo vss sg13_lv_nmos w=2u l=0.13u
+* dummy on cmo takes it back from the inverted clock. Its width centres what is left: the core's
+* static CM current error puts the read-instant CM at about +2.8 mV at slow and -5.1 mV at
+* slow_cold (25 MS/s, 2u), and each 0.5u moves every corner by about -1.6 mV, so 1.6u.
+XMd cmo p1b cmo vss sg13_lv_nmos w=1.6u l=0.13u
 XMip p1b p1 vdda vdda sg13_lv_pmos w=1u l=0.13u
 XMin p1b p1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends cmfb

@@ -63,7 +63,7 @@ DEVICES = {
     "bp.MS1": ("n", 6, 1, 1, "bp.bnp", "vbn", "vss"),
     "bp.MS2": ("n", 6, 1, 1, "bp.bnn", "vbn", "vss"),
     "cm.Mr": ("n", 3, 0.13, 1, "cmo", "p1", "vbn"),
-    "cm.Md": ("n", 2, 0.13, 1, "cmo", "p1b", "cmo"),
+    "cm.Md": ("n", 1.6, 0.13, 1, "cmo", "p1b", "cmo"),
     "cm.Mip": ("p", 1, 0.13, 1, "p1b", "p1", "vdda"),
     "cm.Min": ("n", 0.5, 0.13, 1, "p1b", "p1", "vss"),
 }
