@@ -37,6 +37,19 @@ def data_rows(path):
     return total
 
 
+def wrapper(folder, files):
+    """True for a planted fault's sign-off of its patched copy, whose own runs lie below it."""
+    if 'run.log.cmd' not in files:
+        return False
+    with open(os.path.join(folder, 'run.log.cmd'), errors='replace') as f:
+        command = f.read()
+    if re.search(r'\bngspice\b', command):
+        return False
+    if re.search(r'\bsignoff run\b', command):
+        return True
+    raise CountError('%s: run.log.cmd runs neither ngspice nor signoff run' % folder)
+
+
 def spice_logs(folder, files):
     """The ngspice logs of one run folder."""
     if 'run.log.cmd' in files:
@@ -73,6 +86,8 @@ def collect(tops):
             raise CountError('%s: no such folder' % top)
         for folder, _, files in os.walk(top):
             if 'run.log.cmd' not in files and 'command.log.cmd' not in files:
+                continue
+            if wrapper(folder, files):
                 continue
             points = sum(data_rows(path) for path in spice_logs(folder, files))
             times = [os.lstat(os.path.join(folder, f)).st_mtime for f in files]

@@ -71,6 +71,18 @@ def finish(process, log, needed=(), marker=None):
     return check(text, rc, needed, marker, log)
 
 
+# The Monte-Carlo search stops at 0.8 mV; the model's nominal thresholds take one step more.
+SEARCH_STEPS = 8
+
+
+def finer_search(deck, steps=SEARCH_STEPS):
+    """The comparator deck with its binary search run for the given number of steps."""
+    found = re.findall(r'(?m)^repeat \d+$', deck)
+    if len(found) != 1:
+        raise FitError('the comparator deck has %d search loops, not one' % len(found))
+    return re.sub(r'(?m)^repeat \d+$', 'repeat %d' % steps, deck)
+
+
 COMPARATOR_EXTRA = [
     'let bracket_high = 1000*($hih - $loh)',
     'let bracket_low = 1000*($hil - $lol)',
@@ -92,6 +104,8 @@ def run_blocks(folder, header, netlist):
         extra = {'comparator': COMPARATOR_EXTRA, 'ota_loop': LOOP_EXTRA}.get(bench, ())
         cut = LOOP_CUT if bench == 'ota_loop' else None
         deck = rewrite(os.path.join(ROOT, 'benches', bench + '.sp'), header, netlist, extra, cut)
+        if bench == 'comparator':
+            deck = finer_search(deck)
         process, log = start(deck, folder, 'block_' + bench)
         found[bench] = finish(process, log, NEEDED[bench])
     return found

@@ -4,8 +4,9 @@ Design review
 The findings of the plan's review (R1 to R10), of the second reading of the plan (cases 1 and
 2), of the review of the first cut (R11 to R16), of the revised plan (R17 to R20), of the
 crossed corners, of the logic and its flow, and of the plan's steps 4 and 5 and the landed
-stage (R21 to R28, of which R22 to R26 belong to the modes and are not built yet), each with its
-failing case, severity, fix and the test or run that covers it.
+stage (R21 to R28, of which R22 to R26 belong to the modes and are not built yet), and of the
+40 MS/s margin and the sign-off's cost (R29 to R31), each with its failing case, severity, fix
+and the test or run that covers it.
 Figures come from the run named in the last column. Up to the row "40 MS/s DAC overlap", "CI" is
 the CI run of commit 31c09f0 (``make test`` in a clean clone), in which the OTA core is extracted
 (capacitance) and everything else is schematic. From R21 on, "CI" is the CI run of the commit
@@ -315,6 +316,46 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
      - Input trunks outermost beside a vss trunk, bottom plates along the gaps under grounded
        Metal5 (doc/failures.md); 2.05 fF stays inside the Cf sampling switch itself.
      - ``stage`` on the whole extraction.
-     - CI: worst residue 0.087 to 0.139 mV over the corners at 25 MS/s (0.119 mV at typical);
-       at 40 MS/s and slow 0.446 mV against the stretch row's 0.39 mV, pending.
-
+     - CI of commit d9432b9: worst residue 0.087 to 0.139 mV over the corners at 25 MS/s
+       (0.119 mV at typical); at 40 MS/s and slow 0.446 mV against the stretch row's 0.39 mV.
+       The coupling left inside the switch is R30.
+   * - R29
+     - slow and slow_cold, 40 MS/s: the output CM at the read instant reads 13.8 and 17.9 mV
+       (5 mV budget, then checked at 25 MS/s only); it falls to about -28 mV after p2 rises and
+       is still rising at the read instant, and the +-0.4 V residues follow it by 0.03 to
+       0.037 mV a mV.
+     - medium
+     - The CMFB's refresh switch 3u/0.13u with a 1.6u dummy on an inverted p1 from an inverter
+       in the core (the 0.5u switch left cmo 3 mV off vbn at the end of the 40 MS/s p1, which
+       the sense caps stored); the core redrawn with p1 and p1b away from cmo and vcmi. What is
+       left is a static CM current error of the core against its replica (boost_n holds the
+       folding nodes up to 20 mV off vfnref, of opposite sign at slow and slow_cold); the
+       dummy's width centres slow and slow_cold at 25 MS/s. Two more attempts on boost_n and a
+       switched-capacitor CMFB were rejected (doc/failures.md).
+     - ``stage`` (rows ``output_cm_error`` at 25 MS/s and ``output_cm_error_40ms``, every
+       corner, on the whole extraction); ``cm_loop`` at both rates.
+     - CI: @R29@
+   * - R30
+     - slow, 40 MS/s, the last ramp level, whose amplify phase sees the input move: each input
+       couples 2.05 fF to its own Cf bottom plate inside the Cf sampling switch (and 0.58 fF to
+       the output switch's boot-gate nets), which follow the output in p2; 0.446 mV against the
+       stretch row's 0.39 mV.
+     - low
+     - A Metal4/Metal3 line from each input beside the other side's Cf plate trunk, matched from
+       the extraction, so a moving input reaches both outputs alike (no device added); the
+       stage bench's ramp ends with a full-scale step and the sine taking over in the last
+       level's amplify phase at both rates.
+     - ``mdac_coupling`` (``cf_input_coupling_diff`` in ``signoff/mdac.toml``, 0.1 fF);
+       ``stage`` at 25 and 40 MS/s (the post checks the ramp's closing pair).
+     - @R30@
+   * - R31
+     - The same commit's CI summed 198 bench minutes on one machine and 128 on another; the
+       whole-stage transients take about 420,000 of CI's 1,064,000 time points.
+     - medium
+     - CI prints each bench's runs, transient time points and minutes against the step 5
+       budgets (``.ci/bench_points.py``, with tests). The stage ramp in far order without
+       pre-steps, every conversion scored (101 conversions in place of 165 at 25 MS/s); the
+       comparator search at reltol 1e-3 in seven steps; select_timing and switches with steps up
+       to 0.1 ns between edges; each against the finer run.
+     - CI's printed count.
+     - @R31@

@@ -96,6 +96,11 @@ class BadInputs(unittest.TestCase):
         self.assertEqual(rc, 1)
         self.assertIn('startup_f.log', err)
 
+    def test_unknown_command(self):
+        rc, _, err = run(os.path.join(CASES, 'unknown'), tops=('stage',))
+        self.assertEqual(rc, 1)
+        self.assertIn('neither ngspice nor signoff run', err)
+
     def test_missing_folder(self):
         rc, _, err = run(os.path.join(CASES, 'known'), tops=('stage', 'nothing'))
         self.assertEqual(rc, 1)

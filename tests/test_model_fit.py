@@ -171,5 +171,21 @@ class FlatReferences(unittest.TestCase):
                                   os.path.join(CASES, 'netlist.spice')).split('\n')
         self.assertIn('lh hx xdut.xh.dmy 1e15', lines)
 
+class FinerSearch(unittest.TestCase):
+    def test_committed_deck(self):
+        with open(os.path.join(ROOT, 'benches', 'comparator.sp')) as f:
+            deck = f.read()
+        finer = model_fit.finer_search(deck)
+        self.assertIn('\nrepeat 8\n', finer)
+        self.assertNotIn('\nrepeat 7\n', finer)
+        self.assertEqual(len(finer), len(deck))
+
+    def test_no_loop_or_two(self):
+        with self.assertRaises(model_fit.FitError):
+            model_fit.finer_search('tran 10p 1u\n')
+        with self.assertRaises(model_fit.FitError):
+            model_fit.finer_search('repeat 7\nend\nrepeat 7\nend\n')
+
+
 if __name__ == '__main__':
     unittest.main()

@@ -91,7 +91,8 @@ The project's test command is `make test`, which CI runs through `.ci/run`:
 
 `make test` runs the unit tests, `signoff run` on the three leaves' configurations, the stand-in
 for the mdac's LVS (`signoff/mdac_stand_in.toml --only drc,lvs`) and the stage's configuration,
-prints the summed bench time and ends with `signoff/pending`. `signoff run` ends with one line, and only SIGNOFF PASS is
+prints each bench's runs, transient time points and minutes against the budgets (650,000 points
+in all, 250,000 in the benches that simulate the whole stage) and ends with `signoff/pending`. `signoff run` ends with one line, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 | Target | Runs |

@@ -325,12 +325,14 @@ co-simulated logic and the wire loads of the nets between them.
     at the end of p1, after the p1 start had moved the outputs by up to 90 mV. The sense caps
     kept that error, and the CM loop took the outputs to about 20 mV above vcm in p2, crossing
     vcm late in the phase (17.9 mV at the read instant at slow_cold). The wider switch leaves
-    0.3 mV, and a 2u dummy on cmo, driven by an inverter in the core, takes back the switch's
+    0.3 mV, and a dummy on cmo, driven by an inverter in the core, takes back the switch's
     charge at p1 fall and the p1 wire's coupling onto cmo. The CM loop itself is unchanged
-    (89 deg, 28 MHz at slow_cold). At 40 MS/s the read-instant CM is then 4.96 mV at slow_cold
-    and 8.56 mV at slow. What is left at slow is a static CM current error of the core against
-    its replica (3.8 mV on the reset switches in p1 at 40 MS/s, 1.5 mV at 25 MS/s), which p2
-    multiplies by about 3 through 1/(gm(cmi)·k).
+    (89 deg, 28 MHz at slow_cold). What is left is a static CM current error of the core
+    against its replica: boost_n holds the folding nodes up to 20 mV off vfnref (below it at
+    slow, above it at slow_cold), and the sinks' gds turns that into a current that p2
+    multiplies by about 3 through 1/(gm(cmi)·k). Its sign differs between slow and slow_cold,
+    so the dummy's width (1.6u) centres the two at 25 MS/s (+3.8 and -3.9 mV); at 40 MS/s the
+    spread is wider than the 10 mV window and the row stays pending.
 16. **Each input also runs beside the other side's Cf plate trunk** (R30). Each input couples
     2.05 fF to its own Cf bottom plate through the Cf sampling switch's alternating
     source/drain strips, and 0.58 fF more to the output switch's boot-gate nets, all of which
