@@ -277,7 +277,7 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
      - CI: summing-node wiring 28.23 fF a side (40 fF), p/n difference 0 (1 fF), coupled
        charge 15.6 aC (63 aC), all of it from the other side's bottom plates (0.019 fF each),
        none from a DAC-gate or boot-gate net; clock difference 0 (0.04 fF); ratio error
-       0.00006 % (0.03 %); residue on the whole extraction 0.087 to 0.139 mV (0.39 mV). Met.
+       0.00006 % (0.03 %); residue on the whole extraction 0.036 to 0.088 mV (0.39 mV). Met.
    * - R27
      - The same CI took 109 minutes of summed bench time on one machine and 190 on another of
        the same kind; extracted leaves slow every stage-level bench.
@@ -287,8 +287,8 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
        bench); the stage bench's sine at 25 MS/s only and its forced time points 0.02 T apart;
        the AC benches' side array held on vcmi, whose operating point failed at slow_cold for
        15 minutes.
-     - CI prints its summed bench time.
-     - CI: 198 min of summed bench time (the plan's 110 min), of which the stage bench takes
+     - CI prints its summed bench time (from R31, its time points).
+     - CI of commit d9432b9: 198 min of summed bench time (the plan's 110 min), of which the stage bench takes
        75 min in 8 runs, the comparator 24, start-up 19 and stage_mc 16; whole run 28.5 min on
        8 cores (30 min). Unmet for the bench time, pending.
    * - R28
@@ -302,10 +302,10 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
        after it, kit cells on transistors; fault ``dac_interlock_cut``); ``stage_edges`` (row
        ``dac_break_before_make``, 30 levels from 2.5 mV inward to 1 mV outward of each threshold
        found at the corner); ``stage`` (``dac_conflict_ns``).
-     - CI: ``dac_drivers`` 0 ns at every corner, the weaker gate of a half at least 292 mV
-       from turning on, a decision at 2.5 ns reaching its switch 0.4 to 0.9 ns later;
-       ``stage_edges`` 0 ns at every corner, the latest decision 0.31 ns after p2 rises at
-       slow_cold; ``stage`` 0 ns at 25 and 40 MS/s everywhere; fault ``dac_interlock_cut``
+     - CI: ``dac_drivers`` 0 ns at every corner, the weaker gate of a half at least 306 mV
+       from turning on, a decision at 2.5 ns reaching its switch 0.4 to 0.9 ns later (p2i
+       through the stage's buf_8 and the mdac's p2 load); ``stage_edges`` 0 ns at every
+       corner, the latest decision 0.25 ns after p2 rises at slow_cold; ``stage`` 0 ns at 25 and 40 MS/s everywhere; fault ``dac_interlock_cut``
        caught. Met.
    * - Input to output
      - The extracted mdac couples each input to its side's Cf bottom plate and output (2.3 and
@@ -334,7 +334,12 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
        switched-capacitor CMFB were rejected (doc/failures.md).
      - ``stage`` (rows ``output_cm_error`` at 25 MS/s and ``output_cm_error_40ms``, every
        corner, on the whole extraction); ``cm_loop`` at both rates.
-     - CI: @R29@
+     - CI: CI: output CM at the read instant at 25 MS/s 1.32 / 3.77 / 3.87 / 2.52 mV (typical /
+       slow / slow_cold / fast, 5 mV), met; at 40 MS/s 2.40 / 8.53 / 5.64 / 3.74 mV, missed at
+       slow and slow_cold, pending after three attempts. At slow_cold and 40 MS/s the CM still
+       falls to about -64 mV after p2 rises and recovers with a 4.5 ns time constant, reading
+       -12.8 mV in mid p2 and -4.7 mV at the read instant (conversion 30; before the change
+       +4.0 and +13.6 mV); CMFB PM 88.6 deg worst. Open.
    * - R30
      - slow, 40 MS/s, the last ramp level, whose amplify phase sees the input move: each input
        couples 2.05 fF to its own Cf bottom plate inside the Cf sampling switch (and 0.58 fF to
@@ -347,7 +352,9 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
        level's amplify phase at both rates.
      - ``mdac_coupling`` (``cf_input_coupling_diff`` in ``signoff/mdac.toml``, 0.1 fF);
        ``stage`` at 25 and 40 MS/s (the post checks the ramp's closing pair).
-     - @R30@
+     - CI: own-less-other input coupling 0.0005 fF (0.1 fF); residue at 40 MS/s 0.054 / 0.279 /
+       0.108 / 0.083 mV (typical / slow / slow_cold / fast; the stretch row's 0.39 mV and the
+       plan's 0.31 mV margin met), at 25 MS/s 0.065 / 0.070 / 0.036 / 0.088 mV. Met.
    * - R31
      - The same commit's CI summed 198 bench minutes on one machine and 128 on another; the
        whole-stage transients take about 420,000 of CI's 1,064,000 time points.
@@ -358,4 +365,7 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
        comparator search at reltol 1e-3 in seven steps; select_timing and switches with steps up
        to 0.1 ns between edges; each against the finer run.
      - CI's printed count.
-     - @R31@
+     - CI: 690,055 time points in all (650,000) and 314,310 in the whole-stage benches
+       (250,000): stage 152,168 in 8 runs, stage_mc 78,914 in 20, startup 53,238 in 4,
+       stage_edges 29,990 in 4, the comparator 220,835 in 150; 124.6 bench minutes, whole run
+       1155 s on 8 cores (30 min). Over both budgets, pending.

@@ -98,7 +98,9 @@ from zero charge with the supplies ramped from 0 V, every residue within 0.39 mV
 16 conversions, counted from the end of the supply ramp, with an input that visits all three
 code regions and both swing ends, for a fast ramp and one of at least 1 us (R12, R20). Select
 latency, p2 to the new DAC select: 0.5 ns. CI: at most 30 minutes on 8 cores, and at most 150
-minutes of summed bench time, so that a 2-core machine ends within its 120 minutes.
+minutes of summed bench time, so that a 2-core machine ends within its 120 minutes; from step 5
+the budget is a count, at most 650,000 transient time points, 250,000 of them in the benches that
+simulate the whole stage (change 17).
 
 ## 5. Benches, targets and the drawn core
 
@@ -295,7 +297,7 @@ co-simulated logic and the wire loads of the nets between them.
 
     | Leaf | Size (um) | Area (um2) | Configuration | Extraction the stage simulates |
     |---|---|---|---|---|
-    | `ota_core` | 88.9 x 195.1 | 17,338 | `signoff/ota_core.toml` | Magic's, fingers merged |
+    | `ota_core` | 88.9 x 197.5 | 17,552 | `signoff/ota_core.toml` | Magic's, fingers merged |
     | `mdac` | 227.0 x 129.7 | 29,444 | `signoff/mdac.toml`, `signoff/mdac_stand_in.toml` | Magic's against the schematic less its isolbox devices, which `layout/add_isolbox.py` writes back; fingers merged |
     | `comparators` | 56.4 x 80.9 | 4,563 | `signoff/comparators.toml` | Magic's, fingers merged |
 
