@@ -428,3 +428,11 @@ named, from the runs named in the README's table unless said otherwise.
   and +0.4 V put the 40 MS/s worst on a mid level (0.056 mV). Cause: the last ramp level, whose
   amplify phase sees the sine take over, had become a small-residue level. Fix: the full-scale
   pair ends the ramp, as in the pre-stepped plan, and the post checks it.
+- **The first CI of the counted benches failed twice over.** Symptom: the model and pipeline
+  benches stopped with "thresholds resolved to 0.8 mV, not 0.5 mV", so the booster_cut_off
+  fault could catch nothing, and the count stopped on a planted fault's run.log without data
+  rows. Cause: the comparator search had gone to seven steps, and the model's fit takes its
+  nominal thresholds from the same deck; a fault's sign-off of its patched copy leaves a
+  run.log.cmd like a deck's. Fix: the fit searches one step finer (0.4 mV), and the count skips
+  a run.log.cmd that runs `signoff run` (its simulations lie below it) and fails on any other
+  command than ngspice.
