@@ -18,7 +18,7 @@ Every figure is per summing node (xp, xn) or their p/n difference:
   switch's boot-gate nets, all of which follow the output in p2, to its own input, less that to
   the other side's input; an input that moves in p2 puts this difference on the output.
   The Cf sampling switch's own strips couple every extraction's inputs to their plates, so an
-  extraction with no input on either plate fails.
+  extraction with no input on either plate fails, as does one that lacks a boot-gate net.
 """
 import os
 import re
@@ -139,6 +139,9 @@ def figures(couplings):
     if not any(n in inputs for side in SIDES.values() for plate in side['cf'] for n in on_node(couplings, plate)):
         raise CouplingError('no input couples to a Cf plate: the Cf sampling switch is not in the extraction')
     for node, side in SIDES.items():
+        missing = [net for net in side['out_boost'] if not on_node(couplings, net)]
+        if missing:
+            raise CouplingError('%s not in the extraction: the output switch\'s boot gate was renamed or lost' % ', '.join(missing))
         other_input = (inputs - {side['input']}).pop()
         plate = {}
         for net in side['cf'] + (side['out'],) + side['out_boost']:

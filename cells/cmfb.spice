@@ -19,6 +19,8 @@ XMr cmo p1 vbn vss sg13_lv_nmos w=3u l=0.13u
 * static CM current error puts the read-instant CM at about +2.8 mV at slow and -5.1 mV at
 * slow_cold (25 MS/s, 2u), and each 0.5u moves every corner by about -1.6 mV, so 1.6u.
 XMd cmo p1b cmo vss sg13_lv_nmos w=1.6u l=0.13u
+* The dummy's clock is made here, not taken from the stage's p1bi, so that its edge follows
+* the refresh switch's own p1 through one small inverter and the core needs no second clock pin.
 XMip p1b p1 vdda vdda sg13_lv_pmos w=1u l=0.13u
 XMin p1b p1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends cmfb

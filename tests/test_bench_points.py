@@ -80,36 +80,29 @@ class KnownCounts(unittest.TestCase):
 
 
 class BadInputs(unittest.TestCase):
-    def test_missing_log(self):
-        rc, out, err = run(os.path.join(CASES, 'missing'), tops=('stage',))
+    def fails(self, case, tops, text):
+        rc, out, err = run(os.path.join(CASES, case), tops=tops)
         self.assertEqual(rc, 1)
-        self.assertIn('run.log', err)
-        self.assertEqual(out, '')
+        self.assertIn(text, err)
+        return out
+
+    def test_missing_log(self):
+        self.assertEqual(self.fails('missing', ('stage',), 'run.log'), '')
 
     def test_garbled_count(self):
-        rc, _, err = run(os.path.join(CASES, 'garbled'), tops=('stage',))
-        self.assertEqual(rc, 1)
-        self.assertIn('42x7', err)
+        self.fails('garbled', ('stage',), '42x7')
 
     def test_log_without_count(self):
-        rc, _, err = run(os.path.join(CASES, 'unfinished'), tops=('stage',))
-        self.assertEqual(rc, 1)
-        self.assertIn('startup_f.log', err)
+        self.fails('unfinished', ('stage',), 'startup_f.log')
 
     def test_unknown_command(self):
-        rc, _, err = run(os.path.join(CASES, 'unknown'), tops=('stage',))
-        self.assertEqual(rc, 1)
-        self.assertIn('neither ngspice nor signoff run', err)
+        self.fails('unknown', ('stage',), 'neither ngspice nor signoff run')
 
     def test_missing_folder(self):
-        rc, _, err = run(os.path.join(CASES, 'known'), tops=('stage', 'nothing'))
-        self.assertEqual(rc, 1)
-        self.assertIn('nothing', err)
+        self.fails('known', ('stage', 'nothing'), 'nothing')
 
     def test_no_runs(self):
-        rc, _, err = run(os.path.join(CASES, 'known'), tops=('comparators/cells',))
-        self.assertEqual(rc, 1)
-        self.assertIn('no simulation runs', err)
+        self.fails('known', ('comparators/cells',), 'no simulation runs')
 
 
 if __name__ == '__main__':

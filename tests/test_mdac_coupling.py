@@ -53,7 +53,7 @@ class MdacCoupling(unittest.TestCase):
 
     def test_bad_inputs_fail(self):
         for name in ('garbled.spice', 'unknown_net.spice', 'no_capacitors.spice', 'no_mdac.spice',
-                     'garbled_plate.spice', 'no_input_plate.spice'):
+                     'garbled_plate.spice', 'no_input_plate.spice', 'no_boot_net.spice'):
             with self.assertRaises(mdac_coupling.CouplingError, msg=name):
                 figures_of(name)
 

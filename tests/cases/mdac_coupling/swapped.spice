@@ -27,4 +27,12 @@ C22 vinn bfp 2.1f
 C23 vinp voutn 0.01f
 C24 vinn xsw_xbsn_xg_bb 0.02f
 C25 vinn xsw_xbsn_xg_gc 0.5f
+C26 xsw_xbsp_g vss 1f
+C27 xsw_xbsp_xg_bb vss 1f
+C28 xsw_xbsp_xg_bt vss 1f
+C29 xsw_xbsp_xg_n3 vss 1f
+C30 xsw_xbsn_g vss 1f
+C31 xsw_xbsn_xg_bb vss 1f
+C32 xsw_xbsn_xg_bt vss 1f
+C33 xsw_xbsn_xg_n3 vss 1f
 .ends mdac
