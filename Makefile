@@ -66,6 +66,11 @@ extract:
 	rm -f $(EXTRACTED)
 	$(MAKE) $(EXTRACTED)
 
+# one leaf drawn and extracted again: the build of a planted fault that changes only that leaf
+redraw-%:
+	rm -f build/layout/$*.gds build/extracted/$*_merged.spice
+	$(MAKE) build/extracted/$*_merged.spice
+
 layout: $(GDS) $(LEF) build/stand_in/mdac.spice
 	status=0; for leaf in $(LEAVES); do signoff run signoff/$$leaf.toml || status=1; done; \
 	signoff run signoff/mdac_stand_in.toml --only drc,lvs || status=1; exit $$status

@@ -436,3 +436,14 @@ named, from the runs named in the README's table unless said otherwise.
   run.log.cmd like a deck's. Fix: the fit searches one step finer (0.4 mV), and the count skips
   a run.log.cmd that runs `signoff run` (its simulations lie below it) and fails on any other
   command than ngspice.
+- **The project's CI of commit 3d26cb1 failed where the same commit passed here.** Symptom: on
+  the CI machine the run ended with exit 2 after 1403 s and 241 counted runs, four fewer than
+  the clean clone here (245): the four cm_loop runs of the planted cm_loop_open fault were
+  missing, so that fault's patched copy ran none of its bench, and its build (`make gds
+  extract`, every leaf drawn and extracted again, beside the booster_cut_off fault's same build)
+  is the step that most likely stopped. Cause: not seen; CI returns only the tail of its
+  output, and here the fault's patch, build and runs pass (faults check of 3d26cb1 in a clean
+  clone, rerun this session). Fix: each circuit fault rebuilds only the leaf that its patch
+  changes (`make redraw-ota_core`, 13 s in place of about 30 s, one extraction in place of
+  three), so the concurrent fault builds do less work in their copies; if CI fails there
+  again, the fault build's log under build/signoff/stage/faults/ is the first thing to read.
