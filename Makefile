@@ -5,7 +5,11 @@ LEAVES := ota_core mdac comparators
 GDS    := $(LEAVES:%=build/layout/%.gds)
 LEF    := $(LEAVES:%=build/lef/%.lef)
 EXTRACTED := $(LEAVES:%=build/extracted/%_merged.spice)
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes each preprocessed PCell module to TMPDIR as NAME_pre.py and
+# deletes it after loading, so two KLayout runs sharing a TMPDIR (two planted faults' builds)
+# can delete each other's module: each run gets a folder of its own in the build tree.
+KLAYOUT = mkdir -p $(CURDIR)/build/tmp/$(@F) && TMPDIR=$(CURDIR)/build/tmp/$(@F) \
+  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: stage ota model pipeline test logic logic_bench flow layout gds lef extract png datasheet clean
 
@@ -77,7 +81,7 @@ layout: $(GDS) $(LEF) build/stand_in/mdac.spice
 
 # layout pictures
 png: $(GDS)
-	for leaf in $(LEAVES); do GDS=build/layout/$$leaf.gds PNG=doc/$${leaf}_layout.png $(KLAYOUT) -r layout/png.py || exit 1; done
+	for leaf in $(LEAVES); do export GDS=build/layout/$$leaf.gds PNG=doc/$${leaf}_layout.png; $(KLAYOUT) -r layout/png.py || exit 1; done
 
 stage: $(VVP) $(EXTRACTED)
 	signoff sim $(CONFIG) stage --corner $(CORNER)

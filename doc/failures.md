@@ -438,12 +438,13 @@ named, from the runs named in the README's table unless said otherwise.
   command than ngspice.
 - **The project's CI of commit 3d26cb1 failed where the same commit passed here.** Symptom: on
   the CI machine the run ended with exit 2 after 1403 s and 241 counted runs, four fewer than
-  the clean clone here (245): the four cm_loop runs of the planted cm_loop_open fault were
-  missing, so that fault's patched copy ran none of its bench, and its build (`make gds
-  extract`, every leaf drawn and extracted again, beside the booster_cut_off fault's same build)
-  is the step that most likely stopped. Cause: not seen; CI returns only the tail of its
-  output, and here the fault's patch, build and runs pass (faults check of 3d26cb1 in a clean
-  clone, rerun this session). Fix: each circuit fault rebuilds only the leaf that its patch
-  changes (`make redraw-ota_core`, 13 s in place of about 30 s, one extraction in place of
-  three), so the concurrent fault builds do less work in their copies; if CI fails there
-  again, the fault build's log under build/signoff/stage/faults/ is the first thing to read.
+  the clean clone here (245): the planted cm_loop_open fault's patched copy ran none of its
+  cm_loop runs. The next clean-clone CI here (commit 4b29eef) failed the same way on the other
+  circuit fault: booster_cut_off's build stopped in KLayout with "No such file or directory:
+  .../sg13g2_pycell_lib/ihp/via_stack_code.py". Cause: the kit's PCell library writes each
+  preprocessed PCell module to TMPDIR as NAME_pre.py and deletes it once loaded, and signoff
+  runs every tool with TMPDIR=/tmp, so the two faults' builds, drawing their leaves at the same
+  moment, deleted each other's module (three KLayout runs at once sharing /tmp: 1 failure in
+  18; each with its own TMPDIR: none in 18). Fix: every KLayout run of the Makefile has a
+  TMPDIR of its own under build/tmp; each circuit fault rebuilds only the leaf its patch
+  changes (`make redraw-ota_core`, 13 s, one extraction in place of three).
