@@ -171,6 +171,7 @@ class FlatReferences(unittest.TestCase):
                                   os.path.join(CASES, 'netlist.spice')).split('\n')
         self.assertIn('lh hx xdut.xh.dmy 1e15', lines)
 
+
 class FinerSearch(unittest.TestCase):
     def test_committed_deck(self):
         with open(os.path.join(ROOT, 'benches', 'comparator.sp')) as f:
