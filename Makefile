@@ -99,7 +99,7 @@ pipeline: $(EXTRACTED)
 	  $(if $(filter 1,$(RECORD)),--out build/signoff/pipeline_record_$(CORNER))
 
 # CI's cost in transient time points, which no machine changes; a run without a count fails CI
-POINTS_BUDGET := 650000
+POINTS_BUDGET := 800000
 STAGE_POINTS_BUDGET := 250000
 STAGE_BENCHES := stage,stage_mc,startup,stage_edges
 

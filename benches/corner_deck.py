@@ -1,6 +1,8 @@
 """Plain decks rewritten onto the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST)."""
+import math
 import os
 import re
+import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DEFAULTS = re.compile(r'\s*\.param\s+(fclk|vdd|vddd)\s*=', re.I)
@@ -11,6 +13,9 @@ FAILURE = re.compile(r'^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|^\s*error:|Timest
 
 class DeckError(Exception):
     pass
+
+
+NUMBER = r'[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?'
 
 
 def leaves_of(netlist):
@@ -141,3 +146,49 @@ def rewrite(source, header, netlist, extra=(), cut=None):
 
 def failures(text):
     return [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+
+
+def figures(text):
+    """Last value of each `name = number` line of a log."""
+    found = {}
+    for line in text.splitlines():
+        m = re.fullmatch(r'\s*([A-Za-z_]\w*)\s*=\s*(%s)\s*' % NUMBER, line)
+        if m:
+            found[m.group(1).lower()] = float(m.group(2))
+    return found
+
+
+def start(deck, folder, name):
+    """Starts ngspice on a deck in folder; returns (process, log path)."""
+    path = os.path.join(folder, name + '.sp')
+    with open(path, 'w') as f:
+        f.write(deck)
+    log = os.path.join(folder, name + '.log')
+    handle = open(log, 'w')
+    process = subprocess.Popen(['stdbuf', '-oL', 'ngspice', '-b', path], cwd=folder,
+                               stdout=handle, stderr=subprocess.STDOUT)
+    process.log_handle = handle
+    return process, log
+
+
+def check(text, rc=0, needed=(), marker=None, name='the run'):
+    """Figures of a finished run, or DeckError when it failed or printed too little."""
+    bad = failures(text)
+    if rc != 0 or bad:
+        raise DeckError('ngspice failed on %s (exit %d): %s' % (name, rc, '; '.join(bad[:3])))
+    if marker and marker not in text:
+        raise DeckError('%s ended without "%s"' % (name, marker))
+    found = figures(text)
+    missing = [n for n in needed if n not in found or not math.isfinite(found[n])]
+    if missing:
+        raise DeckError('%s printed no %s' % (name, ', '.join(missing)))
+    return found
+
+
+def finish(process, log, needed=(), marker=None):
+    """Waits for a run started by start; its figures as check gives them."""
+    rc = process.wait()
+    process.log_handle.close()
+    with open(log, errors='replace') as f:
+        text = f.read()
+    return check(text, rc, needed, marker, log)

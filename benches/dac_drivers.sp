@@ -15,9 +15,12 @@ Vrefn vrefn 0 0.35
 * clocks and their buffers as in the stage
 Vp1  p1  0 PULSE({vddd} 0 {tc/2-0.3n} 100p 100p {tc/2+0.4n} {tc})
 Vp2  p2  0 PULSE(0 {vddd} {tc/2+0.2n} 100p 100p {tc/2-0.6n} {tc})
-Xb_p1    p1i   p1 vddd 0 sg13g2_buf_8
-Xb_p2    p2i   p2 vddd 0 sg13g2_buf_8
-Xb_p2dac p2dac p2 vddd 0 sg13g2_buf_8
+Xg_p1    p1g   p1 0 vddd 0 sg13g2_nor2_2
+Xb_p1    p1i   p1g vddd 0 sg13g2_inv_8
+Xg_p2    p2g   p2 vddd vddd 0 sg13g2_nand2_2
+Xb_p2    p2i   p2g vddd 0 sg13g2_inv_8
+Xg_p2d   p2dg  p2 vddd vddd 0 sg13g2_nand2_2
+Xb_p2dac p2dac p2dg vddd 0 sg13g2_inv_8
 Cw_p1i   p1i   0 55f
 Cw_p2i   p2i   0 8.5f
 Cm_p2i  p2i  0 85f   ; the mdac\'s p2 net: 75 fF of wiring (its extraction) and two bootstrap clocks\' gates

@@ -15,8 +15,7 @@ import numpy as np
 
 import stage_mc_post
 import stage_post
-from corner_deck import DeckError, rewrite
-from model_fit import finish, start
+from corner_deck import DeckError, finish, rewrite, start
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WARMUP = 2

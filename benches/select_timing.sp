@@ -14,9 +14,11 @@ Vrefn vrefn 0 0.35
 * clocks and their buffers as in the stage
 Vp1e  p1e 0 PULSE({vddd} 0 {tc/2-0.6n} 100p 100p {tc/2+0.7n} {tc})
 Vp2   p2  0 PULSE(0 {vddd} {tc/2+0.2n} 100p 100p {tc/2-0.6n} {tc})
-Xb_p1e p1ei p1e vddd 0 sg13g2_buf_4
+Xg_p1e p1eg p1e 0 vddd 0 sg13g2_nor2_2
+Xb_p1e p1ei p1eg vddd 0 sg13g2_inv_4
 Xi_clk clk  p1ei vddd 0 sg13g2_inv_4
-Xb_p2  p2i  p2  vddd 0 sg13g2_buf_8
+Xg_p2  p2g  p2 vddd vddd 0 sg13g2_nand2_2
+Xb_p2  p2i  p2g vddd 0 sg13g2_inv_8
 Cw_p1ei p1ei 0 8.5f
 Cw_clk  clk  0 6f
 Cw_p2i  p2i  0 8.5f

@@ -14,11 +14,16 @@ from corner_deck import DeckError, failures, rewrite
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RAMPS = {'f': 200e-9, 's': 1e-6}
+# the fast ramp's run goes on into the power-down cases
+POWERDOWN = {'f': 1, 's': 0}
 
 
 def deck(tag, header, netlist):
     text = rewrite(os.path.join(ROOT, 'benches', 'startup.sp'), header, netlist)
     text = re.sub(r'(?m)^\.param tramp=\S+', '.param tramp=%g' % RAMPS[tag], text)
+    text, n = re.subn(r'(?m)^(\.param tramp=\S+ tail=\S+) pdon=\S+', r'\g<1> pdon=%d' % POWERDOWN[tag], text)
+    if n != 1:
+        raise DeckError('benches/startup.sp has no pdon parameter beside tramp')
     return text.replace('startup_wave.txt', 'startup_wave_%s.txt' % tag)
 
 

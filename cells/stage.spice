@@ -5,12 +5,12 @@
 .include cells/dac_drivers.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.subckt stage vinp vinn voutp voutn vrefp vrefn vcm ibias p1 p1e p2 rstb d1 d0 vdda vddd vss
+.subckt stage vinp vinn voutp voutn vrefp vrefn vcm ibias p1 p1e p2 pd rstb d1 d0 vdda vddd vss
 
 * OTA core
 * xp feeds inn and xn feeds inp, so outp is the p half's output.
 * loop breaks joined: cmo/cmi on cmc, booster outputs to the cascode gates on bn_* and bp_*
-Xota xn xp voutp voutn ibias p1i vcmi cmc cmc bn_p bn_n bn_p bn_n
+Xota xn xp voutp voutn ibias p1i pdh vcmi cmc cmc bn_p bn_n bn_p bn_n
 + bp_p bp_n bp_p bp_n vdda vss ota_core
 
 * capacitor array and switches
@@ -18,23 +18,43 @@ Xmdac vinp vinn xp xn voutp voutn vcm vcmi vrefp vrefn p1i p1bi p1ei p2i p2bi
 + rph_ap rph_bp rph_an rph_bn rnh_ap rnh_bp rnh_an rnh_bn vdda vddd vss mdac
 
 * comparators, strobed just after the sampling instant
-Xcmp vinp vinn vrefp vrefn clk outh outl vdda vss comparators
+Xcmp vinp vinn vrefp vrefn clk pdh outh outl vdda vss comparators
+
+* power-down register
+* pd sets it at once and p1's rise clears it, so the stage leaves power-down only at the start
+* of p1. p2 is held low from the register; p1, p1e and the bias are held (pdh) only once p2bi
+* reads p2 low, so with the clocks stopped in p2 the amplify phase ends before the reset.
+Xi_pd   pdb   pd   vddd vss sg13g2_inv_1
+Xf_pd   pdqb  pdq  p1 pdb pdb vddd vss sg13g2_dfrbp_1
+Xa_pd   pdh   pdq  p2bi vddd vss sg13g2_and2_1
 
 * clock buffers on vddd
+* Each phase buffer's first stage is a 2-input gate that holds it in power-down: a nor2_2 on the
+* p1 side (held high), a nand2_2 on the p2 side (held low). At slow_cold this moves the strobe by
+* 0.07 ns and p2i's rise by 0.09 ns, so the select's break-before-make margin grows. A mux2_2
+* ahead of each buffer moved every edge alike but put 0.17 ns on p2's rise and the select
+* latency over its 0.5 ns.
 * p1i drives the bootstrap clocks, the output reset and the CMFB refresh: ~0.1 pF
-Xb_p1   p1i   p1  vddd vss sg13g2_buf_8   ; two stages, like p1ei, so the 0.3 ns sampling gap holds
-Xi_p1b  p1bi  p1  vddd vss sg13g2_inv_4   ; bootstrap discharge and cap-bottom gates, 66 fF of mdac wiring
-Xb_p1e  p1ei  p1e vddd vss sg13g2_buf_4   ; top-plate NMOS (2 x 8 um) and 56 fF of mdac wiring
+Xg_p1   p1g   p1   pdh  vddd vss sg13g2_nor2_2
+Xb_p1   p1i   p1g  vddd vss sg13g2_inv_8   ; two stages, like p1ei, so the sampling gap holds
+* bootstrap discharge and cap-bottom gates, 66 fF of mdac wiring: one stage, as the inv_4 was
+Xg_p1b1 p1bi  p1   pdh  vddd vss sg13g2_nor2_2
+Xg_p1b2 p1bi  p1   pdh  vddd vss sg13g2_nor2_2
+Xg_p1e  p1eg  p1e  pdh  vddd vss sg13g2_nor2_2
+Xb_p1e  p1ei  p1eg vddd vss sg13g2_inv_4   ; top-plate NMOS (2 x 8 um) and 56 fF of mdac wiring
 * comparator strobe from the buffered p1e: it rises after the top plates have opened, so the
 * comparators' kickback into the 50 ohm input lands after the sampling instant
 Xi_clk  clk   p1ei vddd vss sg13g2_inv_4
 * The mdac's extraction puts 74 fF of wiring on p2 and 60 fF on p2b, 26 fF of it between the
 * two, so both are driven at twice the first cut's strength.
-Xb_p2   p2i   p2  vddd vss sg13g2_buf_8   ; bootstrap control and the logic's enable
-Xi_p2b  p2bi  p2  vddd vss sg13g2_inv_8
-* The DAC switches open on p2dac, one or two cells after the p2 pin falls. Through p2i and
-* the co-simulated select they opened about 0.7 ns later at slow, after p1i had risen.
-Xb_p2dac p2dac p2 vddd vss sg13g2_buf_8   ; eleven nand2_2 inputs (~50 fF) and 60 um of wire
+Xg_p2   p2g   p2   pdqb vddd vss sg13g2_nand2_2
+Xb_p2   p2i   p2g  vddd vss sg13g2_inv_8   ; bootstrap control and the logic's enable
+Xg_p2b1 p2bi  p2   pdqb vddd vss sg13g2_nand2_2
+Xg_p2b2 p2bi  p2   pdqb vddd vss sg13g2_nand2_2
+* The DAC switches open on p2dac, two cells after the p2 pin falls. Through p2i and the
+* co-simulated select they opened about 0.7 ns later at slow, after p1i had risen.
+Xg_p2d  p2dg  p2   pdqb vddd vss sg13g2_nand2_2
+Xb_p2dac p2dac p2dg vddd vss sg13g2_inv_8  ; eleven nand2_2 inputs (~50 fF) and 60 um of wire
 
 * decision logic (rtl/stage_logic.sv through d_cosim)
 * The comparators hold their decisions through p2, so the decode has settled when p2i rises and
@@ -42,9 +62,9 @@ Xb_p2dac p2dac p2 vddd vss sg13g2_buf_8   ; eleven nand2_2 inputs (~50 fF) and 6
 * at the slow corner (and2_1, 0.13 ns in the kit's slow Liberty), and also keeps ngspice from
 * stepping back past an Icarus event. The code latch adds its D-to-Q delay and xor2_1 (0.36 ns
 * in all, at 1 fF in the slow Liberty).
-Abr_in [rstb p2i outh outl] [lrstb lp2 lh ll] stage_br_in
+Abr_in [rstb pdq p2i outh outl] [lrstb lpd lp2 lh ll] stage_br_in
 .model stage_br_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
-Alogic [lrstb lp2 lh ll] [lsp lsz lsn ld1 ld0] stage_logic_cosim
+Alogic [lrstb lpd lp2 lh ll] [lsp lsz lsn ld1 ld0] stage_logic_cosim
 .model stage_logic_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/stage_logic.vvp"]
 + delay=0.13n
 Ad_d1 ld1 dd1 stage_dcode
@@ -84,6 +104,10 @@ Cw_clk   clk    vss 6f     ; 40 um to both comparators
 Cw_p2i   p2i    vss 8.5f   ; 60 um to the mdac and the logic
 Cw_p2bi  p2bi   vss 8.5f
 Cw_rstb  rstb   vss 7f     ; 50 um from the pin to the logic strip
+Cw_pd    pd     vss 7f     ; 50 um from the pin to the kit-cell strip
+Cw_pdq   pdq    vss 6f     ; the hold gate and the logic, within the strip
+Cw_pdqb  pdqb   vss 6f     ; four nand2_2 inputs, within the strip
+Cw_pdh   pdh    vss 60f    ; four nor2_2 inputs, 390 um to the core's pin beside p1, 40 um to the comparators
 Cw_p2dac p2dac  vss 8.5f   ; 60 um from the clock buffers to the driver strip
 Cw_sp    sp     vss 3f     ; selects: 20 um in the logic strip
 Cw_sz    sz     vss 3f

@@ -5,6 +5,7 @@ import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, 'benches'))
+sys.path.insert(0, os.path.join(ROOT, 'model'))
 CASES = os.path.join(ROOT, 'tests', 'cases', 'model')
 
 import model_fit  # noqa: E402

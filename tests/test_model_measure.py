@@ -7,6 +7,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, 'benches'))
+sys.path.insert(0, os.path.join(ROOT, 'model'))
 
 import model_measure  # noqa: E402
 

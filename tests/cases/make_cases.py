@@ -105,37 +105,115 @@ def stage_case(folder, errors=None, spurs=((3, -60.0), (5, -70.0)), fclk=25e6, v
 LEVELS = (0.39, -0.05, -0.39, 0.25, 0.05, -0.25)
 
 
+# power-down columns of the fast record, in powerdown_post's order
+PD_SUPPLIES = ('i(vdda)', 'i(vddd)', 'i(vrefp)', 'i(vrefn)', 'i(vvcm)')
+PD_CLOCKS = ('i(vmp1)', 'i(vmp1e)', 'i(vmp2)', 'i(vmpd)', 'i(vmrstb)')
+PD_PROBES = ('v(pd)', 'v(ibias)', 'i(vmib)', 'v(dov)', 'v(selp1)', 'v(ovl)', 'v(nsel)')
+PD_CASES = ((0.25, 3.25), (0.75, 3.75), (0.5, 2.75), (1.0, 3.0))
+PD_CASE_LEN = 16
+
+
 def startup_case(folder, errors_f, errors_s, nconv=(30, 49), fclk=25e6, vddd=1.2,
-                 ramps=(200e-9, 1e-6), stuck=None, inputs=LEVELS):
+                 ramps=(200e-9, 1e-6), stuck=None, inputs=LEVELS, pd=None):
     """Records of the fast (f) and the slow (s) ramp. errors_c(k) gives the planted residue
     error of the conversion numbered k after that ramp's end (k < 1 before it); stuck = (vod,
-    d1, d0) holds the slow record at one output and code throughout."""
+    d1, d0) holds the slow record at one output and code throughout. The fast record goes on
+    into the four power-down cases (pd_section's arguments in pd)."""
     os.makedirs(folder, exist_ok=True)
     T = 1 / fclk
     firsts = []
+    pd = {} if pd is None else pd
     for tag, fn, tramp, count in (('f', errors_f, ramps[0], nconv[0]), ('s', errors_s, ramps[1], nconv[1])):
+        pdon = tag == 'f'
+        k0 = int(math.floor(tramp / T + 0.5)) + 24
         with open(os.path.join(folder, 'header.spice'), 'w') as f:
             f.write('* header\n.lib %s cap_typ\n.param vdd=1.2\n.param vddd=%g\n.param fclk=%g\n'
                     % (CAPLIB, vddd, fclk))
         with open(os.path.join(folder, 'startup_%s.sp' % tag), 'w') as f:
             f.write('* synthetic startup record\n.include "%s"\n' % os.path.join(folder, 'header.spice'))
             f.write(STAGE_CAPS)
-            f.write('.param tc={1/fclk}\n.param tramp=%g tail=24\n.end\n' % tramp)
+            f.write('.param tc={1/fclk}\n.param tramp=%g tail=24 pdon=%d\n.param ncase=4 caselen=%d\n.end\n'
+                    % (tramp, pdon, PD_CASE_LEN))
         first = int(math.floor((tramp - T / 2 + 0.55e-9) / T)) + 1
         firsts.append(first)
+        if pdon:
+            count = max(count, k0 + 4 * PD_CASE_LEN)
         rows = []
         for n in range(count):
             vs = inputs[n % len(inputs)]
             D = code_of(vs)
             code = (vddd, 0) if D == 1 else ((0, vddd) if D == 0 else (0, 0))
-            out = 2 * vs - D * VREF + fn(n - first + 1)
+            k = n - k0
+            if pdon and k >= 0:
+                out = 2 * vs - D * VREF + pd_error(k, pd.get('recovery', (0, 0, 0, 0)))
+            else:
+                out = 2 * vs - D * VREF + fn(n - first + 1)
             if stuck and tag == 's':
                 out, code = stuck[0], stuck[1:]
             for dt in (1e-12, T / 2 - 0.55e-9, T - 0.55e-9, T - 0.1e-9):
                 rows.append([n * T + dt, vs, out, 0.55, code[0], code[1]])
-        write_table(os.path.join(folder, 'startup_wave_%s.txt' % tag),
-                    ['time', 'v(vs)', 'vod', 'voc', 'v(d1)', 'v(d0)'], rows)
+        names = ['time', 'v(vs)', 'vod', 'voc', 'v(d1)', 'v(d0)']
+        if pdon:
+            names += list(PD_PROBES + PD_SUPPLIES + PD_CLOCKS)
+            rows = pd_section(rows, T, k0, vddd, **pd)
+            for drop in pd.get('drop', ()):
+                i = names.index(drop)
+                names.pop(i)
+                rows = [r[:i] + r[i + 1:] for r in rows]
+        write_table(os.path.join(folder, 'startup_wave_%s.txt' % tag), names, rows)
     return firsts
+
+
+def pd_error(k, recovery):
+    """Planted residue error of conversion k of the power-down section: 2 mV in a case until
+    its recovery count (from its exit, 4 conversions into the case), 0.1 mV after it."""
+    case, j = divmod(k, PD_CASE_LEN)
+    if case >= len(PD_CASES) or j < 4:
+        return 0.1e-3 if case >= len(PD_CASES) else 2e-3
+    return 2e-3 if j - 4 < recovery[case] else 0.1e-3
+
+
+def pd_section(rows, T, k0, vddd, standby=None, clock_ua=0.0, ibias=(10.0, 3.0), pulses=(),
+               recovery=None, drop=(), late_pd=None):
+    """The power-down columns of the fast record: pd high in each case's planned span, each
+    supply delivering standby[case][name] uA there (500 uA elsewhere), each clock source
+    alternating between delivering and taking back clock_ua uA, the host bias delivering
+    ibias[0] uA at ibias[1] mV in the stopped_high case, and each (probe, start, width) pulse
+    of pulses at 1."""
+    standby = standby or {}
+    edges = set()
+    spans = []
+    for i, (up, down) in enumerate(PD_CASES):
+        base = (k0 + i * PD_CASE_LEN) * T
+        if late_pd == i:
+            up += 1.5
+        spans.append((base + up * T, base + down * T))
+        edges.update([base + up * T - 1e-13, base + up * T + 1e-13, base + down * T - 1e-13,
+                      base + down * T + 1e-13])
+        for w in ((1.2, 3.2), (1.7, 3.7), (1.5, 2.5), (1.9, 2.9))[i]:
+            edges.add(base + w * T)
+    for probe, start, width in pulses:
+        edges.update([start - 1e-13, start, start + width, start + width + 1e-13])
+    times = sorted(set(r[0] for r in rows) | edges)
+    base_rows = np.array(rows)
+    out = []
+    for j, t in enumerate(times):
+        row = [t] + [float(np.interp(t, base_rows[:, 0], base_rows[:, c])) for c in range(1, 6)]
+        case = next((i for i, (a, b) in enumerate(spans) if a <= t <= b), None)
+        pdv = vddd if case is not None else 0.0
+        supplies = [-(standby.get(case, {}).get(n, 0.0) if case is not None else 500.0) * 1e-6
+                    for n in PD_SUPPLIES]
+        sign = 1 if j % 2 else -1
+        clocks = [sign * clock_ua * 1e-6] * len(PD_CLOCKS)
+        host = case == 2
+        probes = {'v(pd)': pdv, 'v(ibias)': ibias[1] * 1e-3 if host else 0.3,
+                  'i(vmib)': -ibias[0] * 1e-6 if host else 0.0,
+                  'v(dov)': 0.0, 'v(selp1)': 0.0, 'v(ovl)': 0.0, 'v(nsel)': 0.0}
+        for probe, start, width in pulses:
+            if start <= t <= start + width:
+                probes[probe] = 1.0
+        out.append(row + [probes[p] for p in PD_PROBES] + supplies + clocks)
+    return out
 
 
 SWITCHES_NET = """* synthetic switches record

@@ -4,12 +4,13 @@ import math
 import os
 import re
 import subprocess
-
-import stage_post
-from corner_deck import DeckError, failures, rewrite
+import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-NUMBER = r'[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?'
+sys.path.insert(0, os.path.join(ROOT, 'benches'))
+
+import stage_post  # noqa: E402
+from corner_deck import DeckError, check, figures, finish, rewrite, start  # noqa: E402
 
 BLOCKS = ('ota_gain', 'ota_loop', 'comparator', 'noise')
 NEEDED = {
@@ -23,52 +24,6 @@ RESOLUTION_MV = 0.5
 
 # a deck, a run or a fit that gives no figure
 FitError = DeckError
-
-
-def figures(text):
-    """Last value of each `name = number` line of a log."""
-    found = {}
-    for line in text.splitlines():
-        m = re.fullmatch(r'\s*([A-Za-z_]\w*)\s*=\s*(%s)\s*' % NUMBER, line)
-        if m:
-            found[m.group(1).lower()] = float(m.group(2))
-    return found
-
-
-def start(deck, folder, name):
-    """Starts ngspice on a deck in folder; returns (process, log path)."""
-    path = os.path.join(folder, name + '.sp')
-    with open(path, 'w') as f:
-        f.write(deck)
-    log = os.path.join(folder, name + '.log')
-    handle = open(log, 'w')
-    process = subprocess.Popen(['stdbuf', '-oL', 'ngspice', '-b', path], cwd=folder,
-                               stdout=handle, stderr=subprocess.STDOUT)
-    process.log_handle = handle
-    return process, log
-
-
-def check(text, rc=0, needed=(), marker=None, name='the run'):
-    """Figures of a finished run, or FitError when it failed or printed too little."""
-    bad = failures(text)
-    if rc != 0 or bad:
-        raise FitError('ngspice failed on %s (exit %d): %s' % (name, rc, '; '.join(bad[:3])))
-    if marker and marker not in text:
-        raise FitError('%s ended without "%s"' % (name, marker))
-    found = figures(text)
-    missing = [n for n in needed if n not in found or not math.isfinite(found[n])]
-    if missing:
-        raise FitError('%s printed no %s' % (name, ', '.join(missing)))
-    return found
-
-
-def finish(process, log, needed=(), marker=None):
-    """Waits for a run started by start; its figures as check gives them."""
-    rc = process.wait()
-    process.log_handle.close()
-    with open(log, errors='replace') as f:
-        text = f.read()
-    return check(text, rc, needed, marker, log)
 
 
 # The Monte-Carlo search stops at 0.8 mV; the model's nominal thresholds take one step more.

@@ -114,7 +114,7 @@ two thresholds (`OFFSET_SEED`).
 | flash[1:0] | out | flash code 0 .. 3 |
 | code[9:0] | out | corrected code of the conversion sampled LATENCY edges earlier |
 
-The `pipeline` command (`benches/pipeline_run.py`, `make pipeline`) fits stage 1 as the model
+The `pipeline` command (`model/pipeline_run.py`, `make pipeline`) fits stage 1 as the model
 command does, without the stage transient, and runs the pipeline with noise and draws on and
 fixed seeds. A coherent sine at -0.5 dBFS gives SNDR, SFDR and ENOB (no window, every bin but
 DC and the signal counted), and a ramp from -0.41 to +0.41 V gives DNL and INL from the code
