@@ -46,7 +46,7 @@ Cw_outp outp vss {cw_out}
 Cw_outn outn vss {cw_out}
 
 * OTA core: xp -> inn (gate gp), xn -> inp (gate gn)
-xdut gn gp outp outn ibias p1 vcmi cmo cmo bno_p bno_n cgn_p cgn_n
+xdut gn gp outp outn ibias p1 vss vcmi cmo cmo bno_p bno_n cgn_p cgn_n
 + bpo_p bpo_n cgp_p cgp_n vdda vss ota_core
 
 * break sources (DC 0: every pair joined at DC)

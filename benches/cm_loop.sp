@@ -41,7 +41,7 @@ Cw_outpa a_outp vss 31f
 Cw_outna a_outn vss 31f
 Xmdaca vinp vinn a_xp a_xn a_outp a_outn vcm a_vcmi vrefp vrefn off on off on off
 + rph_a rph_b rph_a rph_b rnh_a rnh_b rnh_a rnh_b vdda vddd vss mdac
-xduta a_xn a_xp a_outp a_outn a_ibias off a_vcmi a_cmo a_cmi a_bn_p a_bn_n a_bn_p a_bn_n
+xduta a_xn a_xp a_outp a_outn a_ibias off vss a_vcmi a_cmo a_cmi a_bn_p a_bn_n a_bn_p a_bn_n
 + a_bp_p a_bp_n a_bp_p a_bp_n vdda vss ota_core
 * break: a = cmo, b = cmi
 vta a_cmi a_cmo dc 0 ac 0
@@ -65,7 +65,7 @@ Cw_outpb b_outp vss 31f
 Cw_outnb b_outn vss 31f
 Xmdacb vinp vinn b_xp b_xn b_outp b_outn vcm b_vcmi vrefp vrefn on off on off on
 + on on on on off off off off vdda vddd vss mdac
-xdutb b_xn b_xp b_outp b_outn b_ibias on b_vcmi b_cmo b_cmi b_bn_p b_bn_n b_bn_p b_bn_n
+xdutb b_xn b_xp b_outp b_outn b_ibias on vss b_vcmi b_cmo b_cmi b_bn_p b_bn_n b_bn_p b_bn_n
 + b_bp_p b_bp_n b_bp_p b_bp_n vdda vss ota_core
 vtb b_cmi b_cmo dc 0 ac 0
 itb 0 b_cmo dc 0 ac 0

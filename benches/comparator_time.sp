@@ -24,7 +24,7 @@ bp sp 0 v = {vcm} + 0.5*v(vd)
 bn sn 0 v = {vcm} - 0.5*v(vd)
 rsp sp inp 50
 rsn sn inn 50
-XDUT inp inn vrefp vrefn clk outh outl vdda 0 comparators
+XDUT inp inn vrefp vrefn clk 0 outh outl vdda 0 comparators
 * wire to the logic strip, as in stage.spice
 Cw_outh outh 0 8f
 Cw_outl outl 0 8f

@@ -17,7 +17,7 @@ iib vdda ibias {10u*fclk/25e6}
 * clocks static at p2 (amplify)
 vp1 p1 0 0
 
-xdut inp inn outp outn ibias p1 vcmi cmo cmo bno_p bno_n bno_p bno_n
+xdut inp inn outp outn ibias p1 vss vcmi cmo cmo bno_p bno_n bno_p bno_n
 + bpo_p bpo_n bpo_p bpo_n vdda vss ota_core
 
 * load: next stage + feedback network seen from the output

@@ -31,7 +31,7 @@ Bsp sp 0 V = 0.55 + v(vd)/2
 Bsn sn 0 V = 0.55 - v(vd)/2
 Rsp sp inp 50
 Rsn sn inn 50
-Xcmp inp inn vrefp vrefn clk outh outl vdda 0 comparators
+Xcmp inp inn vrefp vrefn clk 0 outh outl vdda 0 comparators
 Cw_outh outh 0 8f
 Cw_outl outl 0 8f
 

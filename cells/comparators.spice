@@ -2,7 +2,7 @@
 * Both reference pairs sit at vcm on the taps (0.60 V and 0.50 V), so each threshold is the tap
 * difference by symmetry. The outputs are low while clk is low and hold the decision while it is
 * high.
-.subckt comparators inp inn vrefp vrefn clk outh outl vdda vss
+.subckt comparators inp inn vrefp vrefn clk pd outh outl vdda vss
 * reference ladder: 8 equal rppd units (1 um x 12 um, ~3.2 kohm each, ~16 uA at typical,
 * <= 18 uA at bcs); separate instances so each unit draws its own mismatch
 XR1 vrefp r1 vss rppd w=1u l=12u
@@ -12,7 +12,12 @@ XR4 tap_hi r4 vss rppd w=1u l=12u
 XR5 r4 tap_lo vss rppd w=1u l=12u
 XR6 tap_lo r6 vss rppd w=1u l=12u
 XR7 r6 r7 vss rppd w=1u l=12u
-XR8 r7 vrefn vss rppd w=1u l=12u
+XR8 r7 r8 vss rppd w=1u l=12u
+* ladder switch, open in power-down: 40u/0.13u is 78 ohm at slow_cold (22 ohm at fast) in series
+* with 8 units, so both thresholds move inward by at most 0.3 mV
+XMs r8 pdb vrefn vss sg13_lv_nmos w=40u l=0.13u ng=8
+XMpi pdb pd vdda vdda sg13_lv_pmos w=1u l=0.13u
+XMni pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 * tap decoupling against kickback (R3): 1 pF each (>= 0.5 pF); tau = 5.9 kohm x 1 pF ~6 ns
 XCh tap_hi vss cap_cmim w=26u l=26u
 XCl tap_lo vss cap_cmim w=26u l=26u

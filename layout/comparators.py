@@ -83,10 +83,21 @@ CLEAR = {"tap": 0.45, "drain": 0.75, "gate": 1.1, "band": 0.3, "core": 0.75}
 
 # reference ladder: units left to right (dummies at the ends), their nets at the bottom and top
 LADDER = [("vss", "vss"), ("vrefp", "r1"), ("r2", "r1"), ("r2", "tap_hi"), ("r4", "tap_hi"),
-          ("r4", "tap_lo"), ("r6", "tap_lo"), ("r6", "r7"), ("vrefn", "r7"), ("vss", "vss")]
+          ("r4", "tap_lo"), ("r6", "tap_lo"), ("r6", "r7"), ("r8", "r7"), ("vss", "vss")]
 LADDER_PITCH = 2.0
 CAP = 26.0         # side of each tap capacitor
 CAP_GAP = 2.0      # between the bottom plates
+# power-down, right of the ladder's vrefn end: the ladder switch and the inverter making its gate,
+# as in cells/comparators.spice: name: (type, w um, l um, fingers, drain, gate, source)
+POWER_DOWN = {
+    "Ms": ("n", 40, 0.13, 8, "r8", "pdb", "vrefn"),
+    "Mni": ("n", 0.5, 0.13, 1, "pdb", "pd", "vss"),
+    "Mpi": ("p", 1, 0.13, 1, "pdb", "pd", "vdda"),
+}
+PD_X = 12.6        # left edge of the switch, clear of the ladder's dummy strap
+# pd's trunk, beside the strobe's: four columns away, as one column put 1.4 fF on the strobe and
+# took 3.4 ps from the select's break-before-make margin at slow_cold
+PD_TRUNK = 4 * COLUMN
 
 drawing = Drawing("comparators")
 box, via, pcell, place, shapes_of = drawing.box, drawing.via, drawing.pcell, drawing.place, drawing.shapes_of
@@ -493,11 +504,70 @@ for (owner, band, net), (ty, x1, x2, metal) in tracks.items():
     box(metal, x1 - 0.3, ty - TRACK / 2, max(x2, x1 + 0.2) + 0.3, ty + TRACK / 2)
 
 # reference inputs to the side edges
-for i, net, side in ((1, "vrefp", -1), (len(LADDER) - 2, "vrefn", 1)):
-    cx = centres[i]
-    via("Via1", cx, bottom_y)
-    box("Metal2", cx - 0.2 * side, bottom_y - 0.15, edge * side, bottom_y + 0.15)
-    drawing.pin(net, "Metal2", db.DBox(edge * side, bottom_y - 0.15, (edge - 1.0) * side, bottom_y + 0.15))
+cx = centres[1]
+via("Via1", cx, bottom_y)
+box("Metal2", cx + 0.2, bottom_y - 0.15, -edge, bottom_y + 0.15)
+drawing.pin("vrefp", "Metal2", db.DBox(-edge, bottom_y - 0.15, -edge + 1.0, bottom_y + 0.15))
+
+# power-down: the switch on its own substrate tap, its drain track continuing the ladder's
+# bottom end and its source track running on to the vrefn pin; the inverter above it, its pmos
+# in a well with its own tap
+pd_track = {}
+
+
+def pd_row(names, x0, y0, sd_nets, gate_net):
+    """Devices of one power-down row from x0, their source and drain tracks from y0 up."""
+    for i, net in enumerate(sd_nets):
+        pd_track[net] = y0 + i * PITCH
+    dev_y = y0 + len(sd_nets) * PITCH + 0.15
+    wmax = max(POWER_DOWN[n][1] / POWER_DOWN[n][3] for n in names)
+    pd_track[gate_net] = dev_y + wmax + 1.1
+    x, placed = x0, {}
+    for name in names:
+        kind, w, l, fingers, d, g, s = POWER_DOWN[name]
+        cell = pcell("nmos" if kind == "n" else "pmos", w=um(w), l=um(l), ng=fingers)
+        contacts = drawing.mos(cell, x, dev_y, w / fingers, (d, g, s), lambda net, gate: pd_track[net])
+        placed[name] = (x, dev_y, max(b.right for b in shapes_of(cell, "Activ")), contacts)
+        x += placed[name][2] + 1.2
+    return placed
+
+
+switch = pd_row(["Ms"], PD_X, bottom_y, ["r8", "vrefn"], "pdb")
+switch_tap_y = ladder_y - 2.3
+place(pcell("ptap1", w=um(switch["Ms"][2]), l="1u"), PD_X, switch_tap_y)
+for i in range(int(switch["Ms"][2])):
+    via("Via1", PD_X + 0.7 + i, switch_tap_y + 0.5)
+inverter = pd_row(["Mni", "Mpi"], PD_X + 0.2, pd_track["pdb"] + PITCH, ["vss", "vdda"], "pd")
+px, py, psize, _ = inverter["Mpi"]
+tap_x = px + psize + 0.6
+place(pcell("ntap1", w="1u", l="1u"), tap_x, py)
+box("NWell", px - 0.4, py - 0.4, tap_x + 1.3, py + 1.4)
+box("Metal1", tap_x + 0.3, pd_track["vdda"] - 0.145, tap_x + 0.7, py + 0.5)
+via("Via1", tap_x + 0.5, pd_track["vdda"])
+ends = {"r8": centres[len(LADDER) - 2], "vrefn": edge - 0.2, "vss": WIDTH + 0.4, "vdda": WIDTH + 1.2,
+        "pd": PD_X - 0.1, "pdb": None}
+for net, ty in pd_track.items():
+    xs = [cx for row in (switch, inverter) for *_, contacts in row.values() for n, cx, _ in contacts if n == net]
+    xs += [ends[net]] if ends[net] is not None else []
+    xs += [tap_x + 0.5] if net == "vdda" else []
+    half = 0.15 if net in ("r8", "vrefn") else TRACK / 2
+    box("Metal2", min(xs) - 0.2, ty - half, max(xs) + 0.2, ty + half)
+via("Via1", centres[len(LADDER) - 2], pd_track["r8"])
+drawing.pin("vrefn", "Metal2", db.DBox(edge, pd_track["vrefn"] - 0.15, edge - 1.0, pd_track["vrefn"] + 0.15))
+# supplies from the edge trunks, the vdda trunk carried up from the latches' well
+via("Via2", WIDTH + 0.4, pd_track["vss"])
+via("Via2", WIDTH + 1.2, pd_track["vdda"])
+box("Metal3", WIDTH + 1.2 - TRACK / 2, taps[-1][1] + 0.2, WIDTH + 1.2 + TRACK / 2, pd_track["vdda"] + 0.3)
+# pd enters beside the strobe, crosses under the ladder and rises beside the switch, so that no
+# ladder unit has a wire over it
+pd_bottom = min(t[0] for (o, b, n), t in tracks.items() if n == "clk") - 0.3
+jog_x, jog_y = PD_X - 0.1, (taps[-1][1] + switch_tap_y) / 2 + 0.5
+drawing.pin("pd", "Metal3", db.DBox(PD_TRUNK - TRACK / 2, pd_bottom, PD_TRUNK + TRACK / 2, jog_y + 0.3))
+box("Metal3", PD_TRUNK - TRACK / 2, pd_bottom, PD_TRUNK + TRACK / 2, jog_y + 0.3)
+box("Metal2", PD_TRUNK - 0.2, jog_y - TRACK / 2, jog_x + 0.2, jog_y + TRACK / 2)
+box("Metal3", jog_x - TRACK / 2, jog_y - 0.3, jog_x + TRACK / 2, pd_track["pd"] + 0.3)
+for x, ty in ((PD_TRUNK, jog_y), (jog_x, jog_y), (jog_x, pd_track["pd"])):
+    via("Via2", x, ty)
 
 # port pins
 for net in PORTS:

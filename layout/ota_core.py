@@ -6,7 +6,7 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from common import Drawing, um  # noqa: E402
 
-# device sizes, as in cells/ota_main.spice, boost_n.spice, boost_p.spice and cmfb.spice
+# device sizes, as in cells/ota_core.spice, ota_main.spice, boost_n.spice, boost_p.spice and cmfb.spice
 # name: (type, w um, l um, ng, drain, gate, source); bodies go to vdda (p) and vss (n)
 DEVICES = {
     "Mt": ("p", 320, 0.5, 32, "tail", "vbp", "vdda"),
@@ -66,6 +66,11 @@ DEVICES = {
     "cm.Md": ("n", 1.6, 0.13, 1, "cmo", "p1b", "cmo"),
     "cm.Mip": ("p", 1, 0.13, 1, "p1b", "p1", "vdda"),
     "cm.Min": ("n", 0.5, 0.13, 1, "p1b", "p1", "vss"),
+    "Mpi": ("p", 1, 0.13, 1, "pdb", "pd", "vdda"),
+    "Mni": ("n", 0.5, 0.13, 1, "pdb", "pd", "vss"),
+    "Mci": ("n", 1, 0.13, 1, "ibias", "pd", "vss"),
+    "Mcp": ("p", 0.5, 0.13, 1, "vbp", "pdb", "vdda"),
+    "Mcn": ("n", 0.5, 0.13, 1, "vbn", "pd", "vss"),
 }
 
 # cap_cmim: (side um, top plate, bottom plate)
@@ -110,6 +115,9 @@ ROWS = [
     ("n", ("- bp.MC1 bp.MS1 bp.MT bp.MT - bp.MR bp.M1 bp.M2 bp.M2 bp.M1 bp.MR - "
            "bp.MT bp.MT bp.MT bp.MS2 bp.MC2 -").split()),
 ]
+# power-down devices at the ends of two bias rows (left, right), outside their centring and
+# dummies: the ibias clamp near the ibias trunk, the others near the pd trunks
+EXTRAS = {0: (["Mci"], ["Mcn", "Mni"]), 4: ([], ["Mcp", "Mpi"])}
 # rows whose tracks put the n side's nets nearest the devices
 FLIPPED = {2, 4, 7}
 # capacitors left of the bar have their top-plate contact on the left, the others on the right
@@ -127,8 +135,10 @@ TRUNKS = [
     # The refresh clocks stand at the edge beside the CMFB devices: run along cmo or vcmi, their
     # edges moved the output CM by 15 mV.
     ("vss", "vdda"), ("vdda", "p1"), ("vss", "p1b"),
+    # pd and its inverse, on the right only
+    (None, "pd"), (None, "pdb"),
 ]
-PORTS = ("inp inn outp outn ibias p1 vcmi cmo cmi bno_p bno_n cgn_p cgn_n bpo_p bpo_n "
+PORTS = ("inp inn outp outn ibias p1 pd vcmi cmo cmi bno_p bno_n cgn_p cgn_n bpo_p bpo_n "
          "cgp_p cgp_n vdda vss").split()
 
 PITCH = 0.6        # track pitch
@@ -155,8 +165,8 @@ def ordered(nets, middle, flip=False):
 
 # units of each device
 count = {}
-for _, tokens in ROWS:
-    for t in tokens:
+for index, (_, tokens) in enumerate(ROWS):
+    for t in tokens + sum(EXTRAS.get(index, ([], [])), []):
         count[t] = count.get(t, 0) + 1
 for name, (kind, w, l, ng, *_) in DEVICES.items():
     assert name in count and ng % count[name] == 0, f"{name}: its fingers do not share out over its units"
@@ -181,11 +191,20 @@ for index, (kind, tokens) in enumerate(ROWS):
     for i, t in enumerate(tokens):
         neighbour = t if t != "-" else next((u for u in tokens[i:] if u != "-"), real[-1])
         units.append(unit(t, neighbour))
+    ends = [[unit(t, t) for t in side] for side in EXTRAS.get(index, ([], []))]
+    extra = ends[0] + ends[1]
+    units = ends[0] + units + ends[1]
     cells = [pcell("nmos" if k == "n" else "pmos", w=um(fw * nf), l=um(l), ng=nf) for k, fw, l, nf, *_ in units]
     sizes = [max(b.right for b in shapes_of(c, "Activ")) for c in cells]
-    span = sum(sizes) + GAP * (len(sizes) - 1)
-    sd_nets = ordered([n for u in units for n in (u[6], u[4])], SUPPLY[kind], index in FLIPPED)
-    gate_nets = ordered([u[5] for u in units], SUPPLY[kind], index in FLIPPED)
+    first, last = len(ends[0]), len(units) - len(ends[1])
+    span = sum(sizes[first:last]) + GAP * (last - first - 1)
+    left = -span / 2 - sum(size + GAP for size in sizes[:first])
+    right = span / 2 + sum(size + GAP for size in sizes[last:])
+    sd_nets = ordered([n for u in units[first:last] for n in (u[6], u[4])], SUPPLY[kind], index in FLIPPED)
+    gate_nets = ordered([u[5] for u in units[first:last]], SUPPLY[kind], index in FLIPPED)
+    # the power-down devices' own nets take the outermost tracks, so the others keep their places
+    sd_nets = list(dict.fromkeys(n for u in extra for n in (u[6], u[4]) if n not in sd_nets)) + sd_nets
+    gate_nets += list(dict.fromkeys(u[5] for u in extra if u[5] not in gate_nets))
     if rows_y and rows_y[-1][0] == "p" and kind == "n":
         well_top = y
         y += 2.5
@@ -196,7 +215,7 @@ for index, (kind, tokens) in enumerate(ROWS):
     gate_y = [dev_y + wmax + 1.1 + i * PITCH for i in range(len(gate_nets))]
     rows_y.append((kind, base, gate_y[-1] + 0.55))
     row = len(rows_y) * 3
-    x = -span / 2
+    x = left
 
     def track(net, gate):
         return gate_y[gate_nets.index(net)] if gate else sd_y[sd_nets.index(net)]
@@ -208,10 +227,10 @@ for index, (kind, tokens) in enumerate(ROWS):
             t[1], t[2] = min(t[1], cx), max(t[2], cx)
         x += size + GAP
     if kind == "p":
-        box("pSD", -span / 2 - 0.2, dev_y - 0.3, span / 2 + 0.2, dev_y + wmax + 0.3)
+        box("pSD", left - 0.2, dev_y - 0.3, right + 0.2, dev_y + wmax + 0.3)
     # body tie along the row, doubling as a supply track
-    tracks[(("tap", base), SUPPLY[kind])] = [base + 0.5, -span / 2 - 0.5, span / 2 + 0.5, "Metal2"]
-    rows_y[-1] += (span,)
+    tracks[(("tap", base), SUPPLY[kind])] = [base + 0.5, left - 0.5, right + 0.5, "Metal2"]
+    rows_y[-1] += (span, left, right)
     y = gate_y[-1] + 1.2
 
 # capacitors above the rows, their plates brought down on Metal5 to Metal4 tracks
@@ -243,20 +262,22 @@ for name in CAP_ROW:
 wells = [r for r in rows_y if r[0] == "p"]
 well_end = max(r[3] for r in wells) / 2 + 1
 well_top = well_top if ROWS[-1][0] == "n" else wells[-1][2] + 0.2
-wells.append(("p", well_top, well_top + 1, 2 * well_end - 2))
+assert max(max(-r[4], r[5]) for r in wells) <= well_end - 1, "a row's power-down devices stand out of the well"
+wells.append(("p", well_top, well_top + 1, 2 * well_end - 2, 1 - well_end, well_end - 1))
 box("NWell", -well_end - 0.5, wells[0][1] - 0.5, well_end + 0.5, wells[-1][2] + 0.3)
-for kind, base, top_y, span in rows_y + wells[-1:]:
-    end = span / 2 + 1 if kind == "n" else well_end
-    place(pcell("ptap1" if kind == "n" else "ntap1", w=um(2 * end), l="1u"), -end, base)
+for kind, base, top_y, span, left, right in rows_y + wells[-1:]:
+    start, end = (left - 1, right + 1) if kind == "n" else (-well_end, well_end)
+    place(pcell("ptap1" if kind == "n" else "ntap1", w=um(end - start), l="1u"), start, base)
     if kind == "p":
-        tracks[(("tap", base), "vdda")] = [base + 0.5, -end - 0.5, end + 0.5, "Metal2"]
-    for i in range(int(end)):
-        via("Via1", -end + 1 + 2 * i, base + 0.5)
+        tracks[(("tap", base), "vdda")] = [base + 0.5, start - 0.5, end + 0.5, "Metal2"]
+    for i in range(int((end - start) / 2)):
+        via("Via1", start + 1 + 2 * i, base + 0.5)
 
 # Metal3 trunks
 columns = {}
 for i, (left, right) in enumerate(TRUNKS):
-    columns.setdefault(left, []).append(-(0.6 + i * COLUMN))
+    if left:
+        columns.setdefault(left, []).append(-(0.6 + i * COLUMN))
     columns.setdefault(right, []).append(0.6 + i * COLUMN)
 for net, xs in columns.items():
     ys = [t[0] for (b, n), t in tracks.items() if n == net]
