@@ -33,6 +33,14 @@ set_input_delay -max 1.0 -clock clk [get_ports rstb]
 set_input_delay -min 0.0 -clock clk [get_ports rstb]
 set_false_path -from [get_ports rstb] -to [get_clocks p2]
 
+# power-down from the kit flop on p1's rise
+# The flop sets at once when pd rises, so that edge is as untimed as a reset's assertion. It
+# clears on p1's rise, 0.5 ns after p2 falls, so the release is launched from p2's fall. Timed
+# from p2's rise, it arrived after the code latch had closed and the timer borrowed through it.
+set_input_delay -max 1.6 -clock p2 -clock_fall [get_ports pd]
+set_input_delay -min 0.6 -clock p2 -clock_fall [get_ports pd]
+set_false_path -rise_from [get_ports pd]
+
 # DAC select, due at the drivers 0.5 ns after p2 rises
 # The enable from p2 is timed as the clock reaching the output. Its delay on transistors is held
 # by the select_timing bench.

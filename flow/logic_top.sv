@@ -4,6 +4,7 @@
 module logic_top (
     input  wire        clk,
     input  wire        rstb,
+    input  wire        pd,
     input  wire        p2,
     input  wire        outh,
     input  wire        outl,
@@ -19,7 +20,7 @@ module logic_top (
   wire [4:0] decision;
 
   stage_logic first (
-      .in ({rstb, p2, outh, outl}),
+      .in ({rstb, pd, p2, outh, outl}),
       .out(decision)
   );
 

@@ -93,7 +93,8 @@ module pipeline #(
         .outh(outh), .outl(outl), .vout(vout)
     );
 
-    stage_logic logic_of_stage (.in({rstb, p2, outh, outl}), .out({sp, sz, sn, d1, d0}));
+    // the model has no power-down
+    stage_logic logic_of_stage (.in({rstb, 1'b0, p2, outh, outl}), .out({sp, sz, sn, d1, d0}));
 
     assign stage_codes[2*k-1 -: 2] = {d1, d0};
   end

@@ -2,10 +2,11 @@
 
 // One input and one output vector, because d_cosim's bridges keep their bit order that way.
 module stage_logic (
-    input  wire [3:0] in,
+    input  wire [4:0] in,
     output wire [4:0] out
 );
-  wire rstb = in[3];
+  wire rstb = in[4];
+  wire pd   = in[3];
   wire p2   = in[2];
   wire outh = in[1];
   wire outl = in[0];
@@ -17,7 +18,12 @@ module stage_logic (
   wire select_plus  = outh & outl;
   wire select_zero  = outh ^ outl;
   wire select_minus = ~(outh | outl);
-  wire enable = p2 & rstb;
+
+  // reset and power-down clear alike
+  // pd comes from a flop that sets at once and clears on p1's rise, so run settles a half
+  // period before p2 and joins the enable term, which keeps pd off the p2-to-select AND.
+  wire run = rstb & ~pd;
+  wire enable = p2 & run;
 
   // code latch, open while p2 is high
   // The code follows the same live decisions as the select and holds them from p2's fall, so a
@@ -25,7 +31,7 @@ module stage_logic (
   // A bubble (outh high, outl low) decodes as the middle code, one step from either true code.
   logic code_high, code_low;
   always_latch begin
-    if (!rstb) begin
+    if (!run) begin
       code_high <= 1'b0;
       code_low  <= 1'b1;
     end else if (p2) begin

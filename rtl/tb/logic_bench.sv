@@ -54,13 +54,13 @@ module logic_bench;
 
   // decision logic alone, x on every input before each reset
 
-  logic decision_rstb, decision_p2, decision_outh, decision_outl;
+  logic decision_rstb, decision_pd, decision_p2, decision_outh, decision_outl;
   wire [4:0] decision_out;
   bit decision_live;
   logic [1:0] decision_code;
 
   stage_logic logic_alone (
-      .in({decision_rstb, decision_p2, decision_outh, decision_outl}),
+      .in({decision_rstb, decision_pd, decision_p2, decision_outh, decision_outl}),
       .out(decision_out)
   );
 
@@ -74,12 +74,12 @@ module logic_bench;
   endtask
 
   task automatic decision_reset(input string when);
-    {decision_rstb, decision_p2, decision_outh, decision_outl} = 4'bxxxx;
+    {decision_rstb, decision_pd, decision_p2, decision_outh, decision_outl} = 5'bxxxxx;
     decision_live = 0;
     #7 decision_rstb = 1'b0;
     decision_live = 1;
     #1 decision_check(3'b000, 2'b01, {"in reset, inputs x, ", when});
-    #10 {decision_p2, decision_outh, decision_outl} = 3'b000;
+    #10 {decision_pd, decision_p2, decision_outh, decision_outl} = 4'b0000;
     #1 decision_check(3'b000, 2'b01, {"in reset, ", when});
     #5 decision_rstb = 1'b1;
     decision_code = 2'b01;
@@ -115,6 +115,76 @@ module logic_bench;
     #1.3;
   endtask
 
+  // power-down: every select off and the code 0 whatever p2 and the comparators do; rstb is
+  // set 3 ns into p1 and pd, when entered here, at 5 ns
+  task automatic power_down_period(input logic high, input logic low, input bit enter,
+                                   input logic level, input string when);
+    {decision_outh, decision_outl} = 2'b00;
+    #1 decision_check(3'b000, decision_code, {"in p1, ", when});
+    #2 decision_rstb = level;
+    if (level !== 1'b1) decision_code = 2'b01;
+    #1 decision_check(3'b000, decision_code, {"rstb set in p1, ", when});
+    #1 if (enter) decision_pd = 1'b1;
+    decision_code = 2'b01;
+    #0.1 decision_check(3'b000, 2'b01, {"power-down in p1, ", when});
+    #(PERIOD / 2 - 5.4) {decision_outh, decision_outl} = {high, low};
+    #0.25 decision_check(3'b000, 2'b01, {"power-down, decided, before p2, ", when});
+    #0.25 decision_p2 = 1'b1;
+    #1 decision_check(3'b000, 2'b01, {"power-down, early in p2, ", when});
+    power_down_toggles(when);
+    #(PERIOD / 2 - 14.6) decision_check(3'b000, 2'b01, {"power-down, late in p2, ", when});
+    #1 decision_p2 = 1'b0;
+    #0.2 decision_check(3'b000, 2'b01, {"power-down, after p2, ", when});
+    #0.2;
+  endtask
+
+  // the comparators through every pair twice, back to where they started
+  task automatic power_down_toggles(input string when);
+    logic [1:0] start;
+    start = {decision_outh, decision_outl};
+    for (int t = 1; t <= 8; t++) begin
+      #1 {decision_outh, decision_outl} = start ^ t[1:0];
+      #0.5 decision_check(3'b000, 2'b01, {"power-down, comparators toggling in p2, ", when});
+    end
+  endtask
+
+  // pd asserted 5 ns into p2, with the period's select applied
+  task automatic power_down_entry_in_p2(input logic high, input logic low);
+    {decision_outh, decision_outl} = 2'b00;
+    #1 decision_check(3'b000, decision_code, "in p1, before power-down");
+    #(PERIOD / 2 - 1.3) {decision_outh, decision_outl} = {high, low};
+    #0.25 decision_check(3'b000, decision_code, "decided, before power-down");
+    #0.25 decision_p2 = 1'b1;
+    decision_code = code_of(high, low);
+    #1 decision_check(select_of(high, low), decision_code, "in p2, before power-down");
+    #4 decision_pd = 1'b1;
+    decision_code = 2'b01;
+    #0.1 decision_check(3'b000, 2'b01, "power-down in p2");
+    power_down_toggles("entered in p2");
+    #(PERIOD / 2 - 18.7) decision_check(3'b000, 2'b01, "power-down, late in p2, entered in p2");
+    #1 decision_p2 = 1'b0;
+    #0.2 decision_check(3'b000, 2'b01, "power-down, after p2, entered in p2");
+    #0.2;
+  endtask
+
+  // pd released 5 ns into p1; the next p2 decodes as usual
+  task automatic power_down_exit(input logic high, input logic low);
+    {decision_outh, decision_outl} = 2'b00;
+    #1 decision_check(3'b000, 2'b01, "power-down, in p1 before release");
+    #4 decision_pd = 1'b0;
+    #1 decision_check(3'b000, 2'b01, "pd released in p1");
+    #(PERIOD / 2 - 6.3) {decision_outh, decision_outl} = {high, low};
+    #0.25 decision_check(3'b000, 2'b01, "released, decided, before p2");
+    #0.25 decision_p2 = 1'b1;
+    decision_code = code_of(high, low);
+    #1 decision_check(select_of(high, low), decision_code, "first p2 after power-down, early");
+    #(PERIOD / 2 - 2.6) decision_check(select_of(high, low), decision_code,
+                                       "first p2 after power-down, late");
+    #1 decision_p2 = 1'b0;
+    #0.2 decision_check(3'b000, decision_code, "after the first p2 after power-down");
+    #0.2;
+  endtask
+
   initial begin : decision_sequence
     int seed;
     logic [1:0] pair;
@@ -139,6 +209,41 @@ module logic_bench;
       pair = $random(seed);
       decision_late_period(pair[1], pair[0]);
     end
+
+    // power-down from every held code, entered in p1 and in p2, with rstb high and low, left
+    // for every first decision
+    for (int i = 0; i < 4; i++)
+      for (int j = 0; j < 4; j++)
+        for (int entry = 0; entry < 2; entry++)
+          for (int level = 0; level < 2; level++) begin
+            pair = i;
+            decision_period(pair[1], pair[0]);
+            pair = j;
+            if (entry == 0)
+              power_down_period(pair[1], pair[0], 1'b1, level[0],
+                                $sformatf("entered in p1, rstb %b", level[0]));
+            else begin
+              power_down_entry_in_p2(pair[1], pair[0]);
+              power_down_period(pair[1], pair[0], 1'b0, level[0],
+                                $sformatf("after entry in p2, rstb %b", level[0]));
+            end
+            pair = j + 1;
+            power_down_period(pair[1], pair[0], 1'b0, 1'b1, "rstb high");
+            pair = 3 - j;
+            power_down_exit(pair[1], pair[0]);
+            pair = i;
+            decision_period(pair[1], pair[0]);
+          end
+
+    // p2 and the comparators unknown in power-down
+    power_down_period(1'b1, 1'b1, 1'b1, 1'b1, "before unknown inputs");
+    {decision_p2, decision_outh, decision_outl} = 3'bxxx;
+    #1 decision_check(3'b000, 2'b01, "power-down, p2 and comparators unknown");
+    #(PERIOD - 2) decision_check(3'b000, 2'b01, "power-down, p2 and comparators unknown");
+    {decision_p2, decision_outh, decision_outl} = 3'b000;
+    #1 decision_check(3'b000, 2'b01, "power-down, inputs known again");
+    power_down_exit(1'b1, 1'b1);
+    decision_period(1'b0, 1'b0);
     decision_done = 1;
   end
 
