@@ -8,12 +8,14 @@ import numpy as np
 from stage_post import read_wave
 
 # name, pd rise, pd fall, clocks stop, clocks restart (-1: running), held level (1: p1, 0: p2),
-# host bias kept on, standby window; times in conversions from the case's start, exit at +4
-CASES = (('p1', 0.25, 3.25, -1, -1, 1, 0, (1.2, 3.2)),
-         ('p2', 0.75, 3.75, -1, -1, 0, 0, (1.7, 3.7)),
-         ('stopped_high', 0.5, 2.75, 0.25, 3.25, 1, 1, (1.5, 2.5)),
-         ('stopped_low', 1.0, 3.0, 0.75, 3.75, 0, 0, (1.9, 2.9)))
-EXIT = 4
+# host bias kept on, standby window; times in conversions from the case's start, exit at +8.
+# The window opens 5 conversions after entry: the ladder's tap capacitors charge to vrefp with
+# a time constant of about 25 ns once it is disconnected from vrefn.
+CASES = (('p1', 0.25, 7.25, -1, -1, 1, 0, (5.2, 7.2)),
+         ('p2', 0.75, 7.75, -1, -1, 0, 0, (5.7, 7.7)),
+         ('stopped_high', 0.5, 6.75, 0.25, 7.25, 1, 1, (5.5, 6.5)),
+         ('stopped_low', 1.0, 7.0, 0.75, 7.75, 0, 0, (5.9, 6.9)))
+EXIT = 8
 SUPPLIES = ('i(vdda)', 'i(vddd)', 'i(vrefp)', 'i(vrefn)', 'i(vvcm)')
 CLOCKS = ('i(vmp1)', 'i(vmp1e)', 'i(vmp2)', 'i(vmpd)', 'i(vmrstb)')
 TOL = 0.39e-3
@@ -38,13 +40,14 @@ def window_mean(t, y, t0, t1):
 
 def standby(t, cur, t0, t1):
     """Current each source delivers over the window, A: the magnitude of the mean for a supply
-    or reference, the mean of the delivered part for a clock or logic input (its own supply
-    gets back what a falling edge returns)."""
+    or reference (a source from its node to ground), the mean of the delivered part for a clock
+    or logic input (an ammeter from the source to the pin), as its own supply gets back nothing
+    of what a falling edge returns."""
     out = {}
     for name in SUPPLIES:
         out[name] = abs(window_mean(t, -cur[name], t0, t1))
     for name in CLOCKS:
-        out[name] = window_mean(t, np.maximum(-cur[name], 0.0), t0, t1)
+        out[name] = window_mean(t, np.maximum(cur[name], 0.0), t0, t1)
     return out
 
 
@@ -101,7 +104,7 @@ def figures(wave, T, k0, caselen, convert):
             key = 'standby_%s_ua' % n[2:-1]
             fig[key] = max(fig.get(key, 0.0), v * 1e6)
         if host:
-            fig['ibias_pin_ua'] = window_mean(t, -d[:, col['i(vmib)']], base + w0 * T, base + w1 * T) * 1e6
+            fig['ibias_pin_ua'] = window_mean(t, d[:, col['i(vmib)']], base + w0 * T, base + w1 * T) * 1e6
             fig['ibias_pin_mv'] = window_mean(t, d[:, col['v(ibias)']], base + w0 * T, base + w1 * T) * 1e3
         n = k0 + i * caselen + np.arange(EXIT, caselen)
         count, extra = recovery_count(*convert(n))

@@ -56,8 +56,9 @@ Vrefp vrefp 0 PWL(0 0 {tramp} 0.75)
 Vrefn vrefn 0 PWL(0 0 {tramp} 0.35)
 Vvcm  vcm   0 PWL(0 0 {tramp} 0.55)
 Vlb   lb    0 PWL(0 0 {tramp} 0.25)
-* the host's bias, which it switches off in power-down (but in the stopped_high case)
-Bib   vdda ibh I = {10u*fclk/25e6}*v(r)*(1 - {pdon}*(1 - v(host)))
+* the host's bias, from its own supply, switched off in power-down (but in the stopped_high case)
+Vbsup vbsup 0 PWL(0 0 {tramp} {vdd})
+Bib   vbsup ibh I = {10u*fclk/25e6}*v(r)*(1 - {pdon}*(1 - v(host)))
 Vmib  ibh ibias 0
 Vhost host 0 PWL(
 %(host)s

@@ -52,7 +52,7 @@ module %(name)s;
 
   stage_model #(%(parameters)s) model (.vin(vin), .p1e(p1e), .p2(p2), .sp(sp), .sz(sz), .sn(sn),
       .outh(outh), .outl(outl), .vout(vout));
-  stage_logic logic_of_stage (.in({rstb, p2, outh, outl}), .out({sp, sz, sn, d1, d0}));
+  stage_logic logic_of_stage (.in({rstb, 1'b0, p2, outh, outl}), .out({sp, sz, sn, d1, d0}));
 
   initial begin
 %(values)s

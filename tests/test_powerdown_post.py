@@ -82,7 +82,7 @@ class PowerdownRecord(unittest.TestCase):
         self.assertIn('stopped_high', err)
 
     def test_conflict_and_select_pulses(self):
-        start = (K0 + 20) * T
+        start = (K0 + 25) * T
         rc, fig, _ = self.run_case(pulses=(('v(dov)', start, 0.2e-9), ('v(selp1)', start + 5e-9, 0.5e-9),
                                            ('v(ovl)', start + 10e-9, 0.1e-9)))
         self.assertEqual(rc, 0)
@@ -112,7 +112,7 @@ class Standby(unittest.TestCase):
         t = np.arange(0, 401) * 0.25e-9
         i = np.where((t // 5e-9) % 2 == 0, -2e-6, 2e-6)
         cur = {n: np.zeros_like(t) for n in powerdown_post.SUPPLIES + powerdown_post.CLOCKS}
-        cur['i(vmp1)'] = i
+        cur['i(vmp1)'] = -i
         cur['i(vdda)'] = i
         got = powerdown_post.standby(t, cur, 0.0, 80e-9)
         self.assertAlmostEqual(got['i(vmp1)'] * 1e6, 1.0, delta=0.06)

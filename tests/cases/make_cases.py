@@ -109,8 +109,10 @@ LEVELS = (0.39, -0.05, -0.39, 0.25, 0.05, -0.25)
 PD_SUPPLIES = ('i(vdda)', 'i(vddd)', 'i(vrefp)', 'i(vrefn)', 'i(vvcm)')
 PD_CLOCKS = ('i(vmp1)', 'i(vmp1e)', 'i(vmp2)', 'i(vmpd)', 'i(vmrstb)')
 PD_PROBES = ('v(pd)', 'v(ibias)', 'i(vmib)', 'v(dov)', 'v(selp1)', 'v(ovl)', 'v(nsel)')
-PD_CASES = ((0.25, 3.25), (0.75, 3.75), (0.5, 2.75), (1.0, 3.0))
-PD_CASE_LEN = 16
+PD_CASES = ((0.25, 7.25), (0.75, 7.75), (0.5, 6.75), (1.0, 7.0))
+PD_WINDOWS = ((5.2, 7.2), (5.7, 7.7), (5.5, 6.5), (5.9, 6.9))
+PD_EXIT = 8
+PD_CASE_LEN = PD_EXIT + 12
 
 
 def startup_case(folder, errors_f, errors_s, nconv=(30, 49), fclk=25e6, vddd=1.2,
@@ -166,18 +168,19 @@ def startup_case(folder, errors_f, errors_s, nconv=(30, 49), fclk=25e6, vddd=1.2
 
 def pd_error(k, recovery):
     """Planted residue error of conversion k of the power-down section: 2 mV in a case until
-    its recovery count (from its exit, 4 conversions into the case), 0.1 mV after it."""
+    its recovery count (from its exit, PD_EXIT conversions into the case), 0.1 mV after it."""
     case, j = divmod(k, PD_CASE_LEN)
-    if case >= len(PD_CASES) or j < 4:
+    if case >= len(PD_CASES) or j < PD_EXIT:
         return 0.1e-3 if case >= len(PD_CASES) else 2e-3
-    return 2e-3 if j - 4 < recovery[case] else 0.1e-3
+    return 2e-3 if j - PD_EXIT < recovery[case] else 0.1e-3
 
 
 def pd_section(rows, T, k0, vddd, standby=None, clock_ua=0.0, ibias=(10.0, 3.0), pulses=(),
                recovery=None, drop=(), late_pd=None):
     """The power-down columns of the fast record: pd high in each case's planned span, each
     supply delivering standby[case][name] uA there (500 uA elsewhere), each clock source
-    alternating between delivering and taking back clock_ua uA, the host bias delivering
+    alternating between delivering and taking back clock_ua uA (ammeters towards the pin,
+    supplies from their node to ground, as in the deck), the host bias delivering
     ibias[0] uA at ibias[1] mV in the stopped_high case, and each (probe, start, width) pulse
     of pulses at 1."""
     standby = standby or {}
@@ -186,11 +189,11 @@ def pd_section(rows, T, k0, vddd, standby=None, clock_ua=0.0, ibias=(10.0, 3.0),
     for i, (up, down) in enumerate(PD_CASES):
         base = (k0 + i * PD_CASE_LEN) * T
         if late_pd == i:
-            up += 1.5
+            up += 5.5
         spans.append((base + up * T, base + down * T))
         edges.update([base + up * T - 1e-13, base + up * T + 1e-13, base + down * T - 1e-13,
                       base + down * T + 1e-13])
-        for w in ((1.2, 3.2), (1.7, 3.7), (1.5, 2.5), (1.9, 2.9))[i]:
+        for w in PD_WINDOWS[i]:
             edges.add(base + w * T)
     for probe, start, width in pulses:
         edges.update([start - 1e-13, start, start + width, start + width + 1e-13])
@@ -207,7 +210,7 @@ def pd_section(rows, T, k0, vddd, standby=None, clock_ua=0.0, ibias=(10.0, 3.0),
         clocks = [sign * clock_ua * 1e-6] * len(PD_CLOCKS)
         host = case == 2
         probes = {'v(pd)': pdv, 'v(ibias)': ibias[1] * 1e-3 if host else 0.3,
-                  'i(vmib)': -ibias[0] * 1e-6 if host else 0.0,
+                  'i(vmib)': ibias[0] * 1e-6 if host else 0.0,
                   'v(dov)': 0.0, 'v(selp1)': 0.0, 'v(ovl)': 0.0, 'v(nsel)': 0.0}
         for probe, start, width in pulses:
             if start <= t <= start + width:
