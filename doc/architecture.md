@@ -33,6 +33,7 @@ converter.
 | vcm | in | 0.55 V | output reset level |
 | ibias | in | 10 uA·fclk/25 MHz | the only bias input, so power and speed scale with the rate |
 | p1, p1e, p2 | in | 0/vddd, 100 ps edges | non-overlapping; p1e falls 0.3 ns before p1 |
+| pd | in | 0/vddd | power-down, high: every static current off, selects off, code 0 (section 8, change 18) |
 | rstb | in | 0/vddd | active-low reset of the decision logic; the selects are off and the code is 0 while it is low |
 | d1, d0 | out | 0/vddd | code D: 10 = +1, 01 = 0, 00 = -1, valid from p2 for one period |
 | vdda, vddd, vss | supply | 1.08 to 1.32 V | vddd feeds the logic, kit drivers and clock buffers |
@@ -169,12 +170,12 @@ Net names used throughout:
 
 | Block | Ports (in order) |
 |---|---|
-| `ota_core` | inp inn outp outn ibias p1 vcmi cmo cmi bno_p bno_n cgn_p cgn_n bpo_p bpo_n cgp_p cgp_n vdda vss |
+| `ota_core` | inp inn outp outn ibias p1 pd vcmi cmo cmi bno_p bno_n cgn_p cgn_n bpo_p bpo_n cgp_p cgp_n vdda vss |
 | `mdac` | vinp vinn xp xn voutp voutn vcm vcmi vrefp vrefn p1 p1b p1e p2 p2b rph_ap rph_bp rph_an rph_bn rnh_ap rnh_bp rnh_an rnh_bn vdda vddd vss |
 | `switches` (inside `mdac`) | vinp vinn xp xn bsap bsbp bfp bsan bsbn bfn voutp voutn vcm vcmi vrefp vrefn p1 p1b p1e p2 p2b rph_ap rph_bp rph_an rph_bn rnh_ap rnh_bp rnh_an rnh_bn vdda vddd vss |
 | `dac_drivers` (kit cells) | sp sz sn p2dac rph_ap rph_bp rph_an rph_bn rnh_ap rnh_bp rnh_an rnh_bn vddd vss |
-| `comparators` | inp inn vrefp vrefn clk outh outl vdda vss |
-| `stage` | vinp vinn voutp voutn vrefp vrefn vcm ibias p1 p1e p2 rstb d1 d0 vdda vddd vss |
+| `comparators` | inp inn vrefp vrefn clk pd outh outl vdda vss |
+| `stage` | vinp vinn voutp voutn vrefp vrefn vcm ibias p1 p1e p2 pd rstb d1 d0 vdda vddd vss |
 
 In `ota_core`, the pairs joined in `stage.spice` are the loop breaks of R6: `cmo`/`cmi` (CMFB
 output to ota_main's CM-control input), `bno_p`/`cgn_p` and `bno_n`/`cgn_n` (boost_n outputs to
@@ -355,3 +356,33 @@ co-simulated logic and the wire loads of the nets between them.
     between edges. A largest step of 0.8 ns through the whole stage run in place of the sine's
     forced points cost 12 dB of the sine's SNDR (76.6 against 88.7 dB at typical) and was not
     used.
+18. **Power-down, pin `pd`** (step 6, R22 to R24). A kit flop (sg13g2_dfrbp_1) holds the
+    stage in power-down. pd resets it at once, so the stage enters power-down in any phase and
+    with the clocks stopped, and p1's rise clears it once pd is low, so the stage leaves
+    power-down only at the start of p1. The register holds p2i, p2dac and the inverse of p2bi
+    low at once; p1i, p1ei (so the strobe stays low) and the inverse of p1bi are held high, and
+    the bias and the ladder are switched off (`pdh`), only once p2bi reads p2 low, so an
+    amplify phase in progress ends before the outputs are reset. In `ota_core`, pdh clamps
+    ibias to vss and pulls vbp to vdda and vbn to vss (three small switches and an inverter);
+    in `comparators` it opens a 40u/0.13u switch between the ladder's last unit and vrefn, so
+    the taps rest on vrefp. The logic takes the register's output as its input `pd` beside
+    rstb: every select off and the code latch at code 0. Two things differ from the plan.
+    The plan's identical gate ahead of every phase buffer, tried as a mux2_2, moved p2's rise by
+    0.17 ns at slow_cold and put the select latency at 0.528 ns against 0.5 ns. Each buffer's
+    first stage is instead the 2-input gate that holds it: a nor2_2 on the hold-high side (p1i,
+    p1bi, p1ei) and a nand2_2 on the hold-low side (p2i, p2bi, p2dac). At slow_cold the strobe
+    moves by 0.07 ns and p2i's rise by 0.09 ns, so the break-before-make margin reads 80.5 ps
+    (59.5 before) and the latency 0.444 ns (0.353 before); `select_timing` and `dac_drivers`
+    hold the same cells. The register's clock is enabled only once pd is low while p1 is low
+    (a latch of two nor2_1 and an and2_1 on the clock), so no clock edge starts inside p1 and
+    the flop's clock buffers stand still in power-down, where they drew 0.4 uA from vddd. The
+    power-down cases run in the power-up bench's fast-ramp process at every corner (R25).
+19. **Layout of the project.** The model's fit (`model_fit.py`, `model_measure.py`), its bench
+    (`model_run.py`) and the pipeline bench (`pipeline_run.py`) are in `model/` beside the model
+    they drive; the ngspice run helpers that the stage-edge bench shares with them are in
+    `benches/corner_deck.py`.
+20. **The bootstrap PMOS's n-well junction has an own row** (`switch_well_junction`). The
+    well sits on the boosted node and reaches 1.91 V to the substrate at fast. The lowest
+    well-junction breakdown in the kit's diode models is the isolbox's p-well to n-well, 9.7 V
+    at 27 C and 9.3 V at 85 C; its n-well to substrate breaks down at 13.5 V at the edge. The
+    row holds the well-to-substrate voltage to half of 9.3 V, 4.6 V.

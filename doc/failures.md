@@ -448,3 +448,42 @@ named, from the runs named in the README's table unless said otherwise.
   18; each with its own TMPDIR: none in 18). Fix: every KLayout run of the Makefile has a
   TMPDIR of its own under build/tmp; each circuit fault rebuilds only the leaf its patch
   changes (`make redraw-ota_core`, 13 s, one extraction in place of three).
+
+## Power-down (step 6, R22 to R24)
+
+- **An identical gate ahead of every phase buffer cost the select latency.** Symptom: with a
+  mux2_2 ahead of each buffer, select_latency read 0.528 ns at slow_cold (limit 0.5 ns), the
+  break-before-make margin 76.8 ps. Cause: the mux adds two stages, 0.17 ns on p2's rise, and
+  the select follows p2i. Fix: the hold gate is each buffer's first stage (nor2_2 on the p1
+  side, nand2_2 on the p2 side): 0.444 ns and 80.5 ps.
+- **The first standby window read the ladder's taps charging.** Symptom: vrefp delivered 1 to
+  1.8 uA in every case, clocks running or stopped. Cause: once the ladder leaves vrefn its two
+  1 pF tap capacitors charge to vrefp (0.4 pC) with a time constant of about 24 ns, and the
+  window opened one conversion after entry. Fix: the window opens five conversions after entry
+  (vrefp 0.012 uA at slow).
+- **The host's bias was counted as the stage's vdda current.** Symptom: the stopped_high case,
+  in which the host leaves ibias on, read 10.3 uA from vdda. Cause: the bench's bias source
+  hung from vdda. Fix: it has a supply of its own, and the pin's current is printed apart.
+- **The power-down register's clock drew 0.4 uA from vddd.** Symptom: 1.85 to 1.9 uA in
+  standby with the clocks running, 0.43 uA of it from vddd. Cause: the flop's own clock
+  buffers follow p1 although the flop is held in reset. Fix: its clock is enabled only once pd
+  is low while p1 is low (two nor2_1 and an and2_1), so it stands still in power-down.
+- **The clock sources' ammeters read with the supplies' sign.** Symptom: each clock source
+  delivered about as much as it took back, so the figure looked right but counted the returned
+  part. Cause: a 0 V ammeter from the source to the pin reads delivered current as positive,
+  a supply from its node to ground as negative. Fix: the post takes each with its own sign, and
+  a test delivers from a clock and returns the same from a supply.
+- **A pd trunk beside the strobe ate the break-before-make margin.** Symptom: the margin at
+  slow_cold fell from 59.5 to 56.1 ps with the comparators' pd line drawn. Cause: the trunk ran
+  one column (0.8 um) from clk and added 1.4 fF to the strobe. Fix: four columns away (clk
+  wiring 19.10 fF against 19.02).
+- **The core's new PMOS unbalanced the inputs.** Symptom: inp carried 0.53 fF more than inn.
+  Cause: with the vbp pull-up at the left end of its row, the pdb track crossed the row next
+  to inp's gate track. Fix: both new PMOS at the right end of their row.
+- **The flow timed pd's release from p2's rise.** Symptom: setup -12.5 ns and a clock-gating
+  check at -1.83 ns on the code latch. Cause: a release timed from p2's rise arrives after the
+  latch has closed, and the timer borrowed through it. Fix: the release is timed from p2's
+  fall plus 0.6 to 1.6 ns, where the register releases it on p1's rise.
+- **The model bench put every stage in reset.** Symptom: the model's codes read 0 throughout.
+  Cause: Icarus zero-pads the old 4-bit input vector, so rstb landed in the pd slot. Fix: the
+  model bench and the pipeline model tie pd low in the 5-bit vector.
