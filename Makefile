@@ -11,7 +11,7 @@ EXTRACTED := $(LEAVES:%=build/extracted/%_merged.spice)
 KLAYOUT = mkdir -p $(CURDIR)/build/tmp/$(@F) && TMPDIR=$(CURDIR)/build/tmp/$(@F) \
   KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: stage ota model pipeline test logic logic_bench flow layout gds lef extract png datasheet clean
+.PHONY: stage ota model pipeline rates-all reference-load test logic logic_bench flow layout gds lef extract png datasheet clean
 
 logic: $(VVP)
 
@@ -97,6 +97,24 @@ RECORD ?= 0
 pipeline: $(EXTRACTED)
 	PIPELINE_RECORD=$(RECORD) signoff sim $(CONFIG) pipeline --corner $(CORNER) \
 	  $(if $(filter 1,$(RECORD)),--out build/signoff/pipeline_record_$(CORNER))
+
+SIM_JOBS ?= 2
+
+# the rate rows at every corner, recorded in doc/rates_record.md, a failed run too
+rates-all: $(VVP) $(EXTRACTED)
+	signoff sim $(CONFIG) stage_rates --corner typical,slow,slow_cold,fast -j $(SIM_JOBS) \
+	  --out build/signoff/rates_all; status=$$?; \
+	python3 benches/bench_record.py build/signoff/rates_all stage_rates --made-by "make rates-all" \
+	  --out doc/rates_record.md || status=1; exit $$status
+
+# the residue against the reference at the pins over source resistances, with the reference
+# load, at typical and slow, recorded in doc/reference_record.md, a failed run too
+REFERENCE_OHMS ?= 1m,25,50,70,100,200
+reference-load: $(VVP) $(EXTRACTED)
+	signoff sim $(CONFIG) stage_reference --corner typical,slow --at rref=$(REFERENCE_OHMS) -j $(SIM_JOBS) \
+	  --out build/signoff/reference_load; status=$$?; \
+	python3 benches/bench_record.py build/signoff/reference_load stage_reference \
+	  --made-by "make reference-load" --out doc/reference_record.md || status=1; exit $$status
 
 # CI's cost in transient time points, which no machine changes; a run without a count fails CI
 POINTS_BUDGET := 650000

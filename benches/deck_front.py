@@ -16,12 +16,23 @@ CLOCKS = r"""Vp1  p1  0 PULSE({vddd} 0 {tc/2-0.3n} 100p 100p {tc/2+0.4n} {tc})
 Vp1e p1e 0 PULSE({vddd} 0 {tc/2-0.6n} 100p 100p {tc/2+0.7n} {tc})
 Vp2  p2  0 PULSE(0 {vddd} {tc/2+0.2n} 100p 100p {tc/2-0.6n} {tc})"""
 
+# the stage under test
+STAGE = "Xdut vinp vinn voutp voutn vrefp vrefn vcm ibias p1 p1e p2 rstb d1 d0 vdda vddd 0 stage"
 
-def front(title, generator):
+
+def front(title, generator, fclk=25e6):
     """The deck's title line, defaults, kit sections and includes, with %% escaped for the
-    generator's own % formatting."""
-    return (FRONT % dict(title=title, generator=generator)).replace('%', '%%')
+    generator's own % formatting. fclk is the deck's default rate, which a rate that signoff
+    sets overrides."""
+    text = FRONT % dict(title=title, generator=generator)
+    if fclk != 25e6:
+        text = text.replace('.param fclk=25e6', '.param fclk=%g' % fclk)
+    return text.replace('%', '%%')
 
 
 def clocks():
     return CLOCKS.replace('%', '%%')
+
+
+def stage():
+    return STAGE

@@ -21,11 +21,19 @@ parser.add_argument("--plain-ramp", action="store_true",
 parser.add_argument("--levels", help="comma-separated differential levels (V) in place of the ramp, "
                     "in the order given, without sine")
 parser.add_argument("--decisions", action="store_true", help="record the comparator outputs too")
+parser.add_argument("--no-sine", action="store_true", help="the ramp in far order without the sine, at any rate")
+parser.add_argument("--ramp-levels", type=int, default=64, help="levels of the full-scale ramp")
+parser.add_argument("--fclk", type=float, default=25e6, help="the deck's default clock rate")
+parser.add_argument("--reference", nargs=2, metavar=("OHM", "FARAD"),
+                    help="vrefp and vrefn each through this source resistance, decoupled to ground at "
+                    "the pins by this capacitance (.param rref and cref); the residue is judged against "
+                    "the reference at the pins")
+parser.add_argument("--wave", default="stage_wave.txt", help="the waveform record's file name")
 parser.add_argument("--out", default="benches/stage.sp")
 args = parser.parse_args()
 NW, out = args.warmup, args.out
 
-ramp = [-0.4 + k*0.8/63 for k in range(64)]
+ramp = [-0.4 + k*0.8/(args.ramp_levels - 1) for k in range(args.ramp_levels)]
 if args.levels:
     ramp = [float(v) for v in args.levels.split(',')]
     args.plain_ramp = True
@@ -47,7 +55,7 @@ if not args.plain_ramp:
 seq = []                                   # (Vs, tag)
 seq += [(0.0, 'W')]*NW
 seq += [(v, 'B') for v in ramp]
-NS, MS = (0, 13) if args.plain_ramp else (32, 13)
+NS, MS = (0, 13) if args.plain_ramp or args.no_sine else (32, 13)
 AMP = 0.4*10**(-0.1/20)                    # -0.1 dBFS of the 0.8 Vpp differential full scale
 PHASE = 0.3                                # rad at the first scored sampling instant
 n_lead = len(seq)
@@ -86,7 +94,38 @@ bp = ['{%.2f*tc} %s' % (n_lead - 0.25 + k * SPACING, '0' if k % 2 == 0 else '1m'
       for k in range(int(round((N - n_lead + 0.25) / SPACING)))] if n_lead < N else []
 bplines = ['+ ' + ' '.join(bp[i:i + 8]) for i in range(0, len(bp), 8)] or ['+ 0 0']
 
-deck = (deck_front.front('* stage bench: the whole first stage on transistors, ramp and sine', 'stage_deck.py') + r"""
+# references: ideal at the pins, or through a source resistance with decoupling at the pins
+if args.reference:
+    references = r"""* references through their source resistance, decoupled at the pins; the pin currents
+* are read through the 0 V sources, and the run goes half a conversion on, so the last
+* conversion's charge is read to the next idle instant in p1
+.param rref=%s cref=%s
+.param seq_ref_pins=1
+Vrefp vrefp_source 0 0.75
+Vrefn vrefn_source 0 0.35
+Rrefp vrefp_source vrefp_decoupled {rref}
+Rrefn vrefn_source vrefn_decoupled {rref}
+Crefp vrefp_decoupled 0 {cref}
+Crefn vrefn_decoupled 0 {cref}
+Vpinp vrefp_decoupled vrefp 0
+Vpinn vrefn_decoupled vrefn 0""" % tuple(args.reference)
+    source_power = 'v(vrefp_source)*i(Vrefp) + v(vrefn_source)*i(Vrefn)'
+    reference_vectors = ' vrefd irefp irefn'
+    reference_lets = ('let vrefd = v(vrefp) - v(vrefn)\n'
+                      'let irefp = i(vpinp)\n'
+                      'let irefn = i(vpinn)\n')
+else:
+    references = 'Vrefp vrefp 0 0.75\nVrefn vrefn 0 0.35'
+    source_power = 'v(vrefp)*i(Vrefp) + v(vrefn)*i(Vrefn)'
+    reference_vectors = reference_lets = ''
+if args.reference:
+    title = '* stage_reference: the whole first stage, references through a source resistance'
+elif args.no_sine or args.ramp_levels != 64:
+    title = '* stage bench: the whole first stage on transistors, ramp only'
+else:
+    title = '* stage bench: the whole first stage on transistors, ramp and sine'
+
+deck = (deck_front.front(title, 'stage_deck.py', args.fclk) + r"""
 * conversion plan, read by benches/stage_post.py: warm-up, ramp levels (seq_far: each after one
 * of opposite residue), sine lead-in, sine; conversion n samples at n*T + T/2 - 0.55 ns and is
 * read at n*T + T - 0.55 ns
@@ -99,8 +138,7 @@ deck = (deck_front.front('* stage bench: the whole first stage on transistors, r
 * supplies, references, bias (all counted in power_mw)
 Vdda  vdda  0 {vdd}
 Vddd  vddd  0 {vddd}
-Vrefp vrefp 0 0.75
-Vrefn vrefn 0 0.35
+%(references)s
 Vvcm  vcm   0 0.55
 Vbsup vbsup 0 {vdd}
 Ibias vbsup ibias {10u*fclk/25e6}
@@ -122,7 +160,7 @@ Rsn sn vinn 50
 * device under test
 * reset: released in the first conversion's p1
 Vrstb rstb 0 PWL(0 0 {tc/4} 0 {tc/4+100p} {vddd})
-Xdut vinp vinn voutp voutn vrefp vrefn vcm ibias p1 p1e p2 rstb d1 d0 vdda vddd 0 stage
+""" + deck_front.stage() + r"""
 
 * load: the next stage's half-size sampling network, closed in our p2
 Vlg  lg  0 PULSE(0 {vddd} {tc/2+0.2n} 100p 100p {tc/2-0.6n} {tc})
@@ -132,7 +170,7 @@ Xload voutp voutn lg lgb lb vdda 0 next_stage
 
 * bench-side probes (one saved vector each)
 * power delivered by every supply, reference, bias and clock source of the stage
-Bpw ptot 0 V = -(v(vdda)*i(Vdda) + v(vddd)*i(Vddd) + v(vrefp)*i(Vrefp) + v(vrefn)*i(Vrefn)
+Bpw ptot 0 V = -(v(vdda)*i(Vdda) + v(vddd)*i(Vddd) + %(source_power)s
 + + v(vcm)*i(Vvcm) + v(vbsup)*i(Vbsup) + v(p1)*i(Vp1) + v(p1e)*i(Vp1e) + v(p2)*i(Vp2)
 + + v(rstb)*i(Vrstb))
 * number of DAC selects high at once (must never exceed 1)
@@ -169,20 +207,22 @@ Vbp bp 0 PWL(
 + )
 Rbp bp 0 1meg
 .option xtrtol=7 reltol=1e-3
-.tran 1n {nconv*tc}
+.tran 1n {%(stop)s}
 .control
-save v(vs) v(vinp) v(vinn) v(voutp) v(voutn) v(d1) v(d0) v(ptot) v(nsel) v(dov) v(don) v(p2)%(extra)s
+save v(vs) v(vinp) v(vinn) v(voutp) v(voutn) v(d1) v(d0) v(ptot) v(nsel) v(dov) v(don) v(p2)%(extra)s%(save_refs)s
 run
 let vid = v(vinp) - v(vinn)
 let vod = v(voutp) - v(voutn)
 let voc = (v(voutp) + v(voutn))/2
-set wr_singlescale
+%(lets)sset wr_singlescale
 set wr_vecnames
-wrdata stage_wave.txt v(vs) vid vod voc v(d1) v(d0) v(ptot) v(nsel) v(dov) v(don) v(p2)%(extra)s
+wrdata %(wave)s v(vs) vid vod voc v(d1) v(d0) v(ptot) v(nsel) v(dov) v(don) v(p2)%(extra)s%(refs)s
 echo "stage deck done"
 .endc
 .end
 """) % dict(NS=NS, MS=MS, N=N, nlead=n_lead, nw=tags.count('W'), nb=tags.count('B'), far=0 if args.plain_ramp else 1, nl=tags.count('L'), ns=tags.count('S'), tags=tags, pwl='\n'.join(pwl), bp='\n'.join(bplines),
-   extra=' v(xdut.outh) v(xdut.outl)' if args.decisions else '', source=source)
+   extra=' v(xdut.outh) v(xdut.outl)' if args.decisions else '', source=source,
+   stop='nconv*tc' if not args.reference else '(nconv+0.5)*tc', references=references, source_power=source_power, refs=reference_vectors, lets=reference_lets,
+   save_refs=' v(vrefp) v(vrefn) i(vpinp) i(vpinn)' if args.reference else '', wave=args.wave)
 open(out, 'w').write(deck)
 print(out, N, 'conversions')

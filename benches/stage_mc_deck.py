@@ -70,7 +70,7 @@ Rsn sn vinn 50
 
 * reset: released in the first conversion's p1
 Vrstb rstb 0 PWL(0 0 {tc/4} 0 {tc/4+100p} {vddd})
-Xdut vinp vinn voutp voutn vrefp vrefn vcm ibias p1 p1e p2 rstb d1 d0 vdda vddd 0 stage
+""" + deck_front.stage() + r"""
 
 * load: the next stage's half-size sampling network, closed in our p2
 Vlg  lg  0 PULSE(0 {vddd} {tc/2+0.2n} 100p 100p {tc/2-0.6n} {tc})

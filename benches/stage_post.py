@@ -216,12 +216,37 @@ def select_checks(t, nsel, dov):
             'dac_conflict_ns': np.sum(dt[(dov[:-1] > 0.5) | (dov[1:] > 0.5)]) * 1e9}
 
 
-def main():
-    rdir = os.environ.get('SIGNOFF_DIR', '.')
-    deck = os.path.join(rdir, 'run.sp')
-    wave = os.path.join(rdir, 'stage_wave.txt')
+def time_mean(t, y, t0, t1):
+    """Mean of y over t0 .. t1 by the trapezoid rule, the ends interpolated."""
+    m = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[m], [t1]))
+    yy = np.concatenate(([np.interp(t0, t, y)], y[m], [np.interp(t1, t, y)]))
+    return np.trapezoid(yy, tt) / (t1 - t0)
+
+
+def reference_load(t, current, fclk, first, count):
+    """The DC current of a reference pin and the charge a conversion draws on top of it, for
+    conversions first .. first + count - 1. The DAC switches are open in p1, so the current 2 ns
+    before the sampling instant is the ladder's; conversion n's charge is taken from that
+    instant of conversion n to the same instant of n + 1, which holds its amplify phase, less
+    the DC current over the period. Returns (DC current in A, charges in C)."""
+    T = 1.0 / fclk
+    if len(t) < 2 or len(current) != len(t):
+        fail('reference current record missing or of unequal length')
+    idle = (first + np.arange(count + 1)) * T + T / 2 - 2.55e-9
+    if idle[-1] > t[-1]:
+        fail('reference current record ends before the last conversion\'s next idle instant')
+    dc = np.interp(idle, t, current)
+    charge = np.array([time_mean(t, current, idle[k], idle[k + 1]) * T - 0.5 * (dc[k] + dc[k + 1]) * T
+                       for k in range(count)])
+    return float(np.mean(dc)), charge
+
+
+def figures(deck, wave, table=None):
+    """Figures of one stage run (its deck as run and its waveform record); table names the
+    per-conversion file to write."""
     if not os.path.exists(deck) or not os.path.exists(wave):
-        fail('run.sp or stage_wave.txt missing in %s' % rdir)
+        fail('%s or %s missing' % (os.path.basename(deck), os.path.basename(wave)))
     lines = read_deck(deck)
     par = deck_params(lines)
     try:
@@ -231,14 +256,15 @@ def main():
         if fclk > par['seq_sine_fmax']:
             nl = ns = 0
     except KeyError as e:
-        fail('parameter %s missing in run.sp' % e)
+        fail('parameter %s missing in %s' % (e, os.path.basename(deck)))
+    pins = int(par.get('seq_ref_pins', 0)) == 1
     T = 1.0 / fclk
     carea, cjsw, capsec = kit_cap_coeffs(lines)
     csp, cfp, csn, cfn = drawn_ratio(lines, carea, cjsw)
     ratio = 0.5 * (csp / cfp + csn / cfn)
 
-    d, col = read_wave(wave, ['time', 'v(vs)', 'vid', 'vod', 'voc', 'v(d1)', 'v(d0)', 'v(ptot)',
-                              'v(nsel)', 'v(dov)', 'v(don)', 'v(p2)'])
+    d, col = read_wave(wave, ['time', 'v(vs)', 'vid', 'vod', 'voc', 'v(d1)', 'v(d0)', 'v(ptot)', 'v(nsel)',
+                              'v(dov)', 'v(don)', 'v(p2)'] + (['vrefd', 'irefp', 'irefn'] if pins else []))
     t = d[:, col['time']]
     ntot = nw + nb + nl + ns
     if t[-1] < ntot * T - 1e-12:
@@ -268,16 +294,24 @@ def main():
         fail('code 11 (invalid) at a read instant')
     D = np.where(b1, 1, np.where(b0, 0, -1))
     Dideal = ideal_code(vs)
-    ideal = vs * (1 + ratio) - ratio * D * VREF
+    # With a source resistance the reference is the pins' difference at the read instants,
+    # averaged over the scored conversions: a steady drop is not an error, and a code- or
+    # signal-dependent one is. The time average would also hold each amplify phase's dip, which
+    # the decoupling has made up by the read instant, and count it as a gain error.
+    vref = VREF
+    if pins:
+        vref = float(np.mean(at('vrefd', tr)[nw:nw + nb]))
+    ideal = vs * (1 + ratio) - ratio * D * vref
     err = vod - ideal
     cm = voc - VCM
 
     # per-conversion table for reading
-    with open(os.path.join(rdir, 'stage_conversions.csv'), 'w') as f:
-        f.write('n,tag,vs_v,d,d_ideal,vout_v,ideal_v,err_mv,cm_mv\n')
-        for i in range(ntot):
-            f.write('%d,%s,%.6f,%d,%d,%.6f,%.6f,%.4f,%.3f\n' % (i, tags[i], vs[i], D[i], Dideal[i],
-                                                             vod[i], ideal[i], err[i] * 1e3, cm[i] * 1e3))
+    if table:
+        with open(table, 'w') as f:
+            f.write('n,tag,vs_v,d,d_ideal,vout_v,ideal_v,err_mv,cm_mv\n')
+            for i in range(ntot):
+                f.write('%d,%s,%.6f,%d,%d,%.6f,%.6f,%.4f,%.3f\n' % (i, tags[i], vs[i], D[i], Dideal[i],
+                                                                 vod[i], ideal[i], err[i] * 1e3, cm[i] * 1e3))
 
     tg = np.array(tags)
     scored = tg == 'B'
@@ -346,16 +380,45 @@ def main():
         fig['sine_cm_error_mv'] = np.max(np.abs(cm[sine])) * 1e3
     fig['cs_cf_drawn'] = ratio
 
-    order = ['residue_error_mv', 'residue_err_m1_mv', 'residue_err_0_mv', 'residue_err_p1_mv',
-             'power_mw', 'cm_error_mv',
-             'warmup_conversions', 'code_errors', 'sel_latency_ns', 'sel_max_high',
-             'sel_overlap_ns', 'dac_conflict_ns', 'sine_sndr_db', 'sine_sfdr_db', 'sine_input_sndr_db',
-             'sine_residue_err_mv', 'sine_code_errors',
-             'sine_cm_error_mv', 'cs_cf_drawn']
-    for k in order:
+    # reference load: the ladder's DC current and each code's charge a conversion, as drawn
+    # into the stage's pins (vrefn's are negative: charge returned to it)
+    if pins:
+        fig['vref_pins_v'] = vref
+        fig['vref_pins_mean_v'] = time_mean(t, d[:, col['vrefd']], nw * T, (nw + nb) * T)
+        for side in ('p', 'n'):
+            dc, charge = reference_load(t, d[:, col['iref' + side]], fclk, nw, nb)
+            fig['ref_dc_%s_ua' % side] = dc * 1e6
+            for c, name in ((-1, 'm1'), (0, '0'), (1, 'p1')):
+                sel = D[nw:nw + nb] == c
+                if not np.any(sel):
+                    fail('no scored conversion of code %d for the reference charge' % c)
+                fig['ref_charge_%s_%s_min_pc' % (side, name)] = np.min(charge[sel]) * 1e12
+                fig['ref_charge_%s_%s_max_pc' % (side, name)] = np.max(charge[sel]) * 1e12
+    return fig
+
+
+ORDER = [
+    'residue_error_mv', 'residue_err_m1_mv', 'residue_err_0_mv', 'residue_err_p1_mv',
+    'power_mw', 'cm_error_mv',
+    'warmup_conversions', 'code_errors', 'sel_latency_ns', 'sel_max_high',
+    'sel_overlap_ns', 'dac_conflict_ns', 'sine_sndr_db', 'sine_sfdr_db', 'sine_input_sndr_db',
+    'sine_residue_err_mv', 'sine_code_errors',
+    'sine_cm_error_mv', 'cs_cf_drawn', 'vref_pins_v', 'vref_pins_mean_v', 'ref_dc_p_ua', 'ref_dc_n_ua'] + [
+    'ref_charge_%s_%s_%s_pc' % (side, code, end) for side in 'pn' for code in ('m1', '0', 'p1')
+    for end in ('min', 'max')]
+
+
+def show(fig, prefix=''):
+    for k in ORDER:
         if k in fig:
             v = fig[k]
-            print('%s = %s' % (k, v if isinstance(v, int) else '%.6g' % v))
+            print('%s%s = %s' % (prefix, k, v if isinstance(v, int) else '%.6g' % v))
+
+
+def main():
+    rdir = os.environ.get('SIGNOFF_DIR', '.')
+    show(figures(os.path.join(rdir, 'run.sp'), os.path.join(rdir, 'stage_wave.txt'),
+                 os.path.join(rdir, 'stage_conversions.csv')))
 
 
 if __name__ == '__main__':

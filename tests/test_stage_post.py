@@ -277,10 +277,111 @@ class StageRecord(unittest.TestCase):
         self.assertEqual(fig, {})
 
 
+class ReferencePins(unittest.TestCase):
+    def case(self, **reference):
+        folder = tempfile.mkdtemp(prefix='stage_ref_case_')
+        self.addCleanup(shutil.rmtree, folder)
+        base = dict(vrefd=0.4, dc_p=17e-6, dc_n=-17e-6)
+        base.update(reference)
+        plan = make_cases.stage_case(folder, sine=False, fclk=40e6, reference=base)
+        return folder, plan
+
+    def scored(self, plan, code):
+        return [i for i, (v, t) in enumerate(plan) if t == 'B' and make_cases.code_of(v) == code]
+
+    def test_residue_against_the_pins(self):
+        # a steady 2 mV drop at the pins, the output made with it: no error
+        folder, _ = self.case(vrefd=0.398, vref_out=0.398)
+        rc, fig = run_post(folder)
+        self.assertEqual(rc, 0)
+        self.assertAlmostEqual(fig['vref_pins_v'], 0.398, places=9)
+        self.assertLess(fig['residue_error_mv'], 1e-6)
+
+    def test_reference_error_counts_for_codes_one(self):
+        # output made with 0.4 V, pins at 0.399 V: 1 mV at codes -1 and +1, none at code 0
+        folder, _ = self.case(vrefd=0.399)
+        rc, fig = run_post(folder)
+        self.assertEqual(rc, 0)
+        self.assertAlmostEqual(fig['residue_err_m1_mv'], 1.0, places=4)
+        self.assertAlmostEqual(fig['residue_err_p1_mv'], 1.0, places=4)
+        self.assertLess(fig['residue_err_0_mv'], 1e-6)
+
+    def test_dip_made_up_by_the_read_instant_is_no_error(self):
+        folder, _ = self.case(dip=5e-3)
+        rc, fig = run_post(folder)
+        self.assertEqual(rc, 0)
+        self.assertAlmostEqual(fig['vref_pins_v'], 0.4, places=9)
+        self.assertLess(fig['vref_pins_mean_v'], 0.4 - 1e-5)
+        self.assertLess(fig['residue_error_mv'], 1e-6)
+
+    def test_code_dependent_reference_counts(self):
+        # the stage settles to 0.3995 V at code +1 and 0.4 V elsewhere; with the pins' mean taken
+        # over the six levels (two at code +1), code +1 reads 1/3 mV low and code -1 1/6 mV high
+        for code, other in ((1, -1), (-1, 1)):
+            folder, plan = self.case(vrefd_code={code: 0.3995})
+            rc, fig = run_post(folder)
+            self.assertEqual(rc, 0)
+            name = {1: 'residue_err_p1_mv', -1: 'residue_err_m1_mv'}
+            self.assertAlmostEqual(fig[name[code]], 1 / 3, places=4)
+            self.assertAlmostEqual(fig[name[other]], 1 / 6, places=4)
+            self.assertLess(fig['residue_err_0_mv'], 1e-6)
+
+    def test_ladder_current_and_charge_per_code(self):
+        _, plan = self.case()
+        m1, zero, p1 = self.scored(plan, -1), self.scored(plan, 0), self.scored(plan, 1)
+        for a, b in ((0.10e-12, 0.04e-12), (0.04e-12, 0.10e-12)):
+            charges = {m1[0]: (a, -0.02e-12), m1[1]: (b, -0.03e-12), zero[0]: (0.07e-12, -0.07e-12),
+                       zero[1]: (0.05e-12, -0.06e-12), p1[0]: (0.01e-12, -b), p1[1]: (0.02e-12, -a)}
+            folder, _ = self.case(charges=charges)
+            rc, fig = run_post(folder)
+            self.assertEqual(rc, 0)
+            self.assertAlmostEqual(fig['ref_dc_p_ua'], 17.0, places=6)
+            self.assertAlmostEqual(fig['ref_dc_n_ua'], -17.0, places=6)
+            self.assertAlmostEqual(fig['ref_charge_p_m1_min_pc'], 0.04, places=6)
+            self.assertAlmostEqual(fig['ref_charge_p_m1_max_pc'], 0.10, places=6)
+            self.assertAlmostEqual(fig['ref_charge_p_0_min_pc'], 0.05, places=6)
+            self.assertAlmostEqual(fig['ref_charge_p_0_max_pc'], 0.07, places=6)
+            self.assertAlmostEqual(fig['ref_charge_p_p1_max_pc'], 0.02, places=6)
+            self.assertAlmostEqual(fig['ref_charge_n_p1_min_pc'], -0.10, places=6)
+            self.assertAlmostEqual(fig['ref_charge_n_p1_max_pc'], -0.04, places=6)
+            self.assertAlmostEqual(fig['ref_charge_n_m1_min_pc'], -0.03, places=6)
+
+    def test_no_reference_figures_with_ideal_sources(self):
+        folder = tempfile.mkdtemp(prefix='stage_ref_case_')
+        self.addCleanup(shutil.rmtree, folder)
+        make_cases.stage_case(folder, sine=False, fclk=40e6)
+        rc, fig = run_post(folder)
+        self.assertEqual(rc, 0)
+        self.assertNotIn('vref_pins_v', fig)
+        self.assertNotIn('ref_dc_p_ua', fig)
+
+    def test_missing_pin_column_fails(self):
+        folder, _ = self.case()
+        path = os.path.join(folder, 'stage_wave.txt')
+        rows = np.loadtxt(path, skiprows=1)
+        with open(path) as f:
+            names = f.readline().split()
+        keep = [i for i, n in enumerate(names) if n != 'irefn']
+        make_cases.write_table(path, [names[i] for i in keep], rows[:, keep])
+        rc, fig = run_post(folder)
+        self.assertNotEqual(rc, 0)
+        self.assertEqual(fig, {})
+
+    def test_record_ending_before_the_last_idle_instant_fails(self):
+        t = np.linspace(0, 10e-9 * 40, 400)
+        with self.assertRaises(SystemExit):
+            stage_post.reference_load(t, np.full(400, 17e-6), 25e6, 2, 8)
+
+    def test_unequal_current_record_fails(self):
+        t = np.linspace(0, 40e-9 * 12, 400)
+        with self.assertRaises(SystemExit):
+            stage_post.reference_load(t, np.full(399, 17e-6), 25e6, 2, 8)
+
+
 class CommittedDeck(unittest.TestCase):
-    def levels(self):
-        """The ramp level each scored conversion of benches/stage.sp samples, from its PWL."""
-        with open(os.path.join(ROOT, 'benches', 'stage.sp')) as f:
+    def levels(self, deck='stage.sp'):
+        """The ramp level each scored conversion of a committed stage deck samples, from its PWL."""
+        with open(os.path.join(ROOT, 'benches', deck)) as f:
             text = f.read()
         par = stage_post.deck_params(text.splitlines())
         nw, nb = int(par['seq_nw']), int(par['seq_nb'])
@@ -295,6 +396,11 @@ class CommittedDeck(unittest.TestCase):
     def test_ramp_in_far_order(self):
         levels = self.levels()
         self.assertEqual(len(levels), 64)
+        stage_post.ramp_checks(levels)
+
+    def test_reference_deck_ramp_in_far_order(self):
+        levels = self.levels('stage_reference.sp')
+        self.assertEqual(len(levels), 32)
         stage_post.ramp_checks(levels)
 
     def test_swapped_pair_caught(self):

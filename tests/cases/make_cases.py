@@ -37,7 +37,7 @@ def write_table(path, names, rows):
 
 def stage_case(folder, errors=None, spurs=((3, -60.0), (5, -70.0)), fclk=25e6, vddd=1.2,
                power_w=0.8e-3, levels=(-0.24, 0.08, -0.08, 0.24, -0.4, 0.4), drop=None,
-               pin_kick=0.0, sine=True, caps_beside=False, far=1):
+               pin_kick=0.0, sine=True, caps_beside=False, far=1, reference=None):
     """A stage bench record: two warm-up conversions, a six-level ramp from -0.4 to 0.4 V in far
     order (residues -0.08, 0.16, -0.16, 0.08, -0.4, 0.4), a sine lead-in and 32 sine conversions
     of 13 cycles.
@@ -47,7 +47,12 @@ def stage_case(folder, errors=None, spurs=((3, -60.0), (5, -70.0)), fclk=25e6, v
     drop: a column name left out of the wave file.
     pin_kick: a disturbance of the input pins (vid) 40 ps after each sampling instant, in V.
     sine: False ends the record with the ramp, as the deck does above seq_sine_fmax.
-    caps_beside: the capacitors in cells.spice beside run.sp, as signoff writes a listed cell."""
+    caps_beside: the capacitors in cells.spice beside run.sp, as signoff writes a listed cell.
+    reference: the references through a source resistance, a dict of the pins' difference
+    (vrefd, V), the reference the output is made with (vref_out, V), each pin's DC current
+    (dc_p, dc_n, A), the charge each conversion draws in its p2 ({n: (qp, qn)}, C), a dip of
+    the pins' difference early in p2 (dip, V) and a pins' difference for each code
+    ({code: V}, vrefd_code) that the output is made with."""
     errors = errors or {}
     os.makedirs(folder, exist_ok=True)
     T = 1 / fclk
@@ -64,6 +69,8 @@ def stage_case(folder, errors=None, spurs=((3, -60.0), (5, -70.0)), fclk=25e6, v
         f.write('.param seq_nw=%d seq_nb=%d seq_nl=1 seq_ns=%d seq_sine_cycles=%d\n'
                 % (nw, nb, ns, cycles))
         f.write('.param seq_sine_fmax=30e6 seq_far=%d\n' % far)
+        if reference:
+            f.write('.param rref=50 cref=100p\n.param seq_ref_pins=1\n')
         if caps_beside:
             f.write('.include cells.spice\n')
             with open(os.path.join(folder, 'cells.spice'), 'w') as cells:
@@ -73,15 +80,22 @@ def stage_case(folder, errors=None, spurs=((3, -60.0), (5, -70.0)), fclk=25e6, v
         f.write('.param fclk=%g\n.param vddd=%g\n.end\n' % (fclk, vddd))
     names = ['time', 'v(vs)', 'vid', 'vod', 'voc', 'v(d1)', 'v(d0)', 'v(ptot)', 'v(nsel)',
              'v(dov)', 'v(don)', 'v(p2)']
+    if reference:
+        names += ['vrefd', 'irefp', 'irefn']
+        vref_out = reference.get('vref_out', VREF)
+        charges = reference.get('charges', {})
+    else:
+        vref_out = VREF
     rows = []
     for n, (vs, tag) in enumerate(plan):
         D = code_of(vs)
         if tag in 'LS':
             th = theta[n - (len(plan) - ns - 1)]
             y = vs + sum(amp * 10 ** (dbc / 20) * math.sin(h * th + 0.7) for h, dbc in spurs)
-            out = 2 * y - D * VREF
+            out = 2 * y - D * vref_out
         else:
-            out = 2 * vs - D * VREF
+            out = 2 * vs - D * (reference['vrefd_code'].get(D, vref_out) if reference and 'vrefd_code' in reference
+                                else vref_out)
         out += errors.get(n, 0.0)
         d1, d0 = (vddd, 0) if D == 1 else ((0, vddd) if D == 0 else (0, 0))
         t0 = n * T
@@ -92,8 +106,22 @@ def stage_case(folder, errors=None, spurs=((3, -60.0), (5, -70.0)), fclk=25e6, v
                                  (T - 0.55e-9, vddd, vddd, 1), (T - 0.2e-9, vddd, vddd, 1),
                                  (T - 0.05e-9, 0, 0, 0)):
             pins = vs + (pin_kick if abs(dt - (T / 2 - 0.51e-9)) < 1e-13 else 0.0)
-            rows.append([t0 + dt, vs, pins, out, 0.55 + 0.001, d1, d0, power_w, sel, 0, don, p2])
+            row = [t0 + dt, vs, pins, out, 0.55 + 0.001, d1, d0, power_w, sel, 0, don, p2]
+            if reference:
+                # a flat pulse from T/2 + 0.9 ns to T - 0.55 ns with 0.2 and 0.35 ns edges
+                qp, qn = charges.get(n, (0.0, 0.0))
+                pulse = 1.0 if T / 2 + 0.8e-9 < dt < T - 0.5e-9 else 0.0
+                width = T / 2 - 1.175e-9
+                pins_ref = reference.get('vrefd_code', {}).get(D, reference['vrefd'])
+                if abs(dt - (T / 2 + 0.7e-9)) < 1e-13 or abs(dt - (T / 2 + 0.9e-9)) < 1e-13:
+                    pins_ref -= reference.get('dip', 0.0)
+                row += [pins_ref, reference['dc_p'] + pulse * qp / width,
+                        reference['dc_n'] + pulse * qn / width]
+            rows.append(row)
     rows.append([len(plan) * T + 1e-12] + rows[-1][1:])
+    if reference:
+        # the reference deck runs half a conversion on, to the last one's next idle instant
+        rows.append([(len(plan) + 0.5) * T] + rows[-1][1:])
     if drop:
         i = names.index(drop)
         names = names[:i] + names[i + 1:]

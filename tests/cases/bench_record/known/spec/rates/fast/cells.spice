@@ -1,0 +1,4 @@
+* netlists
+* mdac, extracted by the project
+.subckt mdac a b
+.ends
