@@ -107,15 +107,17 @@ def commit():
     return 'commit %s%s' % (head, ' with uncommitted changes' if dirty else '')
 
 
-def write(path, title, made_by, out, bench, rows):
+def write(path, title, made_by, out, bench, rows, source=None):
     figures = []
     for _, _, _, found, _ in rows:
         figures += [k for k in found if k not in figures]
     when = datetime.datetime.now(datetime.timezone.utc).strftime('%Y-%m-%d %H:%M')
     lines = ['# %s' % title, '',
-             'Made by `%s` from %s, run folder %s, %s UTC. Written by benches/bench_record.py from '
-             'the run folder; each figure is the one bench %s printed at the condition.'
-             % (made_by, commit(), os.path.relpath(out, ROOT), when, bench), '',
+             'Made by `%s` from %s, run folder %s, recorded %s UTC. Written by benches/bench_record.py from '
+             'the run folder; each figure is the one bench %s printed at the condition. The view is '
+             'signoff\'s word for the netlists, which reads schematic while any cell is, the kit\'s '
+             'standard cells too; the leaves simulated from their extraction are listed below it.'
+             % (made_by, source or commit(), os.path.relpath(out, ROOT), when, bench), '',
              '| Figure | ' + ' | '.join(r[0] for r in rows) + ' |',
              '|---|' + '---|' * len(rows),
              '| view | ' + ' | '.join(r[1] for r in rows) + ' |',
@@ -138,13 +140,16 @@ def main(argv=None):
     parser.add_argument('--made-by', required=True, help='the command that made the run')
     parser.add_argument('--title', help='the record\'s title')
     parser.add_argument('--out', required=True, help='the record file')
+    parser.add_argument('--source', help='the sources the run was made from, where the record is '
+                        'written after a commit (default: the commit checked out now)')
     args = parser.parse_args(argv)
     try:
         rows = collect(args.run, args.bench)
     except RecordError as e:
         print('bench_record: %s' % e, file=sys.stderr)
         return 1
-    write(args.out, args.title or 'Record of the %s bench' % args.bench, args.made_by, args.run, args.bench, rows)
+    write(args.out, args.title or 'Record of the %s bench' % args.bench, args.made_by, args.run, args.bench, rows,
+          args.source)
     failed = [r[0] for r in rows if not r[3] or r[2] is None]
     if failed:
         print('bench_record: no figures or no time-point count at %s' % ', '.join(failed), file=sys.stderr)
