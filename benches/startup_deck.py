@@ -11,7 +11,7 @@ from powerdown_post import CASES, EXIT
 
 parser = argparse.ArgumentParser()
 parser.add_argument("--tail", type=int, default=24, help="conversions after the slow ramp ends")
-parser.add_argument("--recovery", type=int, default=12, help="conversions after each power-down")
+parser.add_argument("--recovery", type=int, default=14, help="conversions after each power-down")
 parser.add_argument("--out", default="benches/startup.sp")
 args = parser.parse_args()
 

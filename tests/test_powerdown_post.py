@@ -66,18 +66,18 @@ class PowerdownRecord(unittest.TestCase):
         self.assertLess(fig['standby_ua'], 1e-6)
 
     def test_recovery_worst_case_either_order(self):
-        rc, fig, _ = self.run_case(recovery=(3, 6, 2, 5))
+        rc, fig, _ = self.run_case(recovery=(3, 8, 2, 5))
         self.assertEqual(rc, 0)
-        self.assertEqual(fig['recovery_conversions'], 6)
+        self.assertEqual(fig['recovery_conversions'], 8)
         self.assertEqual(fig['recovery_p1'], 3)
         self.assertEqual(fig['recovery_stopped_low'], 5)
-        rc, fig, _ = self.run_case(recovery=(6, 3, 5, 2))
+        rc, fig, _ = self.run_case(recovery=(8, 3, 5, 2))
         self.assertEqual(rc, 0)
-        self.assertEqual(fig['recovery_conversions'], 6)
+        self.assertEqual(fig['recovery_conversions'], 8)
         self.assertEqual(fig['recovery_p2'], 3)
 
     def test_recovery_too_late_to_show_fails(self):
-        rc, _, err = self.run_case(recovery=(0, 0, 7, 0))
+        rc, _, err = self.run_case(recovery=(0, 0, 9, 0))
         self.assertNotEqual(rc, 0)
         self.assertIn('stopped_high', err)
 

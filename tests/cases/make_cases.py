@@ -140,7 +140,7 @@ PD_PROBES = ('v(pd)', 'v(ibias)', 'i(vmib)', 'v(dov)', 'v(selp1)', 'v(ovl)', 'v(
 PD_CASES = ((0.25, 7.25), (0.75, 7.75), (0.5, 6.75), (1.0, 7.0))
 PD_WINDOWS = ((5.2, 7.2), (5.7, 7.7), (5.5, 6.5), (5.9, 6.9))
 PD_EXIT = 8
-PD_CASE_LEN = PD_EXIT + 12
+PD_CASE_LEN = PD_EXIT + 14
 
 
 def startup_case(folder, errors_f, errors_s, nconv=(30, 49), fclk=25e6, vddd=1.2,
