@@ -26,12 +26,15 @@ Xcmp vinp vinn vrefp vrefn clk pdh outh outl vdda vss comparators
 * reads p2 low, so with the clocks stopped in p2 the amplify phase ends before the reset.
 * The register's clock is enabled (pden) once pd is low while p1 is low, so it never starts
 * inside p1, and it stands still through power-down: its clock buffers drew 0.4 uA from vddd.
+* rstb low with pd low clears it, so the stage powers up out of power-down (a flop with reset
+* alone could power up in it and hold the bias off for the first conversion).
 Xi_pd   pdb   pd   vddd vss sg13g2_inv_1
+Xo_pd   pdrb  rstb pd   vddd vss sg13g2_or2_1
 Xs_pd   pdx   p1   pd   vddd vss sg13g2_nor2_1
 Xr_pd1  pden  pd   pdenb vddd vss sg13g2_nor2_1
 Xr_pd2  pdenb pdx  pden vddd vss sg13g2_nor2_1
 Xc_pd   pdck  p1   pden vddd vss sg13g2_and2_1
-Xf_pd   pdqb  pdq  pdck pdb pdb vddd vss sg13g2_dfrbp_1
+Xf_pd   pdq   pdqb pdck pd pdrb vss vss pdb vddd vss sg13g2_sdfbbp_1
 Xa_pd   pdh   pdq  p2bi vddd vss sg13g2_and2_1
 
 * clock buffers on vddd

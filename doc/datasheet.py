@@ -530,6 +530,18 @@ class Sheet:
          'conversions', {}, None),
         ('startup', 'startup_slow_conversions', 'Start-up after the 1 us supply ramp',
          'conversions', {}, None),
+        ('startup', 'standby_running_ua', 'Standby current, clocks running at 25 MHz', 'uA', {}, None),
+        ('startup', 'standby_stopped_ua', 'Standby current, clocks stopped', 'uA', {}, None),
+        ('startup', 'standby_vdda_ua', 'Standby current from vdda, worst case', 'uA', {}, None),
+        ('startup', 'ibias_pin_mv', 'ibias pin in power-down with the host\'s 10 uA left on', 'mV',
+         {}, None),
+        ('stage_rates', 'energy_10ms_pj', 'Energy a conversion at 10 MS/s', 'pJ', {}, None),
+        ('stage_rates', 'energy_25ms_pj', 'Energy a conversion at 25 MS/s', 'pJ', {}, None),
+        ('stage_rates', 'energy_40ms_pj', 'Energy a conversion at 40 MS/s', 'pJ', {}, None),
+        ('stage_reference', 'ref_dc_p_ua', 'Ladder current from vrefp (70 ohm, 100 pF)', 'uA', {},
+         None),
+        ('stage_reference', 'vref_pins_mean_v', 'Reference at the pins, mean (70 ohm, 100 pF)', 'V',
+         {}, None),
     ]
 
     def further(self):

@@ -356,10 +356,12 @@ co-simulated logic and the wire loads of the nets between them.
     between edges. A largest step of 0.8 ns through the whole stage run in place of the sine's
     forced points cost 12 dB of the sine's SNDR (76.6 against 88.7 dB at typical) and was not
     used.
-18. **Power-down, pin `pd`** (step 6, R22 to R24). A kit flop (sg13g2_dfrbp_1) holds the
-    stage in power-down. pd resets it at once, so the stage enters power-down in any phase and
-    with the clocks stopped, and p1's rise clears it once pd is low, so the stage leaves
-    power-down only at the start of p1. The register holds p2i, p2dac and the inverse of p2bi
+18. **Power-down, pin `pd`** (step 6, R22 to R24). A kit flop with set and reset
+    (sg13g2_sdfbbp_1) holds the stage in power-down. pd sets it at once, so the stage enters
+    power-down in any phase and with the clocks stopped, and p1's rise clears it once pd is low,
+    so the stage leaves power-down only at the start of p1. rstb low with pd low clears it at
+    once, so the stage powers up out of power-down; with a reset-only flop the register could
+    power up set and hold the bias off through the first conversion. The register holds p2i, p2dac and the inverse of p2bi
     low at once; p1i, p1ei (so the strobe stays low) and the inverse of p1bi are held high, and
     the bias and the ladder are switched off (`pdh`), only once p2bi reads p2 low, so an
     amplify phase in progress ends before the outputs are reset. In `ota_core`, pdh clamps

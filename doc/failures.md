@@ -487,3 +487,8 @@ named, from the runs named in the README's table unless said otherwise.
 - **The model bench put every stage in reset.** Symptom: the model's codes read 0 throughout.
   Cause: Icarus zero-pads the old 4-bit input vector, so rstb landed in the pd slot. Fix: the
   model bench and the pipeline model tie pd low in the 5-bit vector.
+- **The power-down register could power up set.** Symptom: the reference-load bench, with two
+  warm-up conversions, scored residues of up to 234 mV in its first conversions (typical).
+  Cause: a flop with a reset alone has no defined state at power-up, and set it holds the bias
+  off until the first p1 rise, after which the bias takes about five conversions. Fix: a kit
+  flop with set and reset (sg13g2_sdfbbp_1), cleared by rstb while pd is low.
