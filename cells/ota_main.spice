@@ -34,16 +34,22 @@ XMpp  fpp vbp vdda vdda sg13_lv_pmos w=160u l=0.5u ng=16
 XMpn  fpn vbp vdda vdda sg13_lv_pmos w=160u l=0.5u ng=16
 
 * bias from ibias
-* input diode: 10 uA into the pin; 4u/2u (long L: mirror accuracy against the Vds spread)
-XMN0  ibias ibias vss vss sg13_lv_nmos w=4u l=2u
-* 7.5 uA pulled from the PMOS cascode-diode that makes vbp (0.27 x MN0 width: its Vds is ~0.37 V above MN0's)
-XMN1  vbp ibias vss vss sg13_lv_nmos w=2.7u l=2u
+* input diode: 10 uA into the pin; L = 6 um so the outputs follow it despite their higher Vds.
+* One finger on purpose: the kit's Vth falls about 20 mV from a 6 to a 12 um finger, and the
+* ratios and the degeneration below were trimmed with MN0's lower Vth (two 6 um fingers leave
+* the core's current per uA of ibias spreading 11 % in place of 5 % over 4 to 16 uA).
+XMN0  ibias ibias n0s vss sg13_lv_nmos w=12u l=6u
+* degeneration, ~600 ohm: its 2.4 to 9.6 mV (4 to 16 uA) adds gate drive to the outputs as the
+* current rises, which cancels their falling Vds and the tail's falling Vsd
+XRn0  n0s vss vss rppd w=2u l=4.4u
+* 7 uA pulled from the PMOS cascode-diode that makes vbp (0.675 x MN0: its Vds is ~0.37 V above MN0's)
+XMN1  vbp ibias vss vss sg13_lv_nmos w=8.1u l=6u
 * PMOS reference: one unit (10u/0.5u) at 7.5 uA; its drain is vfpref, held by the cascode MP1c
 XMP1  vfpref vbp vdda vdda sg13_lv_pmos w=10u l=0.5u
 XMP1c vbp vbcp vfpref vdda sg13_lv_pmos w=6.25u l=0.25u     ; same density as the main PMOS cascode
 * vbcp: PMOS diode at ~4.7 uA, long L, sized so vfpref = vbcp + Vsg(MP1c) ~ vdda - 0.18 V
 * (0.20 V at slow_cold, 0.20 V at slow: the PMOS cascode keeps ~0.13 V at a 0.75 V output)
-XMN2  vbcp ibias vss vss sg13_lv_nmos w=2u l=2u
+XMN2  vbcp ibias vss vss sg13_lv_nmos w=6u l=6u       ; 0.5 x MN0, L as MN1
 XMPb  vbcp vbcp vdda vdda sg13_lv_pmos w=2.2u l=2u
 * NMOS sink replica: a 1/16 copy of one half of the OTA at its operating point, so vbn is the
 * sinks' balance voltage (the CMFB's reference, R10). Source path: one PMOS unit through a

@@ -22,11 +22,11 @@ DEVICES = {
     "Mcpn": ("p", 100, 0.25, 10, "outn", "cgp_n", "fpn"),
     "Mpp": ("p", 160, 0.5, 16, "fpp", "vbp", "vdda"),
     "Mpn": ("p", 160, 0.5, 16, "fpn", "vbp", "vdda"),
-    "MN0": ("n", 4, 2, 1, "ibias", "ibias", "vss"),
-    "MN1": ("n", 2.7, 2, 1, "vbp", "ibias", "vss"),
+    "MN0": ("n", 12, 6, 1, "ibias", "ibias", "n0s"),  # one finger: the mirror was trimmed with its Vth
+    "MN1": ("n", 8.1, 6, 1, "vbp", "ibias", "vss"),
     "MP1": ("p", 10, 0.5, 1, "vfpref", "vbp", "vdda"),
     "MP1c": ("p", 6.25, 0.25, 1, "vbp", "vbcp", "vfpref"),
-    "MN2": ("n", 2, 2, 1, "vbcp", "ibias", "vss"),
+    "MN2": ("n", 6, 6, 1, "vbcp", "ibias", "vss"),
     "MPb": ("p", 2.2, 2, 1, "vbcp", "vbcp", "vdda"),
     "MP3": ("p", 10, 0.5, 1, "p3", "vbp", "vdda"),
     "MP3c": ("p", 6.25, 0.25, 1, "vbn", "vbcp", "p3"),
@@ -73,6 +73,11 @@ DEVICES = {
     "Mcn": ("n", 0.5, 0.13, 1, "vbn", "pd", "vss"),
 }
 
+# rppd: (w um, l um, far end, near end); drawn upright, the near end at the bottom
+RESISTORS = {
+    "Rn0": (2, 4.4, "vss", "n0s"),
+}
+
 # cap_cmim: (side um, top plate, bottom plate)
 CAPACITORS = {
     "Ccmi": (14.09, "vcmi", "vss"),
@@ -116,8 +121,10 @@ ROWS = [
            "bp.MT bp.MT bp.MT bp.MS2 bp.MC2 -").split()),
 ]
 # power-down devices at the ends of two bias rows (left, right), outside their centring and
-# dummies: the ibias clamp near the ibias trunk, the others near the pd trunks
-EXTRAS = {0: (["Mci"], ["Mcn", "Mni"]), 4: ([], ["Mcp", "Mpi"])}
+# dummies: the ibias clamp near the ibias trunk, the others near the pd trunks. The mirror's
+# degeneration resistor came later and is placed the same way, its net on an outermost track.
+EXTRAS = {0: (["Rn0", "Mci"], ["Mcn", "Mni"]), 4: ([], ["Mcp", "Mpi"])}
+OUTER = {"n0s"}
 # rows whose tracks put the n side's nets nearest the devices
 FLIPPED = {2, 4, 7}
 # capacitors left of the bar have their top-plate contact on the left, the others on the right
@@ -170,16 +177,46 @@ for index, (_, tokens) in enumerate(ROWS):
         count[t] = count.get(t, 0) + 1
 for name, (kind, w, l, ng, *_) in DEVICES.items():
     assert name in count and ng % count[name] == 0, f"{name}: its fingers do not share out over its units"
+assert all(count.get(name) == 1 for name in RESISTORS)
 assert set(CAP_ROW) - {"|"} == set(CAPACITORS)
 
 
 def unit(token, neighbour):
+    if token in RESISTORS:
+        w, l, far, near = RESISTORS[token]
+        return "r", w, l, 1, far, None, near
     if token != "-":
         kind, w, l, ng, d, g, s = DEVICES[token]
         fingers = ng // count[token]
         return kind, w / ng, l, fingers, d, g, s
     kind, w, l, ng, *_ = DEVICES[neighbour]
     return kind, w / ng, l, 1, SUPPLY[kind], SUPPLY[kind], SUPPLY[kind]
+
+
+# room left of an upright rppd for the Metal1 from its far end
+RESISTOR_EDGE = 0.8
+
+
+def resistor(cell, x, y, w, l, nets, track):
+    """An upright rppd with its body from y to y + l, each end taken down to its net's track.
+    nets: (far end, near end). Returns the contacts [(net, x, y)] on Metal1."""
+    far, near = nets
+    rx = x + RESISTOR_EDGE
+    place(cell, rx, y)
+    contacts = []
+    # near end: the kit's contact strip below the body, straight down
+    cx, ty = rx + w / 2, track(near, False)
+    box("Metal1", cx - 0.15, ty - 0.145, cx + 0.15, y - 0.13)
+    via("Via1", cx, ty)
+    contacts.append((near, cx, ty))
+    # far end: along its contact strip to the left and down beside the body
+    top = y + l + 0.28
+    cx, ty = x + 0.15, track(far, False)
+    box("Metal1", x, top - 0.15, rx + 1.0, top + 0.15)
+    box("Metal1", x, ty - 0.145, x + 0.3, top + 0.15)
+    via("Via1", cx, ty)
+    contacts.append((far, cx, ty))
+    return contacts
 
 
 tracks = {}   # (band, net) -> [y, xmin, xmax, layer]
@@ -194,24 +231,27 @@ for index, (kind, tokens) in enumerate(ROWS):
     ends = [[unit(t, t) for t in side] for side in EXTRAS.get(index, ([], []))]
     extra = ends[0] + ends[1]
     units = ends[0] + units + ends[1]
-    cells = [pcell("nmos" if k == "n" else "pmos", w=um(fw * nf), l=um(l), ng=nf) for k, fw, l, nf, *_ in units]
-    sizes = [max(b.right for b in shapes_of(c, "Activ")) for c in cells]
+    cells = [pcell("rppd", w=um(fw), l=um(l)) if k == "r" else
+             pcell("nmos" if k == "n" else "pmos", w=um(fw * nf), l=um(l), ng=nf) for k, fw, l, nf, *_ in units]
+    sizes = [RESISTOR_EDGE + u[1] + 0.4 if u[0] == "r" else max(b.right for b in shapes_of(c, "Activ"))
+             for u, c in zip(units, cells)]
     first, last = len(ends[0]), len(units) - len(ends[1])
     span = sum(sizes[first:last]) + GAP * (last - first - 1)
     left = -span / 2 - sum(size + GAP for size in sizes[:first])
     right = span / 2 + sum(size + GAP for size in sizes[last:])
-    sd_nets = ordered([n for u in units[first:last] for n in (u[6], u[4])], SUPPLY[kind], index in FLIPPED)
+    sd_nets = ordered([n for u in units[first:last] for n in (u[6], u[4]) if n not in OUTER],
+                      SUPPLY[kind], index in FLIPPED)
     gate_nets = ordered([u[5] for u in units[first:last]], SUPPLY[kind], index in FLIPPED)
     # the power-down devices' own nets take the outermost tracks, so the others keep their places
     sd_nets = list(dict.fromkeys(n for u in extra for n in (u[6], u[4]) if n not in sd_nets)) + sd_nets
-    gate_nets += list(dict.fromkeys(u[5] for u in extra if u[5] not in gate_nets))
+    gate_nets += list(dict.fromkeys(u[5] for u in extra if u[5] and u[5] not in gate_nets))
     if rows_y and rows_y[-1][0] == "p" and kind == "n":
         well_top = y
         y += 2.5
     base = y
     sd_y = [base + 1.45 + i * PITCH for i in range(len(sd_nets))]
     dev_y = sd_y[-1] + 0.75
-    wmax = max(u[1] for u in units)
+    wmax = max(u[2] + 1.2 if u[0] == "r" else u[1] for u in units)
     gate_y = [dev_y + wmax + 1.1 + i * PITCH for i in range(len(gate_nets))]
     rows_y.append((kind, base, gate_y[-1] + 0.55))
     row = len(rows_y) * 3
@@ -221,8 +261,12 @@ for index, (kind, tokens) in enumerate(ROWS):
         return gate_y[gate_nets.index(net)] if gate else sd_y[sd_nets.index(net)]
 
     for (k, fw, l, nf, d, g, s), c, size in zip(units, cells, sizes):
-        *strips, gate = drawing.mos(c, x, dev_y, fw, (d, g, s), track)
-        for band, (net, cx, ty) in [(row + 1, strip) for strip in strips] + [(row + 2, gate)]:
+        if k == "r":
+            contacts = [(row + 1, end) for end in resistor(c, x, dev_y, fw, l, (d, s), track)]
+        else:
+            *strips, gate = drawing.mos(c, x, dev_y, fw, (d, g, s), track)
+            contacts = [(row + 1, strip) for strip in strips] + [(row + 2, gate)]
+        for band, (net, cx, ty) in contacts:
             t = tracks.setdefault((band, net), [ty, cx, cx, "Metal2"])
             t[1], t[2] = min(t[1], cx), max(t[2], cx)
         x += size + GAP
