@@ -3,10 +3,10 @@ Design review
 
 The findings of the plan's review (R1 to R10), of the second reading of the plan (cases 1 and
 2), of the review of the first cut (R11 to R16), of the revised plan (R17 to R20), of the
-crossed corners, of the logic and its flow, and of the plan's steps 4 and 5 and the landed
-stage (R21 to R28, of which R22 to R26 belong to the modes and are not built yet), and of the
-40 MS/s margin and the sign-off's cost (R29 to R31), each with its failing case, severity, fix
-and the test or run that covers it.
+crossed corners, of the logic and its flow, of the plan's steps 4 and 5 and the landed stage
+(R21 to R28, of which R22 to R26 belong to the modes), of the 40 MS/s margin and the
+sign-off's cost (R29 to R31), and of the modes' own work, each with its failing case, severity,
+fix and the test or run that covers it.
 Figures come from the run named in the last column. Up to the row "40 MS/s DAC overlap", "CI" is
 the CI run of commit 31c09f0 (``make test`` in a clean clone), in which the OTA core is extracted
 (capacitance) and everything else is schematic. From R21 on, "CI" is the CI run of the commit

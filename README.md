@@ -96,7 +96,7 @@ The project's test command is `make test`, which CI runs through `.ci/run`:
 
 `make test` runs the unit tests, `signoff run` on the three leaves' configurations, the stand-in
 for the mdac's LVS (`signoff/mdac_stand_in.toml --only drc,lvs`) and the stage's configuration,
-prints each bench's runs, transient time points and minutes against the budgets (650,000 points
+prints each bench's runs, transient time points and minutes against the budgets (800,000 points
 in all, 250,000 in the benches that simulate the whole stage) and ends with `signoff/pending`. `signoff run` ends with one line, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
@@ -106,6 +106,8 @@ signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 | `make ota [CORNER=...]` | ota_gain, ota_loop (with each booster's margins) and cm_loop |
 | `make model [CORNER=...]` | the model fitted from the block decks, against the transistor stage |
 | `make pipeline [CORNER=...] [RECORD=1]` | the 10-bit pipeline of the model; RECORD=1 writes the long record to doc/ |
+| `make rates-all` | the rate rows (10 MS/s ramp, energy a conversion at 10, 25 and 40 MS/s) at every corner, written to doc/rates_record.md |
+| `make reference-load [REFERENCE_OHMS=...]` | the residue against the reference at the pins over source resistances with 100 pF at each pin, typical and slow, written to doc/reference_record.md |
 | `make logic_bench`, `make flow` | the logic's testbench in Icarus, and the logic through the stock OpenROAD flow |
 | `make layout` | draws the three leaves and signs each off (DRC, LVS, extraction, LEF, its own row) |
 | `make gds`, `make lef`, `make extract`, `make png` | the leaves' GDS, LEF abstracts, extractions with merged fingers, pictures |

@@ -388,3 +388,12 @@ co-simulated logic and the wire loads of the nets between them.
     well-junction breakdown in the kit's diode models is the isolbox's p-well to n-well, 9.7 V
     at 27 C and 9.3 V at 85 C; its n-well to substrate breaks down at 13.5 V at the edge. The
     row holds the well-to-substrate voltage to half of 9.3 V, 4.6 V.
+21. **The bias mirror follows ibias over the rate range** (`ota_main`). With ibias from 4 to
+    16 uA the core drew 65.0, 59.1 and 56.6 uA per uA at typical (71.3 to 60.7 at fast), so the
+    energy a conversion spread 12.8 to 17.1 % over 10 to 40 MS/s against the plan's 10 %. The
+    mirror is now at L = 6 um (MN0 12u, MN1 8.1u, MN2 6u), and a 600 ohm rppd under the diode
+    raises the outputs' drive as the current rises, which cancels the outputs' falling Vds and
+    the tail's falling Vsd: 62.2, 60.0 and 59.5 uA per uA at typical, 2.6 to 6.1 % over the
+    corners (schematic DC sweep, the extraction alike). The trim rests on the diode being one
+    12 um finger: the kit's model lowers the threshold of a wider finger, and the ratios were
+    set with it. The core grew to 88.86 x 207.72 um (18,458 um2, +3.3 %).

@@ -492,3 +492,18 @@ named, from the runs named in the README's table unless said otherwise.
   Cause: a flop with a reset alone has no defined state at power-up, and set it holds the bias
   off until the first p1 rise, after which the bias takes about five conversions. Fix: a kit
   flop with set and reset (sg13g2_sdfbbp_1), cleared by rstb while pd is low.
+- **The energy a conversion spread 12.8 to 17.1 % from 10 to 40 MS/s.** Symptom: energy_spread
+  missed its 10 % at every corner (make rates-all before the change). Cause: the core's supply
+  current per uA of ibias fell as ibias rose (typical 65.0, 59.1, 56.6 at 4, 10, 16 uA): the
+  bias mirror's outputs sit at a Vds that differs from the diode's by an amount that changes
+  with the current, and the tail's Vsd shrinks as the current rises, while the ladder's 0.5 pJ
+  is the smaller part. Fix: the mirror at L = 6 um with a 600 ohm rppd under the diode, whose
+  drop raises the outputs' drive as the current rises (62.2, 60.0, 59.5; 2.6 to 6.1 % over the
+  corners, schematic and extracted alike). A longer mirror alone left 8.7 to 9.9 %, and a tail
+  at L = 1 um on top of it 5.4 to 7.1 % for twice the tail's area.
+- **A mirror diode split into fingers lost the trim.** Symptom: with the diode drawn as two
+  6 um fingers, the extracted core drew 15 to 17 % more current than the schematic and the
+  gain at the swing ends read 79.56 dB at slow (80 dB). Cause: in the kit's model the threshold
+  falls as a finger widens (0.176 V at 6 um, 0.156 V at 12 um, slow), and the mirror's ratios
+  and the 600 ohm were set with one 12 um finger. Fix: the diode is one 12 um finger, as in the
+  schematic, with a comment in both files.
