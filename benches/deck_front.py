@@ -16,6 +16,21 @@ CLOCKS = r"""Vp1  p1  0 PULSE({vddd} 0 {tc/2-0.3n} 100p 100p {tc/2+0.4n} {tc})
 Vp1e p1e 0 PULSE({vddd} 0 {tc/2-0.6n} 100p 100p {tc/2+0.7n} {tc})
 Vp2  p2  0 PULSE(0 {vddd} {tc/2+0.2n} 100p 100p {tc/2-0.6n} {tc})"""
 
+# selects high at once and DAC switch conflicts, one saved vector each
+PROBES = r"""* number of DAC selects high at once (must never exceed 1)
+Bns nsel 0 V = u(v(xdut.sp)-vddd/2) + u(v(xdut.sz)-vddd/2) + u(v(xdut.sn)-vddd/2)
+* DAC switch conflicts: a half with both its PMOS (gate low) and NMOS (gate high) on, or any
+* DAC switch on while p1 is high (the bottom plates are on the input then)
+Bdv dov 0 V = u(vddd/2-v(xdut.rph_ap))*u(v(xdut.rnh_ap)-vddd/2)
++ + u(vddd/2-v(xdut.rph_bp))*u(v(xdut.rnh_bp)-vddd/2)
++ + u(vddd/2-v(xdut.rph_an))*u(v(xdut.rnh_an)-vddd/2)
++ + u(vddd/2-v(xdut.rph_bn))*u(v(xdut.rnh_bn)-vddd/2)
++ + u(v(xdut.p1i)-vddd/2)*u(max(max(vddd-v(xdut.rph_ap), vddd-v(xdut.rph_bp)),
++   max(vddd-v(xdut.rph_an), vddd-v(xdut.rph_bn))) - vddd/2)
++ + u(v(xdut.p1i)-vddd/2)*u(max(max(v(xdut.rnh_ap), v(xdut.rnh_bp)),
++   max(v(xdut.rnh_an), v(xdut.rnh_bn))) - vddd/2)
+"""
+
 # the stage under test
 STAGE = "Xdut vinp vinn voutp voutn vrefp vrefn vcm ibias p1 p1e p2 0 rstb d1 d0 vdda vddd 0 stage"
 
@@ -36,3 +51,7 @@ def clocks():
 
 def stage():
     return STAGE
+
+
+def probes():
+    return PROBES

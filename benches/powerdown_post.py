@@ -59,9 +59,10 @@ def time_high(t, x, level=0.5):
     return float(np.sum(dt[(x[:-1] > level) | (x[1:] > level)]))
 
 
-def recovery_count(err, code, valid, vs):
-    """Conversions from the first one after exit until every residue stays within 0.39 mV,
-    refused when too few conversions follow the count or they miss a code region or swing end."""
+def settled_count(err, code, valid, vs):
+    """Conversions from the first one given until every residue stays within 0.39 mV, with the
+    largest |error| after them; refused (None, reason) when too few conversions follow the
+    count or they miss a code region or a swing end, so a stuck core can't score."""
     bad = ~valid | ~(np.abs(err) <= TOL)
     if bad[-1]:
         return None, 'the last conversion is outside the band (%.3g mV)' % (abs(err[-1]) * 1e3)
@@ -107,7 +108,7 @@ def figures(wave, T, k0, caselen, convert):
             fig['ibias_pin_ua'] = window_mean(t, d[:, col['i(vmib)']], base + w0 * T, base + w1 * T) * 1e6
             fig['ibias_pin_mv'] = window_mean(t, d[:, col['v(ibias)']], base + w0 * T, base + w1 * T) * 1e3
         n = k0 + i * caselen + np.arange(EXIT, caselen)
-        count, extra = recovery_count(*convert(n))
+        count, extra = settled_count(*convert(n))
         if count is None:
             why.append('%s: %s' % (name, extra))
         else:

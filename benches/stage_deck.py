@@ -173,19 +173,7 @@ Xload voutp voutn lg lgb lb vdda 0 next_stage
 Bpw ptot 0 V = -(v(vdda)*i(Vdda) + v(vddd)*i(Vddd) + %(source_power)s
 + + v(vcm)*i(Vvcm) + v(vbsup)*i(Vbsup) + v(p1)*i(Vp1) + v(p1e)*i(Vp1e) + v(p2)*i(Vp2)
 + + v(rstb)*i(Vrstb))
-* number of DAC selects high at once (must never exceed 1)
-Bns nsel 0 V = u(v(xdut.sp)-vddd/2) + u(v(xdut.sz)-vddd/2) + u(v(xdut.sn)-vddd/2)
-* DAC switch conflicts: a half with both its PMOS (gate low) and NMOS (gate high) on, or any
-* DAC switch on while p1 is high (the bottom plates are on the input then)
-Bdv dov 0 V = u(vddd/2-v(xdut.rph_ap))*u(v(xdut.rnh_ap)-vddd/2)
-+ + u(vddd/2-v(xdut.rph_bp))*u(v(xdut.rnh_bp)-vddd/2)
-+ + u(vddd/2-v(xdut.rph_an))*u(v(xdut.rnh_an)-vddd/2)
-+ + u(vddd/2-v(xdut.rph_bn))*u(v(xdut.rnh_bn)-vddd/2)
-+ + u(v(xdut.p1i)-vddd/2)*u(max(max(vddd-v(xdut.rph_ap), vddd-v(xdut.rph_bp)),
-+   max(vddd-v(xdut.rph_an), vddd-v(xdut.rph_bn))) - vddd/2)
-+ + u(v(xdut.p1i)-vddd/2)*u(max(max(v(xdut.rnh_ap), v(xdut.rnh_bp)),
-+   max(v(xdut.rnh_an), v(xdut.rnh_bn))) - vddd/2)
-* all four Cs halves connected to a reference: the DAC is applied (for the select latency)
+""" + deck_front.probes() + r"""* all four Cs halves connected to a reference: the DAC is applied (for the select latency)
 Bdn don 0 V = min(min(max(vddd-v(xdut.rph_ap), v(xdut.rnh_ap)), max(vddd-v(xdut.rph_bp), v(xdut.rnh_bp))),
 + min(max(vddd-v(xdut.rph_an), v(xdut.rnh_an)), max(vddd-v(xdut.rph_bn), v(xdut.rnh_bn))))
 

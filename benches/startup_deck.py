@@ -109,17 +109,8 @@ Xdut vinp vinn voutp voutn vrefp vrefn vcm ibias p1 p1e p2 pd rstb d1 d0 vdda vd
 * load: the next stage's half-size sampling network, closed in our p2
 Xload voutp voutn p2l p2b lb vdda 0 next_stage
 
-* probes: selects high at once, DAC conflicts (a half's two switches on, or a switch on while
-* p1 is high), a select while p1 is high, p1 and p2 overlapping
-Bns nsel 0 V = u(v(xdut.sp)-vddd/2) + u(v(xdut.sz)-vddd/2) + u(v(xdut.sn)-vddd/2)
-Bdv dov 0 V = u(vddd/2-v(xdut.rph_ap))*u(v(xdut.rnh_ap)-vddd/2)
-+ + u(vddd/2-v(xdut.rph_bp))*u(v(xdut.rnh_bp)-vddd/2)
-+ + u(vddd/2-v(xdut.rph_an))*u(v(xdut.rnh_an)-vddd/2)
-+ + u(vddd/2-v(xdut.rph_bn))*u(v(xdut.rnh_bn)-vddd/2)
-+ + u(v(xdut.p1i)-vddd/2)*u(max(max(vddd-v(xdut.rph_ap), vddd-v(xdut.rph_bp)),
-+   max(vddd-v(xdut.rph_an), vddd-v(xdut.rph_bn))) - vddd/2)
-+ + u(v(xdut.p1i)-vddd/2)*u(max(max(v(xdut.rnh_ap), v(xdut.rnh_bp)),
-+   max(v(xdut.rnh_an), v(xdut.rnh_bn))) - vddd/2)
+* probes
+""" + deck_front.probes() + r"""* a select while p1 is high, p1 and p2 overlapping
 Bsp1 selp1 0 V = u(v(xdut.p1i)-vddd/2)*v(nsel)
 Bovl ovl 0 V = u(v(xdut.p1i)-vddd/2)*u(v(xdut.p2i)-vddd/2)
 

@@ -15,9 +15,7 @@ import powerdown_post
 
 from stage_post import VREF, deck_params, drawn_ratio, fail, kit_cap_coeffs, read_deck, read_wave
 
-TOL = 0.39e-3
 TAIL_MIN = 6
-END = 0.3           # |Vs| beyond which a conversion counts as a swing end
 
 
 def conversions(t, vin, vod, d1, d0, T, vddd, ratio, n):
@@ -45,18 +43,7 @@ def startup_count(t, vin, vod, d1, d0, T, tramp, vddd, ratio, last=None):
     if len(n) < TAIL_MIN:
         return None, 'fewer than %d conversions after the ramp' % TAIL_MIN
     err, code, logic, vs = conversions(t, vin, vod, d1, d0, T, vddd, ratio, n)
-    bad = ~logic | ~(np.abs(err) <= TOL)
-    if bad[-1]:
-        return None, 'the last conversion is outside the band (%.3g mV)' % (abs(err[-1]) * 1e3)
-    count = int(np.nonzero(bad)[0][-1] + 1) if np.any(bad) else 0
-    tail = slice(count, None)
-    if len(err[tail]) < TAIL_MIN:
-        return None, 'only %d conversions after the count' % len(err[tail])
-    if set(code[tail]) != {-1, 0, 1}:
-        return None, 'the conversions after the count miss a code region'
-    if not (np.any(vs[tail] > END) and np.any(vs[tail] < -END)):
-        return None, 'the conversions after the count miss a swing end'
-    return count, float(np.max(np.abs(err[tail])))
+    return powerdown_post.settled_count(err, code, logic, vs)
 
 
 def record(rdir, tag):

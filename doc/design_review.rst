@@ -278,6 +278,60 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
        charge 15.6 aC (63 aC), all of it from the other side's bottom plates (0.019 fF each),
        none from a DAC-gate or boot-gate net; clock difference 0 (0.04 fF); ratio error
        0.00006 % (0.03 %); residue on the whole extraction 0.036 to 0.088 mV (0.39 mV). Met.
+   * - R22
+     - A nor2_2 for pd in the strobe path alone rises in 0.25 to 0.32 ns against an inverter's
+       0.09 to 0.11 ns, so the decode settles after p2i rises and a select moves after it is
+       applied (the margin was 59 ps at slow_cold).
+     - high
+     - Each phase buffer's first stage is the gate that holds it: nor2_2 on the hold-high side
+       (p1i, p1bi, p1ei), nand2_2 on the hold-low side (p2i, p2bi, p2dac); the strobe keeps its
+       inverter. An identical mux2_2 ahead of every buffer was tried first and put the latency
+       at 0.528 ns (architecture, change 18).
+     - ``select_timing`` (``select_break_before_make``, ``select_latency``) and
+       ``dac_drivers`` through the same cells; ``stage`` at 40 MS/s, slow and slow_cold.
+     - @R22@
+   * - R23
+     - With only p1 held, p2 follows its pin and the input reaches the output through the Cf
+       switches and the reset switch; released in p2, the strobe and the enable rise together
+       and a half has both DAC switches on for about 0.15 ns.
+     - high
+     - A kit flop (sdfbbp_1) set at once by pd and cleared on p1's rise once pd is low (its
+       clock enabled only while p1 is low); p2i and p2dac held low at once, p1i and p1ei held
+       high once p2bi reads p2 low; the logic's selects off and code 0 while the register is
+       set.
+     - ``startup`` (power-down cases entered and left in p1, in p2 and with the clocks stopped
+       high and low; rows ``powerdown_dac_conflict``, ``powerdown_select_in_p1``,
+       ``powerdown_phase_overlap``); ``logic_bench`` (pd cases beside its reset test).
+     - @R23@
+   * - R24
+     - The host's ibias (10 uA) and clocks switching 0.3 pF of buffers and bootstraps (about
+       9 uA at typical, 25 MS/s) would count against the standby row.
+     - medium
+     - The host switches ibias off and the core clamps the pin; the clocks stop at each
+       buffer's first gate; vbp to vdda and vbn to vss in the core, the ladder off vrefn; the
+       register's own clock stands still in power-down.
+     - ``startup`` (``standby_current``, every corner, clocks running and stopped; the ibias
+       pin's current and voltage printed with the host's source left on).
+     - @R24@
+   * - R25
+     - 10 MS/s at four corners and the power-down cases would add at least 20 minutes of bench
+       time.
+     - medium
+     - 10 MS/s on the plain 64-level ramp at slow and slow_cold in CI (``stage_rates``), the
+       four corners as ``make rates-all`` (doc/rates_record.md); power-down inside the startup
+       bench's fast-ramp process.
+     - CI's printed count.
+     - @R25@
+   * - R26
+     - The references are ideal sources in every bench, so the stage tells an integrator
+       nothing of the reference buffer it needs.
+     - medium
+     - ``stage_reference``: each reference through a series resistance with 100 pF at the
+       pin, the residue against the reference at the pins; the ladder's current and each
+       code's charge printed; a sweep of the resistance as ``make reference-load``
+       (doc/reference_record.md).
+     - ``stage_reference`` (``residue_error_reference_load``, typical and slow, 70 ohm).
+     - @R26@
    * - R27
      - The same CI took 109 minutes of summed bench time on one machine and 190 on another of
        the same kind; extracted leaves slow every stage-level bench.
@@ -369,3 +423,30 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
        (250,000): stage 152,168 in 8 runs, stage_mc 78,914 in 20, startup 53,238 in 4,
        stage_edges 29,990 in 4, the comparator 220,835 in 150; 124.6 bench minutes, whole run
        1155 s on 8 cores (30 min). Over both budgets, pending.
+   * - Power-up state
+     - A register with a reset alone can power up set, which holds the bias off through the
+       first conversion; the reference-load bench, with two warm-up conversions, scored
+       residues of up to 234 mV at typical.
+     - high
+     - The register is a flop with set and reset, cleared by rstb while pd is low.
+     - ``stage_reference`` and ``stage`` (their warm-up); ``startup``.
+     - @PU@
+   * - Energy spread
+     - The core's current per uA of ibias fell from 65.0 to 56.6 at typical between 4 and
+       16 uA, so the energy a conversion spread 12.8 to 17.1 % over 10 to 40 MS/s (10 %).
+     - medium
+     - The bias mirror at L = 6 um with a 600 ohm rppd under its diode (architecture, change
+       21).
+     - ``stage_rates`` (``energy_spread``, slow and slow_cold; four corners in
+       doc/rates_record.md).
+     - @ES@
+   * - Code after release
+     - In the routed logic, code_low's data changes about 0.26 ns before its gate closes when
+       the register releases in p1, so d1 d0 read 00 (code -1) in place of 01 from the release
+       to the next p2; the co-simulated RTL reads 01.
+     - low
+     - None: the code is stated valid from p2 for one period, and the correction samples it in
+       p2 after the latch has opened.
+     - ``logic_flow`` (its hold check cannot see it: +0.30 ns against p2's fall).
+     - Accepted; the datasheet states the code invalid from power-down until the first p2.
+

@@ -35,12 +35,13 @@ The pins are those of the subcircuit `stage` in `cells/stage.spice`, in order.
 | voutp, voutn | output | vcm +- 0.2 V a side | Residue, valid at the read instant. |
 | vrefp, vrefn | input | 0.75 V, 0.35 V | References (Vref = 0.4 V differential) for the DAC switches and the comparator ladder. |
 | vcm | input | 0.55 V | Output common mode and output reset level. |
-| ibias | input | 10 uA x fclk/25 MHz into the pin | The only bias input. Every current of the core scales with it. |
+| ibias | input | 10 uA x fclk/25 MHz into the pin | The only bias input. Every current of the core scales with it. The host switches it off in power-down, where the pin is clamped to vss. |
 | p1 | input | 0 or vddd | Sample phase. |
 | p1e | input | 0 or vddd | Early sample phase. Its fall, 0.3 ns before p1 falls, is the sampling instant and strobes the comparators. |
 | p2 | input | 0 or vddd | Amplify phase. It enables the DAC select, and the code latch follows the decisions while it is high. |
-| rstb | input | 0 or vddd, active low | Reset of the decision logic. While it is low every DAC select is off and the code is 0. |
-| d1, d0 | output | 0 or vddd | Code D (10 = +1, 01 = 0, 00 = -1), valid about 0.5 ns after p2 rises, for one period. |
+| pd | input | 0 or vddd, active high | Power-down. It takes effect at once; the stage leaves it at the first rise of p1 after pd falls (see Modes). |
+| rstb | input | 0 or vddd, active low | Reset of the decision logic. While it is low every DAC select is off and the code is 0, and with pd low it also clears power-down at once. |
+| d1, d0 | output | 0 or vddd | Code D (10 = +1, 01 = 0, 00 = -1), valid about 0.5 ns after p2 rises, for one period; 01 in power-down, not valid from leaving it until the first p2. |
 | vdda | supply | 1.08 to 1.32 V | Analog supply. |
 | vddd | supply | equal to vdda | Supply of the logic, the kit drivers and the clock buffers. |
 | vss | ground | 0 V | |
@@ -56,8 +57,9 @@ two cells after p2 falls. Exactly one select is high in p2 and none in p1.
 |---|---|---|---|---|
 | Supply vdda, vddd | 1.08 | 1.2 | 1.32 | V |
 | Temperature | 0 | 27 | 85 | C |
-| Conversion rate fclk | | 25 | 40 (stretch) | MS/s |
+| Conversion rate fclk | 10 | 25 | 40 (stretch) | MS/s |
 | Source impedance, each input | | 50 | | ohm |
+| Reference source resistance, each of vrefp and vrefn, with 100 pF at the pin | | | 70 | ohm |
 | Load, each output (next stage's half-size sampling network) | | 0.7 | | pF |
 | Clock edges | | 100 | | ps |
 
@@ -375,6 +377,37 @@ from the end of the supply ramp with an input that visits all three code regions
 ends, and the worse of a 200 ns and a 1 us ramp is reported. The limit is 16 conversions. The
 1 us ramp gives 0 conversions at every corner. The output common mode settles within 5 mV of vcm
 after at most 2 conversions from zero charge (stage bench, same run and view).
+
+## Modes
+
+### Power-down
+
+pd high puts the stage in power-down at once, in any phase and with the clocks running or
+stopped. A kit flop holds the state: p2's buffers are held low at once, so an amplify phase in
+progress ends, and once p2 reads low p1 and p1e are held high, so the outputs rest on vcm
+through the reset switches and the strobe stays low. The core's bias is off (ibias clamped to
+vss, the PMOS bias rail on vdda, the NMOS rail on vss), the ladder is disconnected from vrefn,
+every DAC select is off and the code reads 0. The host switches its ibias source off. The
+stage leaves power-down at the first rise of p1 after pd has fallen while p1 was low, so never
+inside a phase; with the clocks stopped it waits for them. rstb low with pd low clears power-down
+at once, which defines the state at power-up.
+
+@PD_TABLE@
+
+@PD_TEXT@
+
+### Conversion rate
+
+ibias = 10 uA x fclk/25 MHz sets every current of the core, so the stage runs from 10 to
+40 MS/s with the same clock plan.
+
+@RATE_TABLE@
+
+@RATE_TEXT@
+
+### Reference conditions
+
+@REF_TEXT@
 
 ## Sine response
 
