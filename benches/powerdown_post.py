@@ -8,14 +8,31 @@ import numpy as np
 from stage_post import read_wave
 
 # name, pd rise, pd fall, clocks stop, clocks restart (-1: running), held level (1: p1, 0: p2),
-# host bias kept on, standby window; times in conversions from the case's start, exit at +8.
-# The window opens 5 conversions after entry: the ladder's tap capacitors charge to vrefp with
-# a time constant of about 25 ns once it is disconnected from vrefn.
-CASES = (('p1', 0.25, 7.25, -1, -1, 1, 0, (5.2, 7.2)),
-         ('p2', 0.75, 7.75, -1, -1, 0, 0, (5.7, 7.7)),
-         ('stopped_high', 0.5, 6.75, 0.25, 7.25, 1, 1, (5.5, 6.5)),
-         ('stopped_low', 1.0, 7.0, 0.75, 7.75, 0, 0, (5.9, 6.9)))
+# host bias kept on, standby window, recovery counted; times in conversions from the case's
+# start, exit at +8. The window opens 5 conversions after entry: the ladder's tap capacitors
+# charge to vrefp with a time constant of about 25 ns once it is disconnected from vrefn. Every
+# exit is p1's first rise after pd falls, so the recovery is counted after two exits, one with
+# the clocks running and one with them stopped, both with the host's bias off; the other two
+# cases run SHORT_AFTER conversions past their exit for the DAC and select checks.
+CASES = (('p1', 0.25, 7.25, -1, -1, 1, 0, (5.2, 7.2), False),
+         ('p2', 0.75, 7.75, -1, -1, 0, 0, (5.7, 7.7), True),
+         ('stopped_high', 0.5, 6.75, 0.25, 7.25, 1, 1, (5.5, 6.5), False),
+         ('stopped_low', 1.0, 7.0, 0.75, 7.75, 0, 0, (5.9, 6.9), True))
 EXIT = 8
+SHORT_AFTER = 3
+
+
+def case_starts(recovery):
+    """(start, length) of each case in conversions from the first, recovery conversions after a
+    counted case's exit."""
+    out, start = [], 0
+    for case in CASES:
+        length = EXIT + (recovery if case[8] else SHORT_AFTER)
+        out.append((start, length))
+        start += length
+    return out
+
+
 SUPPLIES = ('i(vdda)', 'i(vddd)', 'i(vrefp)', 'i(vrefn)', 'i(vvcm)')
 CLOCKS = ('i(vmp1)', 'i(vmp1e)', 'i(vmp2)', 'i(vmpd)', 'i(vmrstb)')
 TOL = 0.39e-3
@@ -77,7 +94,7 @@ def settled_count(err, code, valid, vs):
     return count, float(np.max(np.abs(err[tail])))
 
 
-def figures(wave, T, k0, caselen, convert):
+def figures(wave, T, k0, recovery, convert):
     """Power-down figures of one record; convert(n) gives (err, code, valid, vs) of the
     conversions n, from the same record."""
     need = ['time', 'v(pd)', 'v(ibias)', 'i(vmib)', 'v(dov)', 'v(selp1)', 'v(ovl)', 'v(nsel)']
@@ -85,7 +102,8 @@ def figures(wave, T, k0, caselen, convert):
     t = d[:, col['time']]
     keep = np.concatenate(([True], np.diff(t) > 0))
     d, t = d[keep], t[keep]
-    end = (k0 + len(CASES) * caselen) * T - 0.55e-9
+    starts = case_starts(recovery)
+    end = (k0 + starts[-1][0] + starts[-1][1]) * T - 0.55e-9
     if t[-1] < end - 1e-12:
         fail('transient ended at %.4g s, before the power-down cases end (%.4g s)' % (t[-1], end))
     cur = {n: d[:, col[n]] for n in SUPPLIES + CLOCKS}
@@ -93,8 +111,8 @@ def figures(wave, T, k0, caselen, convert):
 
     fig, why = {}, []
     running, stopped, counts = [], [], []
-    for i, (name, up, down, stop, start, held, host, (w0, w1)) in enumerate(CASES):
-        base = (k0 + i * caselen) * T
+    for (name, up, down, stop, start, held, host, (w0, w1), counted), (first, length) in zip(CASES, starts):
+        base = (k0 + first) * T
         if np.interp(base + (up - 0.05) * T, t, pd) > 0.1 or np.interp(base + w0 * T, t, pd) < 0.5:
             fail('pd does not rise as case %s plans' % name)
         src = standby(t, cur, base + w0 * T, base + w1 * T)
@@ -107,7 +125,9 @@ def figures(wave, T, k0, caselen, convert):
         if host:
             fig['ibias_pin_ua'] = window_mean(t, d[:, col['i(vmib)']], base + w0 * T, base + w1 * T) * 1e6
             fig['ibias_pin_mv'] = window_mean(t, d[:, col['v(ibias)']], base + w0 * T, base + w1 * T) * 1e3
-        n = k0 + i * caselen + np.arange(EXIT, caselen)
+        if not counted:
+            continue
+        n = k0 + first + np.arange(EXIT, length)
         count, extra = settled_count(*convert(n))
         if count is None:
             why.append('%s: %s' % (name, extra))
@@ -136,8 +156,8 @@ ORDER = ('standby_ua', 'standby_running_ua', 'standby_stopped_ua', 'standby_p1_u
          'standby_stopped_high_ua', 'standby_stopped_low_ua', 'standby_vdda_ua', 'standby_vddd_ua',
          'standby_vrefp_ua', 'standby_vrefn_ua', 'standby_vvcm_ua', 'standby_vmp1_ua',
          'standby_vmp1e_ua', 'standby_vmp2_ua', 'standby_vmpd_ua', 'standby_vmrstb_ua',
-         'ibias_pin_ua', 'ibias_pin_mv', 'recovery_conversions', 'recovery_p1', 'recovery_p2',
-         'recovery_stopped_high', 'recovery_stopped_low', 'pd_dac_conflict_ns', 'pd_select_p1_ns',
+         'ibias_pin_ua', 'ibias_pin_mv', 'recovery_conversions', 'recovery_p2',
+         'recovery_stopped_low', 'pd_dac_conflict_ns', 'pd_select_p1_ns',
          'pd_phase_overlap_ns', 'pd_sel_max_high')
 
 

@@ -7,7 +7,7 @@ core can't score. With pdon = 1 the run goes on into four power-down cases (powe
 import argparse
 
 import deck_front
-from powerdown_post import CASES, EXIT
+from powerdown_post import CASES, case_starts
 
 parser = argparse.ArgumentParser()
 parser.add_argument("--tail", type=int, default=24, help="conversions after the slow ramp ends")
@@ -18,14 +18,15 @@ args = parser.parse_args()
 RAMPS = (200e-9, 1e-6)
 LEVELS = [0.39, -0.05, -0.39, 0.25, 0.05, -0.25]
 T25 = 40e-9
-CASE_LEN = EXIT + args.recovery
+STARTS = case_starts(args.recovery)
+PD_LEN = STARTS[-1][0] + STARTS[-1][1]
 first = int(round(min(RAMPS) / T25)) + args.tail
-nconv = max(int(round(max(RAMPS) / T25)) + args.tail, first + len(CASES) * CASE_LEN)
+nconv = max(int(round(max(RAMPS) / T25)) + args.tail, first + PD_LEN)
 
 pdw, runw, holdw, hostw = ['+ 0 0'], ['+ 0 1'], ['+ 0 1'], ['+ 0 1']
 held = 1
-for i, (name, up, down, stop, start, hold, host, _) in enumerate(CASES):
-    k = '(k0+%d)' % (i * CASE_LEN)
+for (name, up, down, stop, start, hold, host, _, _), (case_start, _) in zip(CASES, STARTS):
+    k = '(k0+%d)' % case_start
     pdw.append('+ {(%s+%g)*tc} 0 {(%s+%g)*tc+100p} 1 {(%s+%g)*tc} 1 {(%s+%g)*tc+100p} 0'
                % (k, up, k, up, k, down, k, down))
     if not host:
@@ -46,7 +47,7 @@ deck = (deck_front.front('* startup bench: the whole first stage powered up from
 .param tramp=%(slow)g tail=%(tail)d pdon=0
 * power-down cases from conversion k0, after the fast ramp's tail (powerdown_post.py)
 * k0 is a whole number of conversions (floor(x + 0.5): numparam has no round)
-.param k0={floor(tramp/tc+0.5)+tail} ncase=%(ncase)d caselen=%(caselen)d
+.param k0={floor(tramp/tc+0.5)+tail} recovery=%(recovery)d pdlen=%(pdlen)d
 
 * supplies, references, bias and common-mode levels, ramped from 0
 Vr    r     0 PWL(0 0 {tramp} 1)
@@ -115,7 +116,7 @@ Bsp1 selp1 0 V = u(v(xdut.p1i)-vddd/2)*v(nsel)
 Bovl ovl 0 V = u(v(xdut.p1i)-vddd/2)*u(v(xdut.p2i)-vddd/2)
 
 .option xtrtol=7 reltol=1e-3
-.tran 1n {tramp+tail*tc+pdon*ncase*caselen*tc} uic
+.tran 1n {tramp+tail*tc+pdon*pdlen*tc} uic
 .control
 save v(vs) v(voutp) v(voutn) v(d1) v(d0) v(pd) v(ibias) i(vdda) i(vddd) i(vrefp) i(vrefn) i(vvcm)
 + i(vmp1) i(vmp1e) i(vmp2) i(vmpd) i(vmrstb) i(vmib) v(dov) v(selp1) v(ovl) v(nsel)
@@ -129,7 +130,7 @@ wrdata startup_wave.txt v(vs) vod voc v(d1) v(d0) v(pd) v(ibias) i(vdda) i(vddd)
 echo "startup deck done"
 .endc
 .end
-""") % dict(slow=RAMPS[1], tail=args.tail, pwl='\n'.join(pwl), ncase=len(CASES), caselen=CASE_LEN,
+""") % dict(slow=RAMPS[1], tail=args.tail, pwl='\n'.join(pwl), recovery=args.recovery, pdlen=PD_LEN,
           pd='\n'.join(pdw), host='\n'.join(hostw), run='\n'.join(runw), hold='\n'.join(holdw))
 open(args.out, 'w').write(deck)
 print(args.out, nconv, 'conversions at most')

@@ -78,7 +78,7 @@ def record(rdir, tag):
     if pdon:
         try:
             k0 = int(np.floor(tramp / T + 0.5)) + int(par['tail'])
-            caselen = int(par['caselen'])
+            recovery = int(par['recovery'])
         except KeyError as e:
             fail('parameter %s missing in %s' % (e, deck))
     count, extra = startup_count(t, signals[0], signals[1], signals[2], signals[3], T, tramp, vddd,
@@ -87,7 +87,7 @@ def record(rdir, tag):
     if pdon:
         def convert(n):
             return conversions(t, signals[0], signals[1], signals[2], signals[3], T, vddd, ratio, n)
-        pd = powerdown_post.figures(wave, T, k0, caselen, convert)
+        pd = powerdown_post.figures(wave, T, k0, recovery, convert)
     return count, extra, tramp, pd
 
 

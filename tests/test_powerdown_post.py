@@ -66,20 +66,26 @@ class PowerdownRecord(unittest.TestCase):
         self.assertLess(fig['standby_ua'], 1e-6)
 
     def test_recovery_worst_case_either_order(self):
-        rc, fig, _ = self.run_case(recovery=(3, 8, 2, 5))
+        rc, fig, _ = self.run_case(recovery=(0, 8, 0, 5))
         self.assertEqual(rc, 0)
         self.assertEqual(fig['recovery_conversions'], 8)
-        self.assertEqual(fig['recovery_p1'], 3)
+        self.assertEqual(fig['recovery_p2'], 8)
         self.assertEqual(fig['recovery_stopped_low'], 5)
-        rc, fig, _ = self.run_case(recovery=(8, 3, 5, 2))
+        rc, fig, _ = self.run_case(recovery=(0, 5, 0, 8))
         self.assertEqual(rc, 0)
         self.assertEqual(fig['recovery_conversions'], 8)
-        self.assertEqual(fig['recovery_p2'], 3)
+        self.assertEqual(fig['recovery_p2'], 5)
 
     def test_recovery_too_late_to_show_fails(self):
-        rc, _, err = self.run_case(recovery=(0, 0, 9, 0))
+        rc, _, err = self.run_case(recovery=(0, 0, 0, 9))
         self.assertNotEqual(rc, 0)
-        self.assertIn('stopped_high', err)
+        self.assertIn('stopped_low', err)
+
+    def test_short_cases_count_no_recovery(self):
+        # the first and third cases run three conversions past their exit, all unsettled here
+        rc, fig, _ = self.run_case(recovery=(3, 0, 3, 0))
+        self.assertEqual(rc, 0)
+        self.assertEqual(fig['recovery_conversions'], 0)
 
     def test_conflict_and_select_pulses(self):
         start = (K0 + 25) * T

@@ -140,7 +140,10 @@ PD_PROBES = ('v(pd)', 'v(ibias)', 'i(vmib)', 'v(dov)', 'v(selp1)', 'v(ovl)', 'v(
 PD_CASES = ((0.25, 7.25), (0.75, 7.75), (0.5, 6.75), (1.0, 7.0))
 PD_WINDOWS = ((5.2, 7.2), (5.7, 7.7), (5.5, 6.5), (5.9, 6.9))
 PD_EXIT = 8
-PD_CASE_LEN = PD_EXIT + 14
+PD_RECOVERY = 14
+# each case's start and length: recovery counted in the second and fourth
+PD_STARTS = ((0, 11), (11, 22), (33, 11), (44, 22))
+PD_LEN = 66
 
 
 def startup_case(folder, errors_f, errors_s, nconv=(30, 49), fclk=25e6, vddd=1.2,
@@ -162,12 +165,12 @@ def startup_case(folder, errors_f, errors_s, nconv=(30, 49), fclk=25e6, vddd=1.2
         with open(os.path.join(folder, 'startup_%s.sp' % tag), 'w') as f:
             f.write('* synthetic startup record\n.include "%s"\n' % os.path.join(folder, 'header.spice'))
             f.write(STAGE_CAPS)
-            f.write('.param tc={1/fclk}\n.param tramp=%g tail=24 pdon=%d\n.param ncase=4 caselen=%d\n.end\n'
-                    % (tramp, pdon, PD_CASE_LEN))
+            f.write('.param tc={1/fclk}\n.param tramp=%g tail=24 pdon=%d\n.param recovery=%d pdlen=%d\n.end\n'
+                    % (tramp, pdon, PD_RECOVERY, PD_LEN))
         first = int(math.floor((tramp - T / 2 + 0.55e-9) / T)) + 1
         firsts.append(first)
         if pdon:
-            count = max(count, k0 + 4 * PD_CASE_LEN)
+            count = max(count, k0 + PD_LEN)
         rows = []
         for n in range(count):
             vs = inputs[n % len(inputs)]
@@ -197,10 +200,13 @@ def startup_case(folder, errors_f, errors_s, nconv=(30, 49), fclk=25e6, vddd=1.2
 def pd_error(k, recovery):
     """Planted residue error of conversion k of the power-down section: 2 mV in a case until
     its recovery count (from its exit, PD_EXIT conversions into the case), 0.1 mV after it."""
-    case, j = divmod(k, PD_CASE_LEN)
-    if case >= len(PD_CASES) or j < PD_EXIT:
-        return 0.1e-3 if case >= len(PD_CASES) else 2e-3
-    return 2e-3 if j - PD_EXIT < recovery[case] else 0.1e-3
+    for case, (start, length) in enumerate(PD_STARTS):
+        if start <= k < start + length:
+            j = k - start
+            if j < PD_EXIT:
+                return 2e-3
+            return 2e-3 if j - PD_EXIT < recovery[case] else 0.1e-3
+    return 0.1e-3
 
 
 def pd_section(rows, T, k0, vddd, standby=None, clock_ua=0.0, ibias=(10.0, 3.0), pulses=(),
@@ -215,7 +221,7 @@ def pd_section(rows, T, k0, vddd, standby=None, clock_ua=0.0, ibias=(10.0, 3.0),
     edges = set()
     spans = []
     for i, (up, down) in enumerate(PD_CASES):
-        base = (k0 + i * PD_CASE_LEN) * T
+        base = (k0 + PD_STARTS[i][0]) * T
         if late_pd == i:
             up += 5.5
         spans.append((base + up * T, base + down * T))

@@ -401,13 +401,43 @@ at once, which defines the state at power-up.
 ibias = 10 uA x fclk/25 MHz sets every current of the core, so the stage runs from 10 to
 40 MS/s with the same clock plan.
 
-@RATE_TABLE@
+| Corner | Energy at 10 / 25 / 40 MS/s | Spread | Residue at 10 MS/s | Output CM at 10 MS/s |
+|---|---|---|---|---|
+| typical | 33.58 / 32.16 / 31.78 pJ | 5.68 % | 0.081 mV | 1.67 mV |
+| slow | 28.39 / 27.24 / 26.93 pJ | 5.45 % | 0.088 mV | 1.44 mV |
+| slow_cold | 27.97 / 27.11 / 26.92 pJ | 3.93 % | 0.063 mV | 1.13 mV |
+| fast | 39.68 / 37.72 / 37.09 pJ | 6.98 % | 0.088 mV | 2.60 mV |
 
-@RATE_TEXT@
+The energy a conversion is the power from every supply, reference, bias and clock source
+divided by fclk, at 10 MS/s over the 64-level ramp and at 25 and 40 MS/s over a 16-level ramp.
+It stays within 7 % over the range at every corner (the plan's budget is 10 %), because the
+core's bias mirror keeps its current within 2.6 to 6.1 % of ibias from 4 to 16 uA; the ladder's
+fixed 14 to 18 uA is the rest of the spread. At 10 MS/s every residue is within 0.09 mV and no
+DAC half has both switches on at any corner. The table comes from `make rates-all`
+(doc/rates_record.md, every leaf extracted, kit cells schematic); CI runs the same bench at slow
+and slow_cold. The 25 and 40 MS/s residue rows are the stage bench's.
 
 ### Reference conditions
 
-@REF_TEXT@
+The references carry the ladder's DC current and the DAC's charge in each amplify phase.
+At typical the ladder draws 15.6 uA from vrefp and 16.1 uA flows into vrefn (14.0 and 14.5 uA
+at slow). On top of it each conversion draws from the pins:
+
+| Code | vrefp, typical (slow) | vrefn, typical (slow) |
+|---|---|---|
+| -1 | 0.044 to 0.160 pC (0.035 to 0.163) | -0.101 to +0.017 pC (-0.117 to +0.012) |
+| 0 | 0.217 to 0.223 pC (0.228 to 0.229) | -0.166 to -0.158 pC (-0.188 to -0.184) |
+| +1 | 0.044 to 0.160 pC (0.034 to 0.161) | -0.102 to +0.016 pC (-0.118 to +0.012) |
+
+A negative charge is returned to the pin. The spread within a code follows the input, which
+sets the bottom plates' voltage at the end of p1. Driven from a source through a series
+resistance with 100 pF to ground at each pin, the residue against the reference at the pins
+stays within 0.39 mV up to 70 ohm: 0.221 mV at typical and 0.268 mV at slow (0.067 and
+0.065 mV at 25 ohm, 0.388 and 0.454 mV at 100 ohm). The DC drop across 70 ohm lowers the
+reference at the pins by 2.6 mV. The residue is stated against the reference at the pins, so
+that drop is a gain that the reference source holds or the back end calibrates.
+The sweep comes from `make reference-load` (doc/reference_record.md, 25 MS/s, a 32-level ramp,
+every leaf extracted, kit cells schematic); CI holds the 70 ohm case at typical and slow.
 
 ## Sine response
 
