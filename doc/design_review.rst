@@ -277,7 +277,7 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
      - CI: summing-node wiring 28.23 fF a side (40 fF), p/n difference 0 (1 fF), coupled
        charge 15.6 aC (63 aC), all of it from the other side's bottom plates (0.019 fF each),
        none from a DAC-gate or boot-gate net; clock difference 0 (0.04 fF); ratio error
-       0.00006 % (0.03 %); residue on the whole extraction 0.036 to 0.088 mV (0.39 mV). Met.
+       0.00006 % (0.03 %); residue on the whole extraction 0.040 to 0.083 mV (0.39 mV). Met.
    * - R22
      - A nor2_2 for pd in the strobe path alone rises in 0.25 to 0.32 ns against an inverter's
        0.09 to 0.11 ns, so the decode settles after p2i rises and a select moves after it is
@@ -289,7 +289,7 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
        at 0.528 ns (architecture, change 18).
      - ``select_timing`` (``select_break_before_make``, ``select_latency``) and
        ``dac_drivers`` through the same cells; ``stage`` at 40 MS/s, slow and slow_cold.
-     - @R22@
+     - CI: margin 378 / 120 / 80 / 527 ps (59 ps at slow_cold before), latency 0.29 / 0.44 / 0.44 / 0.20 ns (0.5 ns) at typical / slow / slow_cold / fast; DAC drivers 0 ns; residue at 40 MS/s 0.054 / 0.316 / 0.101 / 0.068 mV (0.39 mV). Met.
    * - R23
      - With only p1 held, p2 follows its pin and the input reaches the output through the Cf
        switches and the reset switch; released in p2, the strobe and the enable rise together
@@ -302,7 +302,7 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
      - ``startup`` (power-down cases entered and left in p1, in p2 and with the clocks stopped
        high and low; rows ``powerdown_dac_conflict``, ``powerdown_select_in_p1``,
        ``powerdown_phase_overlap``); ``logic_bench`` (pd cases beside its reset test).
-     - @R23@
+     - CI: 0 ns of DAC conflict, of select in p1 and of p1 with p2 at every corner through the four entries and exits; logic bench 0 failures, 0 unknowns. Met.
    * - R24
      - The host's ibias (10 uA) and clocks switching 0.3 pF of buffers and bootstraps (about
        9 uA at typical, 25 MS/s) would count against the standby row.
@@ -312,7 +312,7 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
        register's own clock stands still in power-down.
      - ``startup`` (``standby_current``, every corner, clocks running and stopped; the ibias
        pin's current and voltage printed with the host's source left on).
-     - @R24@
+     - CI: standby 1.58 / 1.87 / 1.21 / 1.90 uA with the clocks running, 0.29 / 0.80 / 0.16 / 0.34 uA stopped (2 uA); the ibias pin at 7.0 / 10.0 / 8.9 / 5.9 mV with the host's 10 uA left on. Met.
    * - R25
      - 10 MS/s at four corners and the power-down cases would add at least 20 minutes of bench
        time.
@@ -321,7 +321,7 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
        four corners as ``make rates-all`` (doc/rates_record.md); power-down inside the startup
        bench's fast-ramp process.
      - CI's printed count.
-     - @R25@
+     - CI: 781,820 time points in all (800,000), startup 93,933, stage_rates 44,809, stage_reference 12,819; 407,386 in the whole-stage benches (250,000) and 1999 s on 8 cores (30 min). Over the whole-stage and minutes budgets, pending (``ci_time_points``).
    * - R26
      - The references are ideal sources in every bench, so the stage tells an integrator
        nothing of the reference buffer it needs.
@@ -331,7 +331,7 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
        code's charge printed; a sweep of the resistance as ``make reference-load``
        (doc/reference_record.md).
      - ``stage_reference`` (``residue_error_reference_load``, typical and slow, 70 ohm).
-     - @R26@
+     - CI: 0.221 / 0.268 mV at typical / slow with 70 ohm and 100 pF (0.39 mV); the sweep gives 0.388 / 0.454 mV at 100 ohm (doc/reference_record.md); ladder 15.6 / 14.0 uA, code 0 draws 0.22 pC a conversion from vrefp. Met.
    * - R27
      - The same CI took 109 minutes of summed bench time on one machine and 190 on another of
        the same kind; extracted leaves slow every stage-level bench.
@@ -388,9 +388,10 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
        switched-capacitor CMFB were rejected (doc/failures.md).
      - ``stage`` (rows ``output_cm_error`` at 25 MS/s and ``output_cm_error_40ms``, every
        corner, on the whole extraction); ``cm_loop`` at both rates.
-     - CI: CI: output CM at the read instant at 25 MS/s 1.32 / 3.77 / 3.87 / 2.52 mV (typical /
-       slow / slow_cold / fast, 5 mV), met; at 40 MS/s 2.40 / 8.53 / 5.64 / 3.74 mV, missed at
-       slow and slow_cold, pending after three attempts. At slow_cold and 40 MS/s the CM still
+     - CI: output CM at the read instant at 25 MS/s 1.51 / 4.32 / 3.66 / 2.58 mV (typical /
+       slow / slow_cold / fast, 5 mV), met; at 40 MS/s 3.35 / 10.32 / 5.05 / 4.37 mV, missed at
+       slow and slow_cold, pending after three attempts (2.40 / 8.53 / 5.64 / 3.74 mV in the CI
+       of commit 6f1cea2, before the bias mirror of the energy spread row). At slow_cold and 40 MS/s the CM still
        falls to about -64 mV after p2 rises and recovers with a 4.5 ns time constant, reading
        -12.8 mV in mid p2 and -4.7 mV at the read instant (conversion 30; before the change
        +4.0 and +13.6 mV); CMFB PM 88.6 deg worst. Open.
@@ -406,9 +407,10 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
        level's amplify phase at both rates.
      - ``mdac_coupling`` (``cf_input_coupling_diff`` in ``signoff/mdac.toml``, 0.1 fF);
        ``stage`` at 25 and 40 MS/s (the post checks the ramp's closing pair).
-     - CI: own-less-other input coupling 0.0005 fF (0.1 fF); residue at 40 MS/s 0.054 / 0.279 /
-       0.108 / 0.083 mV (typical / slow / slow_cold / fast; the stretch row's 0.39 mV and the
-       plan's 0.31 mV margin met), at 25 MS/s 0.065 / 0.070 / 0.036 / 0.088 mV. Met.
+     - CI: own-less-other input coupling 0.0005 fF (0.1 fF); residue at 40 MS/s 0.054 / 0.316 /
+       0.101 / 0.068 mV (typical / slow / slow_cold / fast; the stretch row's 0.39 mV met, the
+       plan's 0.31 mV margin missed at slow with the output CM of R29, pending as
+       ``residue_40ms_margin``), at 25 MS/s 0.066 / 0.067 / 0.040 / 0.083 mV. Met.
    * - R31
      - The same commit's CI summed 198 bench minutes on one machine and 128 on another; the
        whole-stage transients take about 420,000 of CI's 1,064,000 time points.
@@ -419,10 +421,11 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
        comparator search at reltol 1e-3 in seven steps; select_timing and switches with steps up
        to 0.1 ns between edges; each against the finer run.
      - CI's printed count.
-     - CI: 690,055 time points in all (650,000) and 314,310 in the whole-stage benches
-       (250,000): stage 152,168 in 8 runs, stage_mc 78,914 in 20, startup 53,238 in 4,
-       stage_edges 29,990 in 4, the comparator 220,835 in 150; 124.6 bench minutes, whole run
-       1155 s on 8 cores (30 min). Over both budgets, pending.
+     - CI: 781,820 time points in all (step 6's 800,000) and 407,386 in the whole-stage benches
+       (250,000): stage 149,428 in 8 runs, startup 93,933 in 4, stage_mc 76,910 in 20,
+       stage_rates 44,809 in 2, stage_edges 29,487 in 4, stage_reference 12,819 in 2, the
+       comparator 220,832 in 150; 213.0 bench minutes, whole run 1999 s on 8 cores (30 min).
+       Within the count in all, over the whole-stage count and the minutes, pending.
    * - Power-up state
      - A register with a reset alone can power up set, which holds the bias off through the
        first conversion; the reference-load bench, with two warm-up conversions, scored
@@ -430,7 +433,7 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
      - high
      - The register is a flop with set and reset, cleared by rstb while pd is low.
      - ``stage_reference`` and ``stage`` (their warm-up); ``startup``.
-     - @PU@
+     - CI: the reference bench's residue 0.221 mV at typical with two warm-up conversions; startup 1 / 2 / 3 / 0 conversions. Met.
    * - Energy spread
      - The core's current per uA of ibias fell from 65.0 to 56.6 at typical between 4 and
        16 uA, so the energy a conversion spread 12.8 to 17.1 % over 10 to 40 MS/s (10 %).
@@ -439,7 +442,7 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
        21).
      - ``stage_rates`` (``energy_spread``, slow and slow_cold; four corners in
        doc/rates_record.md).
-     - @ES@
+     - CI: 5.45 / 3.93 % at slow / slow_cold; make rates-all 5.68 / 5.45 / 3.93 / 6.98 % over the four corners (10 %). Met; it raised the output CM at 40 MS/s at slow from 8.53 to 10.32 mV (R29, pending).
    * - Code after release
      - In the routed logic, code_low's data changes about 0.26 ns before its gate closes when
        the register releases in p1, so d1 d0 read 00 (code -1) in place of 01 from the release

@@ -60,7 +60,8 @@ drivers, the d_cosim instance of the logic, and the estimated wire loads of ever
 schematic (R15).
 
 Logic in `rtl/`: `stage_logic.sv` latches both decisions, decodes the one-hot select gated by
-p2d and the code d1, d0, and clears to code 0 with every select off under rstb. `correction.sv`
+p2d and the code d1, d0, and clears to code 0 with every select off under rstb or pd (the
+registered power-down, change 18). `correction.sv`
 aligns the codes of eight 1.5-bit stages and a 2-bit flash with registers on the conversion
 clock and adds them with the one-bit overlap into the 10-bit output. Both are synthesisable, go
 through the kit's stock OpenROAD flow by one short script, and are checked by one self-checking
@@ -373,7 +374,7 @@ co-simulated logic and the wire loads of the nets between them.
     0.17 ns at slow_cold and put the select latency at 0.528 ns against 0.5 ns. Each buffer's
     first stage is instead the 2-input gate that holds it: a nor2_2 on the hold-high side (p1i,
     p1bi, p1ei) and a nand2_2 on the hold-low side (p2i, p2bi, p2dac). At slow_cold the strobe
-    moves by 0.07 ns and p2i's rise by 0.09 ns, so the break-before-make margin reads 80.5 ps
+    moves by 0.07 ns and p2i's rise by 0.09 ns, so the break-before-make margin reads 79.6 ps
     (59.5 before) and the latency 0.444 ns (0.353 before); `select_timing` and `dac_drivers`
     hold the same cells. The register's clock is enabled only once pd is low while p1 is low
     (a latch of two nor2_1 and an and2_1 on the clock), so no clock edge starts inside p1 and

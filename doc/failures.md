@@ -455,7 +455,8 @@ named, from the runs named in the README's table unless said otherwise.
   mux2_2 ahead of each buffer, select_latency read 0.528 ns at slow_cold (limit 0.5 ns), the
   break-before-make margin 76.8 ps. Cause: the mux adds two stages, 0.17 ns on p2's rise, and
   the select follows p2i. Fix: the hold gate is each buffer's first stage (nor2_2 on the p1
-  side, nand2_2 on the p2 side): 0.444 ns and 80.5 ps.
+  side, nand2_2 on the p2 side): 0.444 ns and 80.5 ps (select_timing at slow_cold, kit cells
+  on transistors, comparators extracted; 0.444 ns and 79.6 ps in CI).
 - **The first standby window read the ladder's taps charging.** Symptom: vrefp delivered 1 to
   1.8 uA in every case, clocks running or stopped. Cause: once the ladder leaves vrefn its two
   1 pF tap capacitors charge to vrefp (0.4 pC) with a time constant of about 24 ns, and the
@@ -507,3 +508,7 @@ named, from the runs named in the README's table unless said otherwise.
   falls as a finger widens (0.176 V at 6 um, 0.156 V at 12 um, slow), and the mirror's ratios
   and the 600 ohm were set with one 12 um finger. Fix: the diode is one 12 um finger, as in the
   schematic, with a comment in both files.
+- **The reference deck ended at the last read instant.** Symptom: the first reference sweep's
+  post stopped with "record ends before the last conversion's next idle instant". Cause: the
+  charge a conversion draws is taken up to the next conversion's idle instant in p1, which lay
+  past the transient. Fix: the reference deck runs half a conversion longer.

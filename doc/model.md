@@ -107,7 +107,7 @@ two thresholds (`OFFSET_SEED`).
 | Port | Direction | Meaning |
 |---|---|---|
 | vin | in, real | differential input |
-| rstb | in | active-low reset of every stage_logic and of correction |
+| rstb | in | active-low reset of every stage_logic and of correction (each stage_logic's pd input is tied low) |
 | clk | out | conversion clock, rising in the middle of stage 1's p2 |
 | sample | out | stage 1's p1e; its fall is the sampling instant |
 | stage_codes[15:0] | out | {d1, d0} of stage k at [2k-1:2k-2] |
