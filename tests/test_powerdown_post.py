@@ -1,6 +1,5 @@
 import os
 import shutil
-import subprocess
 import sys
 import tempfile
 import unittest
@@ -27,14 +26,8 @@ class PowerdownRecord(unittest.TestCase):
         folder = tempfile.mkdtemp(prefix='powerdown_case_')
         self.addCleanup(shutil.rmtree, folder)
         make_cases.startup_case(folder, settled, settled, pd=pd)
-        env = dict(os.environ, SIGNOFF_DIR=folder)
-        p = subprocess.run([sys.executable, os.path.join(ROOT, 'benches', 'startup_post.py')],
-                           cwd=ROOT, env=env, capture_output=True, text=True)
-        fig = {}
-        for line in p.stdout.splitlines():
-            name, _, value = line.partition(' = ')
-            fig[name] = float(value)
-        return p.returncode, fig, p.stderr
+        rc, fig, err = make_cases.run_startup_post(folder)
+        return rc, fig, err
 
     def test_standby_sums_the_sources_of_the_worst_case(self):
         rc, fig, _ = self.run_case(standby={0: {'i(vdda)': 0.3, 'i(vddd)': 0.2}, 3: {'i(vrefp)': 1.1}})

@@ -21,14 +21,8 @@ class StartupRecord(unittest.TestCase):
         folder = tempfile.mkdtemp(prefix='startup_case_')
         self.addCleanup(shutil.rmtree, folder)
         make_cases.startup_case(folder, errors_f, errors_s, **kw)
-        env = dict(os.environ, SIGNOFF_DIR=folder)
-        p = subprocess.run([sys.executable, os.path.join(ROOT, 'benches', 'startup_post.py')],
-                           cwd=ROOT, env=env, capture_output=True, text=True)
-        fig = {}
-        for line in p.stdout.splitlines():
-            name, _, value = line.partition(' = ')
-            fig[name] = float(value)
-        return p.returncode, fig, folder
+        rc, fig, _ = make_cases.run_startup_post(folder)
+        return rc, fig, folder
 
     def test_worse_copy_is_the_figure(self):
         rc, fig, _ = self.run_case(settles(5), settles(9))

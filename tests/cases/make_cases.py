@@ -5,6 +5,8 @@ Each writer takes a folder and the errors to plant, and returns what the post mu
 """
 import math
 import os
+import subprocess
+import sys
 
 import numpy as np
 
@@ -131,6 +133,18 @@ def stage_case(folder, errors=None, spurs=((3, -60.0), (5, -70.0)), fclk=25e6, v
 
 
 LEVELS = (0.39, -0.05, -0.39, 0.25, 0.05, -0.25)
+
+
+def run_startup_post(folder):
+    """benches/startup_post.py on a record folder: (exit code, {figure: value}, stderr)."""
+    root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+    p = subprocess.run([sys.executable, os.path.join(root, 'benches', 'startup_post.py')], cwd=root,
+                       env=dict(os.environ, SIGNOFF_DIR=folder), capture_output=True, text=True)
+    fig = {}
+    for line in p.stdout.splitlines():
+        name, _, value = line.partition(' = ')
+        fig[name] = float(value)
+    return p.returncode, fig, p.stderr
 
 
 # power-down columns of the fast record, in powerdown_post's order
