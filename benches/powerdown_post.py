@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from stage_post import read_wave
+from stage_post import read_wave, time_mean
 
 # name, pd rise, pd fall, clocks stop, clocks restart (-1: running), held level (1: p1, 0: p2),
 # host bias kept on, standby window, recovery counted; times in conversions from the case's
@@ -46,13 +46,10 @@ def fail(msg):
 
 
 def window_mean(t, y, t0, t1):
-    """Time average of y over [t0, t1], trapezoids on the record's own points."""
+    """Time average of y over [t0, t1] (stage_post.time_mean), the window inside the record."""
     if not t[0] <= t0 < t1 <= t[-1]:
         fail('window %.4g to %.4g s outside the record' % (t0, t1))
-    inside = (t > t0) & (t < t1)
-    tt = np.concatenate(([t0], t[inside], [t1]))
-    yy = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
-    return float(np.sum((yy[1:] + yy[:-1]) / 2 * np.diff(tt)) / (t1 - t0))
+    return float(time_mean(t, y, t0, t1))
 
 
 def standby(t, cur, t0, t1):
