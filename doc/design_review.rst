@@ -5,8 +5,8 @@ The findings of the plan's review (R1 to R10), of the second reading of the plan
 2), of the review of the first cut (R11 to R16), of the revised plan (R17 to R20), of the
 crossed corners, of the logic and its flow, of the plan's steps 4 and 5 and the landed stage
 (R21 to R28, of which R22 to R26 belong to the modes), of the 40 MS/s margin and the
-sign-off's cost (R29 to R31), and of the modes' own work, each with its failing case, severity,
-fix and the test or run that covers it.
+sign-off's cost (R29 to R31), of the modes' own work and of the documents' stated conditions,
+each with its failing case, severity, fix and the test or run that covers it.
 Figures come from the run named in the last column. Up to the row "40 MS/s DAC overlap", "CI" is
 the CI run of commit 31c09f0 (``make test`` in a clean clone), in which the OTA core is extracted
 (capacitance) and everything else is schematic. From R21 on, "CI" is the CI run of the commit
@@ -452,4 +452,10 @@ the plan or a margin that a row relies on; *low* costs a figure but no limit.
        p2 after the latch has opened.
      - ``logic_flow`` (its hold check cannot see it: +0.30 ns against p2's fall).
      - Accepted; the datasheet states the code invalid from power-down until the first p2.
-
+   * - Stated conditions
+     - The 40 MS/s residue with 70 ohm at each reference, and standby at ff, 1.32 V, 85 C, fail;
+       the documents claimed both.
+     - low
+     - README and datasheet narrowed.
+     - None: no bench runs them.
+     - Stated as failing.

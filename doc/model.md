@@ -74,7 +74,8 @@ them, the transistor stage over the 64-level ramp Vs = -0.4 + k·0.8/63 V after 
 conversions (`benches/stage_deck.py --plain-ramp`, no pre-steps and no sine). Each conversion's
 Vs is read from the source behind the 50 ohm at the sampling instant, as the stage post reads
 it, and fed to the fitted model with its noise and draws off. The residues are compared at the
-read instant, 0.3 ns before p2 falls.
+read instant, 0.3 ns before p2 falls. The transistor stage has ideal references at its pins, as
+in the stage bench, and the model has no reference source resistance.
 
 | Figure | Meaning |
 |---|---|
