@@ -809,9 +809,9 @@ class Sheet:
                 'Every figure in this section comes from the run "%s". The view column says '
                 'what ran: the leaves that ran as their extractions (ota_core, mdac, comparators) and '
                 'what ran as schematic (the kit cells are the kit\'s transistors), the drawn layout '
-                'or the model. The stage bench, like every whole-stage bench but stage_reference, '
-                'drives vrefp and vrefn from ideal sources at the pins; the reference row '
-                '(stage_reference) is the one run with a source resistance.' % self.run_name]
+                'or the model. The stage bench and every other whole-stage bench drive vrefp and vrefn '
+                'from ideal sources at the pins; only stage_reference, which makes the reference '
+                'row, has a source resistance.' % self.run_name]
         text += self.parts
         if self.plots:
             text.append('### Plots')

@@ -9,11 +9,11 @@ StrongARM comparators on an rppd ladder decide at +-Vref/4, and SystemVerilog lo
 co-simulated through ngspice's d_cosim, turns their decisions into the three-level DAC select and
 the code. The residue settles within a quarter of a 10-bit LSB (0.39 mV at the output) inside one
 amplify phase at every corner, from 10 to 40 MS/s with ideal references; with 70 ohm and 100 pF
-at each reference pin it is met at 25 MS/s (the reference row) and fails at 40 MS/s. A
-power-down pin stops every static current (under 2 uA in standby at the four sign-off corners;
-it fails 2 uA at ff, 1.32 V, 85 C, with the clocks running and stopped), and the stage is back
-within 7 conversions. A real-number model of the stage, fitted from the block simulations of
-each corner, is cascaded with the redundancy correction into a 10-bit converter.
+at each reference pin it is met at 25 MS/s at typical and slow (the reference row) and fails at
+40 MS/s. A power-down pin stops every static current (under 2 uA in standby at the four sign-off
+corners; it fails 2 uA at ff, 1.32 V, 85 C, with the clocks running and stopped), and the stage
+is back within 7 conversions. A real-number model of the stage, fitted from the block
+simulations of each corner, is cascaded with the redundancy correction into a 10-bit converter.
 
 ```
  vinp/vinn ──┬──[mdac: bootstrapped p1 bottom plates ── Cs a/b, Cf]───────┬── xp/xn ──[ota_core]──┬── voutp/voutn
